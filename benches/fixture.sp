@@ -1,0 +1,25 @@
+* PAVDO bench fixture, included by the regulator decks
+* Each deck adds the rail source (rail to 0), the load and the analysis.
+.include ip/switch_array.sp
+.include ip/dither_array.sp
+.include ip/pavdo.sp
+
+* rail through 1 ohm, then separate current probes for the three supplies
+Rrail rail vin_pin 1
+Vprobe_vin vin_pin vin 0
+Vprobe_vdda vin_pin vdda 0
+Vprobe_vddd vin_pin vddd 0
+
+* bench clock, reference and enable through 1 kohm with 200 ps edges
+Vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
+Rclock clock_source clk 1k
+Vreference reference_source 0 0.6
+Rreference reference_source vref 1k
+Venable enable_source 0 pwl(0 0 200n 0 200.2n {vdd})
+Renable enable_source en 1k
+
+Xdut vin vdda vddd 0 vout vref clk en fine pavdo
+
+* XSPICE devices cut trtol to 1, which triples the time points at every clock edge for no
+* change in the waveforms, so both are set back to the default.
+.options method=gear reltol=1e-4 trtol=7 xtrtol=7

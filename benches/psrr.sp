@@ -1,0 +1,20 @@
+PAVDO rail rejection, 30 mV sine at fin on the rail, 1 mA
+.include benches/fixture.sp
+
+.param fin=1e6
+Vrail rail 0 sin({vdd} 30m {fin})
+
+Bload vout 0 I={1m * tanh(max(v(vout), 0) / 0.02)}
+
+.tran 1n 8u 0 2n
+.save v(vout) v(vin_pin)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let vin = v(vin_pin)
+wrdata wave.dat vout vin
+.endc
+.end

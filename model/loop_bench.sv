@@ -1,0 +1,211 @@
+// Loop model: the controller RTL around the real-number analog model, one case a run.
+`timescale 1ns / 1ps
+
+module loop_bench #(
+    parameter int SETTLE_REVERSALS = 2,
+    parameter int ENTRY_STEP       = 32,
+    parameter int PROPORTIONAL     = 4,
+    parameter int LEAD_QUARTERS    = 4,
+    parameter int MAIN_LEAD        = 128,
+    parameter int HALVE_RUN        = 3,
+    parameter int GROW_RUN         = 6,
+    parameter int GROW_UNITS       = 2,
+    parameter int MAX_FINE_STEP    = 64,
+    parameter int EXIT_RUN         = 10
+);
+
+    localparam real PERIOD_NS = 20.0;
+    localparam real SAMPLE_NS = 0.05;
+    localparam real ENABLE_NS = 200.0;
+
+    logic        clk = 1'b0;
+    logic        clk_ctrl;
+    logic        en = 1'b0;
+    logic        up;
+    logic [31:0] main_on;
+    logic [7:0]  dither_on;
+    logic        fine;
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+    assign #0.3 clk_ctrl = ~clk;
+
+    controller #(.SETTLE_REVERSALS(SETTLE_REVERSALS), .ENTRY_STEP(ENTRY_STEP), .PROPORTIONAL(PROPORTIONAL),
+                 .LEAD_QUARTERS(LEAD_QUARTERS), .MAIN_LEAD(MAIN_LEAD), .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .GROW_UNITS(GROW_UNITS),
+                 .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN)) dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
+    pavdo_analog plant (.clk, .en, .main_on, .dither_on, .up);
+
+    // Case settings
+    string corner = "tt";
+    string bench = "steady";
+    real   load_ma = 1.0;
+    real   load_ohm = 0.0;
+    real   fin = 1e6;
+    real   ripple_v = 0.030;
+    real   supply;
+    real   stop_ns, window_start, window_stop, step_ns;
+
+    // Measurements over the window
+    real   sum_v = 0.0, sum_vin_cos = 0.0, sum_vin_sin = 0.0, sum_out_cos = 0.0, sum_out_sin = 0.0;
+    real   v_min = 10.0, v_max = -10.0;
+    real   samples = 0.0, fine_samples = 0.0;
+    real   pre_sum = 0.0, pre_samples = 0.0, after_min = 10.0;
+    real   last_outside_ns = 0.0;
+    real   band_center = 1.0;
+    int    longest_run = 0, run = 0, main_moves = 0, max_step = 0;
+    int    cycles_to_main = -1;
+    real   deviation_max = 0.0;
+    real   trace_v [$];
+
+    function automatic real magnitude(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic void corner_values(string name);
+        // Unit switch fitted to the switch_iv bench (triode, VOUT 0.90 to 1.05 V), decap bench
+        // capacitance and the divider's rppd corner
+        case (name)
+            "tt":      begin supply = 1.2; plant.beta = 2.00e-3; plant.threshold = 0.572;
+                             plant.capacitance = 200e-12; plant.divider_res = 200e3; end
+            "ss_hot":  begin supply = 1.1; plant.beta = 1.63e-3; plant.threshold = 0.549;
+                             plant.capacitance = 220e-12; plant.divider_res = 220e3; end
+            "ss_cold": begin supply = 1.1; plant.beta = 2.39e-3; plant.threshold = 0.608;
+                             plant.capacitance = 220e-12; plant.divider_res = 220e3; end
+            "ff_cold": begin supply = 1.3; plant.beta = 2.41e-3; plant.threshold = 0.575;
+                             plant.capacitance = 180e-12; plant.divider_res = 180e3; end
+            default:   $fatal(1, "unknown corner %s", name);
+        endcase
+    endfunction
+
+    initial begin
+        void'($value$plusargs("corner=%s", corner));
+        void'($value$plusargs("bench=%s", bench));
+        void'($value$plusargs("load_ma=%f", load_ma));
+        void'($value$plusargs("load_ohm=%f", load_ohm));
+        void'($value$plusargs("fin=%f", fin));
+        void'($value$plusargs("offset=%f", plant.offset));
+        corner_values(corner);
+        plant.vin = supply;
+
+        step_ns = 5000.0;
+        case (bench)
+            "steady":  begin window_start = ENABLE_NS + 4000.0; window_stop = ENABLE_NS + 6000.0; end
+            "startup": begin window_start = ENABLE_NS + 4000.0; window_stop = ENABLE_NS + 5000.0; end
+            "load_step": begin window_start = step_ns - 1000.0; window_stop = step_ns + 3000.0;
+                               load_ma = 0.5; end
+            "psrr":    begin window_start = 4000.0; window_stop = 4000.0 + 4.0 * 1e9 / fin *
+                                                  $ceil(fin * 1e-6); end
+            default:   $fatal(1, "unknown bench %s", bench);
+        endcase
+        stop_ns = window_stop;
+        plant.load_current = load_ma * 1e-3;
+
+        #(ENABLE_NS) en = 1'b1;
+    end
+
+    // Sampler
+    initial begin
+        real t, angle;
+        forever begin
+            #(SAMPLE_NS);
+            t = $realtime;
+
+            if (bench == "psrr")
+                plant.vin = supply + ripple_v * $sin(2.0 * 3.141592653589793 * fin * t * 1e-9);
+            if (load_ohm > 0.0)
+                plant.load_current = plant.vout / load_ohm;
+            if (bench == "load_step" && t >= step_ns)
+                plant.load_current = (t >= step_ns + 1.0) ? 0.75e-3 : 0.5e-3 + 0.25e-3 * (t - step_ns);
+
+            if (bench == "startup" || bench == "load_step") begin
+                if (bench == "load_step" && t < step_ns) begin
+                    if (t >= window_start) begin pre_sum += plant.vout; pre_samples += 1.0; end
+                end else if (bench == "load_step") begin
+                    band_center = pre_sum / pre_samples;
+                    if (plant.vout < after_min) after_min = plant.vout;
+                    if (magnitude(plant.vout - band_center) > 0.015) last_outside_ns = t;
+                end else if (t > ENABLE_NS && magnitude(plant.vout - 1.0) > 0.015) last_outside_ns = t;
+            end
+
+            if (t >= window_start && t < window_stop) begin
+                samples += 1.0;
+                sum_v += plant.vout;
+                if (plant.vout < v_min) v_min = plant.vout;
+                if (plant.vout > v_max) v_max = plant.vout;
+                if (fine) fine_samples += 1.0;
+                angle = 2.0 * 3.141592653589793 * fin * t * 1e-9;
+                sum_vin_cos += plant.vin * $cos(angle);
+                sum_vin_sin += plant.vin * $sin(angle);
+                sum_out_cos += plant.vout * $cos(angle);
+                sum_out_sin += plant.vout * $sin(angle);
+                trace_v.push_back(plant.vout);
+            end
+
+            if (t >= stop_ns) begin
+                report();
+                $finish;
+            end
+        end
+    end
+
+    // Decision runs and main-array moves, seen by the controller
+    logic [31:0] last_main = '0;
+    logic        last_up = 1'b0;
+
+    int trace_file = 0;
+    string trace_name;
+    initial if ($value$plusargs("trace=%s", trace_name)) trace_file = $fopen(trace_name, "w");
+
+    always @(negedge clk_ctrl) begin
+        #0.01;
+        if (trace_file != 0)
+            $fdisplay(trace_file, "%.2f %.5f %0d %0d %0d %0d %0d %0d", $realtime, plant.vout, dut.decision,
+                      fine, int'(dut.code[13:8]), int'(dut.code[7:0]), int'(dut.step), int'(dut.run_length));
+        if ($realtime >= window_start && $realtime < window_stop) begin
+            if (dut.decision == last_up) run++;
+            else run = 1;
+            if (run > longest_run) longest_run = run;
+            if (main_on != last_main) main_moves++;
+            if (fine && int'(dut.step) > max_step) max_step = int'(dut.step);
+        end
+        if (bench == "load_step" && $realtime > step_ns && cycles_to_main < 0 && main_on != last_main)
+            cycles_to_main = int'(($realtime - step_ns) / PERIOD_NS);
+        last_up = dut.decision;
+        last_main = main_on;
+    end
+
+    task automatic report();
+        real mean, vin_tone, out_tone;
+        mean = sum_v / samples;
+        foreach (trace_v[i])
+            if (magnitude(trace_v[i] - mean) > deviation_max) deviation_max = magnitude(trace_v[i] - mean);
+        $display("corner = %s", corner);
+        $display("bench = %s", bench);
+        $display("vout_v = %.5f", mean);
+        $display("vout_error_mv = %.2f", (mean - 1.0) * 1e3);
+        $display("ripple_mv = %.2f", (v_max - v_min) * 1e3);
+        $display("fine_pct = %.1f", 100.0 * fine_samples / samples);
+        $display("longest_run = %0d", longest_run);
+        $display("max_fine_step = %0d", max_step);
+        $display("main_moves = %0d", main_moves);
+        case (bench)
+            "startup": begin
+                $display("settle_us = %.3f", (last_outside_ns - ENABLE_NS) * 1e-3);
+            end
+            "load_step": begin
+                $display("undershoot_mv = %.2f", (band_center - after_min) * 1e3);
+                $display("recovery_us = %.3f", (last_outside_ns - step_ns) * 1e-3);
+                $display("cycles_to_main = %0d", cycles_to_main);
+            end
+            "psrr": begin
+                vin_tone = 2.0 * $sqrt(sum_vin_cos ** 2 + sum_vin_sin ** 2) / samples;
+                out_tone = 2.0 * $sqrt(sum_out_cos ** 2 + sum_out_sin ** 2) / samples;
+                $display("vin_tone_mv = %.3f", vin_tone * 1e3);
+                $display("vout_tone_mv = %.3f", out_tone * 1e3);
+                $display("rejection_db = %.2f", 20.0 * $log10(vin_tone / out_tone));
+                $display("deviation_mv = %.2f", deviation_max * 1e3);
+            end
+            default: ;
+        endcase
+    endtask
+
+endmodule

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Loop-model sweep: the controller RTL around the real-number plant, over corners, loads and benches."""
+import argparse
+import itertools
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["rtl/controller.sv", "model/pavdo_analog.sv", "model/loop_bench.sv"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+LOADS = [0.1, 0.5, 1.0, 2.0]
+
+# Limits the sweep is judged by: the specification's rows, with the systematic error budget
+LIMITS = {
+    "vout_error_mv": 8.0,
+    "ripple_mv": 10.0,
+    "undershoot_mv": 200.0,
+    "recovery_us": 2.0,
+    "settle_us": 3.0,
+}
+REJECTION_DB = 15.0
+
+
+def build(parameters, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "loop_bench"
+    overrides = [f"-G{name}={value}" for name, value in sorted(parameters.items())]
+    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-WIDTH",
+               "-Wno-TIMESCALEMOD", "--Mdir", str(folder / "obj"), "--top-module", "loop_bench",
+               "-o", str(binary.resolve()), *overrides, *SOURCES]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not binary.exists():
+        sys.exit(f"verilator failed:\n{result.stdout}\n{result.stderr}")
+    return binary
+
+
+def run_case(binary, case):
+    arguments = [f"+{key}={value}" for key, value in case.items()]
+    result = subprocess.run([str(binary), *arguments], capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"loop model failed for {case}:\n{result.stderr}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line and not line.startswith("-"):
+            name, value = line.split(" = ", 1)
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                figures[name.strip()] = value.strip()
+    return figures
+
+
+def cases():
+    for corner in CORNERS:
+        for load in LOADS:
+            yield {"corner": corner, "bench": "steady", "load_ma": load}
+        yield {"corner": corner, "bench": "load_step"}
+        yield {"corner": corner, "bench": "psrr", "load_ma": 1.0, "fin": 1e6}
+        yield {"corner": corner, "bench": "startup", "load_ohm": 500}
+    # Start-up into the lightest load at the strongest corner
+    yield {"corner": "ff_cold", "bench": "startup", "load_ma": 0.1}
+
+
+def misses(case, figures):
+    found = []
+    bench = case["bench"]
+    if bench == "steady":
+        if abs(figures["vout_error_mv"]) > LIMITS["vout_error_mv"]:
+            found.append("error")
+        if figures["ripple_mv"] > LIMITS["ripple_mv"]:
+            found.append("ripple")
+    elif bench == "load_step":
+        if figures["undershoot_mv"] > LIMITS["undershoot_mv"]:
+            found.append("undershoot")
+        if figures["recovery_us"] > LIMITS["recovery_us"]:
+            found.append("recovery")
+    elif bench == "psrr":
+        if figures["rejection_db"] < REJECTION_DB:
+            found.append("rejection")
+    elif bench == "startup":
+        if figures["settle_us"] > LIMITS["settle_us"]:
+            found.append("settle")
+    return found
+
+
+def evaluate(parameters, folder, jobs):
+    binary = build(parameters, folder)
+    case_list = list(cases())
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda case: run_case(binary, case), case_list))
+    return list(zip(case_list, results))
+
+
+def describe(case, figures):
+    bench = case["bench"]
+    load = case.get("load_ma", "")
+    if "load_ohm" in case:
+        load = f"{1.0 / case['load_ohm'] * 1e3:.1f} (R)"
+    keys = {
+        "steady": ["vout_error_mv", "ripple_mv", "fine_pct", "longest_run", "max_fine_step"],
+        "load_step": ["undershoot_mv", "recovery_us", "cycles_to_main"],
+        "psrr": ["rejection_db", "vout_tone_mv", "deviation_mv"],
+        "startup": ["settle_us", "vout_error_mv"],
+    }[bench]
+    text = ", ".join(f"{key} {figures[key]:g}" for key in keys if key in figures)
+    return case["corner"], bench, str(load), text
+
+
+def table(rows):
+    header = ("corner", "bench", "load mA", "figures", "misses")
+    widths = [max(len(str(row[i])) for row in rows + [header]) for i in range(len(header))]
+    line = "  ".join("=" * width for width in widths)
+    out = [line, "  ".join(h.ljust(w) for h, w in zip(header, widths)), line]
+    out += ["  ".join(str(cell).ljust(w) for cell, w in zip(row, widths)) for row in rows]
+    out.append(line)
+    return "\n".join(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="controller parameter override")
+    parser.add_argument("--grid", action="append", default=[], metavar="NAME=V1,V2",
+                        help="search these values and rank the sets by their misses")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", help="write the table of the single set here")
+    parser.add_argument("--work", default="build/model")
+    args = parser.parse_args()
+
+    base = dict(item.split("=", 1) for item in args.set)
+    grid = [(name, values.split(",")) for name, values in (item.split("=", 1) for item in args.grid)]
+    combos = [dict(zip([name for name, _ in grid], values))
+              for values in itertools.product(*[values for _, values in grid])] or [{}]
+
+    ranking = []
+    for combo in combos:
+        parameters = {**base, **combo}
+        tag = "_".join(f"{k}{v}" for k, v in sorted(parameters.items())) or "default"
+        results = evaluate(parameters, ROOT / args.work / tag, args.jobs)
+        rows = [(*describe(case, figures), " ".join(misses(case, figures))) for case, figures in results]
+        count = sum(len(misses(case, figures)) for case, figures in results)
+        ranking.append((count, tag))
+        if len(combos) == 1:
+            text = table(rows)
+            print(text)
+            print(f"misses = {count}")
+            if args.out:
+                Path(args.out).write_text(text + "\n")
+        else:
+            print(f"{count:3d} misses  {tag}", flush=True)
+
+    if len(combos) > 1:
+        print("best:", sorted(ranking)[:5])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

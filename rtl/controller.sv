@@ -1,0 +1,194 @@
+// Loop controller of the PAVDO digital LDO.
+// One comparator decision a cycle steps the code C = 256*n + f by a whole unit in main mode, or by a
+// fine step that halves at every reversal once the main array has settled. The applied code adds a
+// proportional term P*d to C, which gives the loop the phase lead it needs against the output pole.
+// The integer part drives a thermometer shift register of unit switches, the top three bits of the
+// fraction select dither cells, and a first-order sigma-delta on the lower five bits toggles the eighth.
+module controller #(
+    parameter int SETTLE_REVERSALS = 1,    // reversals in main mode before fine mode
+    parameter int ENTRY_STEP       = 128,   // fine step on entry, one dither cell
+    parameter int PROPORTIONAL     = 4,    // least proportional term, LSB
+    parameter int LEAD_QUARTERS    = 8,    // proportional term in quarters of the step
+    parameter int MAIN_LEAD        = 128,  // proportional term in main mode, LSB
+    parameter int HALVE_RUN        = 4,    // a reversal halves the step only after two runs this short
+    parameter int GROW_RUN         = 6,    // equal decisions before the fine step grows
+    parameter int GROW_UNITS       = 2,    // least units on for the fine step to grow
+    parameter int MAX_FINE_STEP    = 64,   // growth cap, below one unit
+    parameter int EXIT_RUN         = 12    // R, equal decisions that return to main mode
+) (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        up,
+    output logic [31:0] main_on,
+    output logic [7:0]  dither_on,
+    output logic        fine
+);
+
+    localparam int UNIT = 256;
+    localparam int CODE_MAX = 32 * UNIT + 255;
+
+    // Reset synchroniser
+    // EN low clears everything at once; its release waits two clock edges.
+    logic [1:0] enable_sync;
+    logic       running;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en) enable_sync <= 2'b00;
+        else     enable_sync <= {enable_sync[0], 1'b1};
+
+    assign running = enable_sync[1];
+
+    // Decision register
+    // The latch output is captured by this one flop only, half a cycle after the comparator
+    // fires, and the state follows on the falling edge. A late decision then reaches every
+    // state flop with one value.
+    logic decision;
+
+    always_ff @(posedge clk or negedge running)
+        if (!running) decision <= 1'b0;
+        else          decision <= up;
+
+    // State
+    logic [13:0] code;
+    logic [5:0]  shown_units;
+    logic        last_decision;
+    logic        fine_mode;
+    logic [1:0]  reversals;
+    logic [7:0]  step;
+    logic [4:0]  run_length;
+    logic [4:0]  last_run;
+    logic [4:0]  delta_sigma;
+
+    // Mode and step
+    logic       reversal, clamped;
+    logic [7:0] next_step;
+    logic [4:0] next_run;
+    logic       next_fine;
+    logic [1:0] next_reversals;
+    logic [8:0] step_size;
+
+    assign reversal = decision != last_decision;
+
+    // Decisions against a clamp count neither as reversals nor toward a run
+    assign clamped = decision ? (code == 14'(CODE_MAX)) : (code == 14'd0);
+
+    always_comb begin
+        next_step      = step;
+        next_run       = run_length;
+        next_fine      = fine_mode;
+        next_reversals = reversals;
+
+        if (clamped) begin
+            // hold
+        end else if (reversal) begin
+            next_run = 5'd1;
+            if (fine_mode) begin
+                // A trend has long runs one way, so only two short runs in a row halve the step
+                if (run_length <= 5'(HALVE_RUN) && last_run <= 5'(HALVE_RUN) && step > 8'd1)
+                    next_step = step >> 1;
+            end else if (int'(reversals) + 1 >= SETTLE_REVERSALS) begin
+                next_fine      = 1'b1;
+                next_step      = 8'(ENTRY_STEP);
+                next_reversals = 2'd0;
+            end else begin
+                next_reversals = reversals + 2'd1;
+            end
+        end else begin
+            next_run = (run_length < 5'(EXIT_RUN)) ? run_length + 5'd1 : run_length;
+            // Settled runs are long below two units on, where the output pole is slow, so the step
+            // grows only above that.
+            if (fine_mode && next_run >= 5'(GROW_RUN) && int'(code[13:8]) >= GROW_UNITS
+                    && step < 8'(MAX_FINE_STEP))
+                next_step = step << 1;
+            if (fine_mode && next_run >= 5'(EXIT_RUN)) begin
+                // Back to main mode; this decision already steps a whole unit
+                next_fine      = 1'b0;
+                next_reversals = 2'd0;
+                next_run       = 5'd0;
+            end
+        end
+
+        step_size = next_fine ? {1'b0, next_step} : 9'(UNIT);
+    end
+
+    // Saturating step on the whole code
+    logic [13:0] next_code;
+
+    always_comb
+        if (decision)
+            next_code = (int'(code) + int'(step_size) > CODE_MAX) ? 14'(CODE_MAX) : code + 14'(step_size);
+        else
+            next_code = (code < 14'(step_size)) ? 14'd0 : code - 14'(step_size);
+
+    // Applied code with the proportional term
+    logic [9:0]  lead;
+    logic [13:0] applied;
+    logic [5:0]  applied_units;
+    logic [7:0]  applied_fraction;
+    logic [5:0]  sigma_sum;
+
+    always_comb begin
+        if (!next_fine)
+            lead = 10'(MAIN_LEAD);
+        else if (int'(next_step) * LEAD_QUARTERS / 4 > PROPORTIONAL)
+            lead = 10'(int'(next_step) * LEAD_QUARTERS / 4);
+        else
+            lead = 10'(PROPORTIONAL);
+
+        if (decision)
+            applied = (int'(next_code) + int'(lead) > CODE_MAX) ? 14'(CODE_MAX) : next_code + 14'(lead);
+        else
+            applied = (int'(next_code) < int'(lead)) ? 14'd0 : next_code - 14'(lead);
+
+        applied_units    = applied[13:8];
+        applied_fraction = applied[7:0];
+        sigma_sum        = {1'b0, delta_sigma} + {1'b0, applied_fraction[4:0]};
+    end
+
+    // Registers, on the falling edge
+    always_ff @(negedge clk or negedge running) begin
+        if (!running) begin
+            code          <= '0;
+            shown_units   <= '0;
+            last_decision <= 1'b1;
+            fine_mode     <= 1'b0;
+            reversals     <= '0;
+            step          <= 8'(ENTRY_STEP);
+            run_length    <= '0;
+            last_run      <= '0;
+            delta_sigma   <= '0;
+            main_on       <= '0;
+            dither_on     <= '0;
+        end else begin
+            code        <= next_code;
+            if (!clamped) last_decision <= decision;
+            fine_mode   <= next_fine;
+            reversals   <= next_reversals;
+            step        <= next_step;
+            run_length  <= next_run;
+            if (reversal && !clamped) last_run <= run_length;
+            delta_sigma <= sigma_sum[4:0];
+
+            // Thermometer shift register of the main array, up to two places a cycle
+            if (applied_units >= shown_units + 6'd2) begin
+                main_on <= {main_on[29:0], 2'b11};
+                shown_units <= shown_units + 6'd2;
+            end else if (applied_units > shown_units) begin
+                main_on <= {main_on[30:0], 1'b1};
+                shown_units <= shown_units + 6'd1;
+            end else if (applied_units + 6'd2 <= shown_units) begin
+                main_on <= {2'b00, main_on[31:2]};
+                shown_units <= shown_units - 6'd2;
+            end else if (applied_units < shown_units) begin
+                main_on <= {1'b0, main_on[31:1]};
+                shown_units <= shown_units - 6'd1;
+            end
+
+            dither_on[6:0] <= 7'((8'd1 << applied_fraction[7:5]) - 8'd1);
+            dither_on[7]   <= sigma_sum[5];
+        end
+    end
+
+    assign fine = fine_mode;
+
+endmodule

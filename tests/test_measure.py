@@ -1,0 +1,254 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TOOLS = Path(__file__).resolve().parents[1] / "tools"
+# tools/wave.py shadows the standard library's wave module, so tools goes first on the path
+sys.path.insert(0, str(TOOLS))
+import measure  # noqa: E402
+
+
+def write_wave(path, time, **columns):
+    names = ["time", *columns]
+    table = np.column_stack([time, *columns.values()])
+    lines = ["".join(f" {name:<20}" for name in names)]
+    lines += ["".join(f" {value: .13e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(capsys, path, *arguments):
+    code = measure.main([*arguments, "--file", str(path)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+def steps(*points):
+    """Piecewise-linear waveform through (time, value) corners, sampled every 1 ns."""
+    corners, values = zip(*points)
+    # round to 1 fs so that a grid point and a corner cannot fall a few ulp apart
+    time = np.unique(np.round(np.concatenate((np.arange(0, corners[-1], 1e-9), corners)), 15))
+    return time, np.interp(time, corners, values)
+
+
+# Option values
+
+@pytest.mark.parametrize("text, value", [
+    ("4u", 4e-6), ("200n", 200e-9), ("1e-6", 1e-6), ("15m", 15e-3),
+    ("200p", 200e-12), ("1meg", 1e6), ("1.0", 1.0), ("15mV", 15e-3), ("5us", 5e-6)])
+def test_spice_numbers(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+def test_bad_option_fails(tmp_path):
+    time, vout = steps((0, 1.0), (10e-6, 1.0))
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout)
+    with pytest.raises(SystemExit) as raised:
+        measure.main(["load_step", "--step", "five", "--file", str(path)])
+    assert raised.value.code != 0
+
+
+# steady
+
+def test_steady(tmp_path, capsys):
+    sample = np.arange(20000)
+    time = sample * 0.5e-9
+    # en starts high and drops before the real enable at 1 us
+    en = np.where((time < 0.3e-6) | (time >= 1e-6), 1.2, 0.0)
+    inside = (time >= 4.9e-6) & (time <= 7.1e-6)
+    vout = np.where(inside, 1.0 + 2e-3 * np.sin(2 * math.pi * 50e6 * time), 0.8)
+    fine = np.where(sample % 40 < 10, 1.2, 0.0)
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en, fine=fine)
+
+    code, figures, _ = run(capsys, path, "steady", "--window", "4u:6u")
+    assert code == 0
+    assert figures["vout_v"] == pytest.approx(1.0, abs=1e-5)
+    assert figures["ripple_mv"] == pytest.approx(4.0, rel=0.01)
+    assert figures["fine_pct"] == pytest.approx(25.0, abs=0.1)
+
+
+# load_range
+
+@pytest.mark.parametrize("levels", [(1.012, 0.980, 1.005), (0.980, 1.012, 1.005),
+                                    (0.988, 1.020, 0.995), (1.020, 0.988, 0.995)])
+def test_load_range_takes_the_worst_window(tmp_path, capsys, levels):
+    first, second, third = levels
+    time, vout = steps((0, 1.0), (3e-6, first), (4e-6, first), (5e-6, second),
+                       (7e-6, second), (8e-6, third), (10e-6, third))
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout)
+
+    code, figures, _ = run(capsys, path, "load_range", "--windows", "3u:4u,5u:7u,8u:10u", "--target", "1.0")
+    assert code == 0
+    assert figures["vout_error_mv"] == pytest.approx(20.0)
+    assert [figures[f"vout_mean_v_{number}"] for number in (1, 2, 3)] == pytest.approx(levels)
+
+
+# load_step
+
+def test_load_step(tmp_path, capsys):
+    # 1.002 V before the step, 100 mV dip, back by 6 us, one late excursion at 8 us
+    time, vout = steps((0, 1.002), (5e-6, 1.002), (5.1e-6, 0.902), (6e-6, 1.002),
+                       (8e-6, 1.002), (8.05e-6, 1.030), (8.1e-6, 1.002), (10e-6, 1.002))
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout)
+
+    code, figures, _ = run(capsys, path, "load_step", "--step", "5u", "--band", "15m", "--before", "1u")
+    assert code == 0
+    assert figures["undershoot_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["recovery_us"] == pytest.approx(3.05 + 0.05 * 13 / 28, abs=1e-5)
+
+
+def test_load_step_not_recovered(tmp_path, capsys):
+    time, vout = steps((0, 1.0), (5e-6, 1.0), (5.1e-6, 0.9), (10e-6, 0.95))
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout)
+
+    code, figures, errors = run(capsys, path, "load_step")
+    assert code == 0
+    assert figures["undershoot_mv"] == pytest.approx(100.0)
+    assert "recovery_us" not in figures
+    assert "recovery_us not measured" in errors
+
+
+# psrr
+
+def psrr_wave(path, vin_tone, vout_tone):
+    random = np.random.default_rng(3)
+    time = np.concatenate(([0.0], np.cumsum(random.uniform(0.2e-9, 2e-9, 9500))))
+    time = time[time < 10.5e-6]
+    phase = 2 * math.pi * 1e6 * time
+    vin = 1.2 + vin_tone * np.sin(phase)
+    vout = 1.0 + vout_tone * np.sin(phase - 0.7) + 0.5e-3 * np.sin(2 * math.pi * 50e6 * time)
+    return write_wave(path, time, vin=vin, vout=vout)
+
+
+def test_psrr(tmp_path, capsys):
+    path = psrr_wave(tmp_path / "wave.dat", 30e-3, 3e-3)
+
+    code, figures, _ = run(capsys, path, "psrr", "--fin", "1e6", "--start", "4u")
+    assert code == 0
+    assert figures["vin_tone_mv"] == pytest.approx(30.0, rel=0.01)
+    assert figures["vout_tone_mv"] == pytest.approx(3.0, rel=0.01)
+    assert figures["rejection_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["deviation_mv"] == pytest.approx(3.5, rel=0.02)
+
+
+def test_psrr_gain_is_negative_rejection(tmp_path, capsys):
+    path = psrr_wave(tmp_path / "wave.dat", 30e-3, 60e-3)
+    assert run(capsys, path, "psrr")[1]["rejection_db"] == pytest.approx(-6.02, abs=0.1)
+
+    # the same record with vin and vout swapped
+    text = path.read_text().splitlines()
+    text[0] = text[0].replace("vin", "tmp").replace("vout", "vin").replace("tmp", "vout")
+    path.write_text("\n".join(text) + "\n")
+    assert run(capsys, path, "psrr")[1]["rejection_db"] == pytest.approx(6.02, abs=0.1)
+
+
+# startup
+
+@pytest.mark.parametrize("final", [1.004, 0.996])
+def test_startup(tmp_path, capsys, final):
+    # false falling edge at 0.2 us, enable at 1 us, ramp, one late dip at 4 us
+    time, vout = steps((0, 0.0), (1e-6, 0.0), (2e-6, 1.0), (4e-6, 1.0), (4.05e-6, 0.97),
+                       (4.1e-6, 1.0), (8e-6, final), (10e-6, final))
+    en = np.interp(time, [0, 0.2e-6, 0.201e-6, 0.999e-6, 1.001e-6], [1.2, 1.2, 0.0, 0.0, 1.2])
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en)
+
+    code, figures, _ = run(capsys, path, "startup", "--target", "1.0", "--band", "15m", "--last", "1u")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(3.075, abs=1e-5)
+    assert figures["settled_error_mv"] == pytest.approx(1e3 * (final - 1.0))
+
+
+def test_startup_not_settled(tmp_path, capsys):
+    time, vout = steps((0, 0.0), (1e-6, 0.0), (10e-6, 0.9))
+    en = np.where(time >= 1e-6, 1.2, 0.0)
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en)
+
+    code, figures, errors = run(capsys, path, "startup")
+    assert code == 0
+    assert "settle_us" not in figures and "settle_us not measured" in errors
+    assert "settled_error_mv" in figures
+
+
+# quiescent
+
+@pytest.mark.parametrize("static", [0.0, 12e-6])
+def test_quiescent_removes_the_output_charge(tmp_path, capsys, static):
+    # vout rises 0.1 V over the window, so 200 pF takes 10 uA
+    time, vout = steps((0, 0.0), (1e-6, 0.0), (5e-6, 0.9), (7e-6, 1.0), (10e-6, 1.0))
+    en = np.where(time >= 1e-6, 1.2, 0.0)
+    iload = np.full_like(time, 1e-3)
+    ivin = iload + 200e-12 * np.gradient(vout, time) + static / 3
+    ivdda = np.full_like(time, 2 * static / 3)
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en, ivin=ivin, ivdda=ivdda, iload=iload)
+
+    code, figures, _ = run(capsys, path, "quiescent", "--window", "4u:6u", "--cout", "200p")
+    assert code == 0
+    assert figures["analog_iq_ua"] == pytest.approx(1e6 * static, abs=0.1)
+
+
+# bad input through the command line
+
+GOOD = "time vout en\n0 0 0\n1e-6 1 1.2\n2e-6 1 1.2\n"
+
+BAD = {
+    "missing file": None,
+    "empty": "",
+    "blank lines": "\n\n",
+    "no header": "0 0 0\n1e-6 1 1.2\n2e-6 1 1.2\n",
+    "header only": "time vout en\n",
+    "one row": "time vout en\n0 0 0\n",
+    "missing column": "time vout\n0 0\n1e-6 1\n2e-6 1\n",
+    "short row": "time vout en\n0 0 0\n1e-6 1\n2e-6 1 1.2\n",
+    "not a number": "time vout en\n0 0 0\n1e-6 1.0x 1.2\n2e-6 1 1.2\n",
+    "nan": "time vout en\n0 0 0\n1e-6 nan 1.2\n2e-6 1 1.2\n",
+    "repeated time": "time vout en\n0 0 0\n1e-6 1 1.2\n1e-6 1 1.2\n2e-6 1 1.2\n",
+    "time going back": "time vout en\n0 0 0\n1e-6 1 1.2\n0.5e-6 1 1.2\n2e-6 1 1.2\n",
+    "en never rises": "time vout en\n0 0 1.2\n1e-6 1 0\n2e-6 1 0\n",
+}
+
+
+def start_cli(directory, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(directory))
+    return subprocess.Popen([sys.executable, str(TOOLS / "measure.py"), *arguments], env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def finish(process):
+    output, errors = process.communicate(timeout=60)
+    return process.returncode, output, errors
+
+
+def test_cli_reads_signoff_dir(tmp_path):
+    (tmp_path / "wave.dat").write_text(GOOD)
+    code, output, errors = finish(start_cli(tmp_path, "startup", "--last", "1u"))
+    assert code == 0, errors
+    assert "settled_error_mv = 0\n" in output
+
+
+@pytest.fixture(scope="module")
+def bad_runs(tmp_path_factory):
+    # Start every case at once, because each run spends most of its time importing numpy.
+    processes = {}
+    for number, (case, text) in enumerate(BAD.items()):
+        folder = tmp_path_factory.mktemp(f"bad{number}")
+        if text is not None:
+            (folder / "wave.dat").write_text(text)
+        processes[case] = start_cli(folder, "startup")
+    return {case: finish(process) for case, process in processes.items()}
+
+
+@pytest.mark.parametrize("case", BAD)
+def test_cli_bad_input(bad_runs, case):
+    code, output, errors = bad_runs[case]
+    assert code != 0
+    assert output == ""
+    assert "wave.dat" in errors

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Sign-off figures of one PAVDO bench, read from its wave.dat."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import wave
+from fft import tone, whole_periods
+from wave import WaveError
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
+
+
+# Option values
+
+def spice_number(text):
+    """Number with an optional SPICE scale and unit (4u, 200n, 15mV, 1e-6)."""
+    match = NUMBER.fullmatch(text.strip().lower())
+    if not match:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
+def span(text):
+    parts = text.split(":")
+    if len(parts) != 2:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a window START:STOP")
+    start, stop = (spice_number(part) for part in parts)
+    if not stop > start:
+        raise argparse.ArgumentTypeError(f"window '{text}' does not end after it starts")
+    return start, stop
+
+
+def spans(text):
+    return [span(part) for part in text.split(",")]
+
+
+# Figures
+
+class Figures:
+    def __init__(self):
+        self.values = {}
+        self.missing = {}
+
+    def add(self, name, value, why=None):
+        if value is None or not math.isfinite(value):
+            self.missing[name] = why or "no finite value"
+        else:
+            self.values[name] = value
+
+
+def enable_time(data):
+    time, en = data["time"], data["en"]
+    if not en[-1] > 0:
+        raise WaveError(f"en ends at {en[-1]:.6g}, never asserted")
+    rise = wave.first_rise(time, en, en[-1] / 2)
+    if rise is None:
+        raise WaveError(f"en never rises through {en[-1] / 2:.6g}")
+    return rise
+
+
+def steady(data, options, figures):
+    time, vout = data["time"], data["vout"]
+    enable = enable_time(data)
+    start, stop = (enable + edge for edge in options.window)
+
+    figures.add("vout_v", wave.mean(time, vout, start, stop))
+    figures.add("ripple_mv", 1e3 * wave.peak_to_peak(time, vout, start, stop))
+    high = wave.time_above(time, data["fine"], data["en"][-1] / 2, start, stop)
+    figures.add("fine_pct", 100 * high / (stop - start))
+
+
+def load_range(data, options, figures):
+    time, vout = data["time"], data["vout"]
+    means = [wave.mean(time, vout, start, stop) for start, stop in options.windows]
+
+    figures.add("vout_error_mv", 1e3 * max(abs(mean - options.target) for mean in means))
+    for number, mean in enumerate(means, 1):
+        figures.add(f"vout_mean_v_{number}", mean)
+
+
+def load_step(data, options, figures):
+    time, vout = data["time"], data["vout"]
+    step, end = options.step, time[-1]
+    before = wave.mean(time, vout, step - options.before, step)
+
+    figures.add("undershoot_mv", 1e3 * (before - wave.minimum(time, vout, step, end)))
+    settled = wave.settle_time(time, vout, before, options.band, after=step)
+    figures.add("recovery_us", None if settled is None else 1e6 * (settled - step),
+                f"vout is still outside {before:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
+
+
+def psrr(data, options, figures):
+    time, vin, vout = data["time"], data["vin"], data["vout"]
+    start = options.start
+    _, stop = whole_periods(options.fin, start, time[-1])
+    vin_tone = tone(time, vin, options.fin, start, stop)
+    vout_tone = tone(time, vout, options.fin, start, stop)
+
+    figures.add("vin_tone_mv", 1e3 * vin_tone)
+    figures.add("vout_tone_mv", 1e3 * vout_tone)
+    if vin_tone > 0 and vout_tone > 0:
+        figures.add("rejection_db", 20 * math.log10(vin_tone / vout_tone))
+    else:
+        figures.add("rejection_db", None, "no tone on vin or vout")
+
+    centre = wave.mean(time, vout, start, stop)
+    figures.add("deviation_mv", 1e3 * np.max(np.abs(wave.window(time, vout, start, stop)[1] - centre)))
+
+
+def startup(data, options, figures):
+    time, vout = data["time"], data["vout"]
+    enable = enable_time(data)
+
+    settled = wave.settle_time(time, vout, options.target, options.band, after=enable)
+    figures.add("settle_us", None if settled is None else 1e6 * (settled - enable),
+                f"vout is still outside {options.target:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
+    last = wave.mean(time, vout, time[-1] - options.last, time[-1])
+    figures.add("settled_error_mv", 1e3 * (last - options.target))
+
+
+def quiescent(data, options, figures):
+    time, vout = data["time"], data["vout"]
+    enable = enable_time(data)
+    start, stop = (enable + edge for edge in options.window)
+
+    supply = wave.mean(time, data["ivin"] + data["ivdda"], start, stop)
+    load = wave.mean(time, data["iload"], start, stop)
+    # Part of the supply current charges the output capacitor while vout drifts,
+    # so take that charge out to leave the static current alone.
+    charge = options.cout * (wave.value_at(time, vout, stop) - wave.value_at(time, vout, start))
+    figures.add("analog_iq_ua", 1e6 * (supply - load - charge / (stop - start)))
+
+
+# bench: (function, columns, options as (flag, type, default, help))
+BENCHES = {
+    "steady": (steady, ("vout", "en", "fine"), [
+        ("--window", span, "4u:6u", "window relative to t_en")]),
+    "load_range": (load_range, ("vout",), [
+        ("--windows", spans, "3u:4u,6u:7u,9u:10u", "absolute windows, comma separated"),
+        ("--target", spice_number, "1.0", "target output voltage")]),
+    "load_step": (load_step, ("vout",), [
+        ("--step", spice_number, "5u", "absolute time of the load step"),
+        ("--band", spice_number, "15m", "recovery band around the pre-step mean"),
+        ("--before", spice_number, "1u", "length of the pre-step window")]),
+    "psrr": (psrr, ("vin", "vout"), [
+        ("--fin", spice_number, "1e6", "tone frequency"),
+        ("--start", spice_number, "4u", "absolute start of the window")]),
+    "startup": (startup, ("vout", "en"), [
+        ("--target", spice_number, "1.0", "target output voltage"),
+        ("--band", spice_number, "15m", "settling band around the target"),
+        ("--last", spice_number, "1u", "length of the final window")]),
+    "quiescent": (quiescent, ("vout", "en", "ivin", "ivdda", "iload"), [
+        ("--window", span, "4u:6u", "window relative to t_en"),
+        ("--cout", spice_number, "200p", "output capacitance")]),
+}
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--file", type=Path, help="wave file (default $SIGNOFF_DIR/wave.dat)")
+    top = argparse.ArgumentParser(prog="measure.py", description="Print the sign-off figures of a bench.")
+    benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
+    for name, (_, _, options) in BENCHES.items():
+        bench = benches.add_parser(name, parents=[common])
+        for flag, kind, default, about in options:
+            bench.add_argument(flag, type=kind, default=default, help=f"{about} (default {default})")
+    return top
+
+
+def main(argv=None):
+    top = parser()
+    options = top.parse_args(argv)
+    if options.file is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            top.error("give --file or set SIGNOFF_DIR")
+        options.file = Path(os.environ["SIGNOFF_DIR"]) / "wave.dat"
+    function, columns, _ = BENCHES[options.bench]
+
+    try:
+        data = wave.read(options.file)
+        wave.require(data, columns, str(options.file))
+    except WaveError as error:
+        print(f"measure.py {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    figures = Figures()
+    try:
+        function(data, options, figures)
+    except WaveError as error:
+        print(f"measure.py {options.bench}: {options.file}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.values.items():
+        print(f"{name} = {value:.6g}")
+    for name, why in figures.missing.items():
+        print(f"measure.py {options.bench}: {name} not measured, {why}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
