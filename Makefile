@@ -32,6 +32,7 @@ sim: $(COSIM)
 	done; exit $$status
 
 test:
+	verilator --lint-only -Wall $(RTL)
 	$(PYTHON) -m pytest -q tests
 
 loop-model:

@@ -20,6 +20,6 @@ Renable enable_source en 1k
 
 Xdut vin vdda vddd 0 vout vref clk en fine pavdo
 
-* XSPICE devices cut trtol to 1, which triples the time points at every clock edge for no
-* change in the waveforms, so both are set back to the default.
-.options method=gear reltol=1e-4 trtol=7 xtrtol=7
+* trtol stays at 1, where XSPICE puts it. At 3 or 7 about one full-circuit run in 45 stopped
+* with "timestep too small" while a near-metastable comparator decision regenerated.
+.options method=gear reltol=1e-4

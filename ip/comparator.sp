@@ -2,9 +2,10 @@
 .subckt comparator clk inp inn outp outn vdda vss
 
 * input pair
-* 8 um2 each gives about 2 mV sigma. Long and narrow to keep the drain capacitance low.
-XM1 dp inp tail vss sg13_lv_nmos w=2u l=4u ng=1
-XM2 dn inn tail vss sg13_lv_nmos w=2u l=4u ng=1
+* 8 um2 each gives about 2 mV sigma. The length is held to 2 um because the channel charge
+* that a longer pair draws from dp and dn at each evaluation lifted them above the supply.
+XM1 dp inp tail vss sg13_lv_nmos w=4u l=2u ng=1
+XM2 dn inn tail vss sg13_lv_nmos w=4u l=2u ng=1
 
 * tail switch
 * Kept weak on purpose. The slower tail holds the pair near threshold while it integrates,

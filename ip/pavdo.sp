@@ -6,6 +6,8 @@
 Xclock clk en clk_cmp clk_ctrl vdda vss clock_buffer
 Xcomparator clk_cmp vref fb set reset vdda vss comparator
 Xlatch set reset up up_b vdda vss sr_latch
+* wire to the controller and its capture flop input
+Cup up vss 3f
 Xdivider vout fb vss divider
 Xreference vref vss ref_filter
 
@@ -15,11 +17,14 @@ Xdither dither0 dither1 dither2 dither3 dither4 dither5 dither6 dither7 vin vout
 Xdecap vout vss decap
 
 * controller
-* Bridge delays are set to 0.2 ns, since the XSPICE default of 1 ns would add loop delay.
-Aclock_in [en up clk_ctrl] [en_d up_d clk_d] input_bridge
+* Every XSPICE delay is set, since the defaults of 1 ns would add loop delay. The input bridges
+* have none, because the flops behind them sample half a cycle after the latch resolves. The
+* controller's 0.2 ns stands for its clock-to-output delay, and the 0.2 ns output ramps drive
+* the switch drivers.
+Ainputs [en up clk_ctrl] [en_d up_d clk_d] input_bridge
 Acontroller [en_d up_d clk_d] [fine_d dither7_d dither6_d dither5_d dither4_d dither3_d dither2_d dither1_d dither0_d main31_d main30_d main29_d main28_d main27_d main26_d main25_d main24_d main23_d main22_d main21_d main20_d main19_d main18_d main17_d main16_d main15_d main14_d main13_d main12_d main11_d main10_d main9_d main8_d main7_d main6_d main5_d main4_d main3_d main2_d main1_d main0_d] controller_model
 Aoutputs [fine_d dither7_d dither6_d dither5_d dither4_d dither3_d dither2_d dither1_d dither0_d main31_d main30_d main29_d main28_d main27_d main26_d main25_d main24_d main23_d main22_d main21_d main20_d main19_d main18_d main17_d main16_d main15_d main14_d main13_d main12_d main11_d main10_d main9_d main8_d main7_d main6_d main5_d main4_d main3_d main2_d main1_d main0_d] [fine dither7 dither6 dither5 dither4 dither3 dither2 dither1 dither0 main31 main30 main29 main28 main27 main26 main25 main24 main23 main22 main21 main20 main19 main18 main17 main16 main15 main14 main13 main12 main11 main10 main9 main8 main7 main6 main5 main4 main3 main2 main1 main0] output_bridge
-.model input_bridge adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.2n fall_delay=0.2n)
+.model input_bridge adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0 fall_delay=0)
 .model output_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n)
-.model controller_model d_cosim (simulation="$ROOT/build/controller_cosim.so")
+.model controller_model d_cosim (simulation="$ROOT/build/controller_cosim.so" delay=0.2n)
 .ends pavdo

@@ -62,16 +62,20 @@ module loop_bench #(
 
     function automatic void corner_values(string name);
         // Unit switch fitted to the switch_iv bench (triode, VOUT 0.90 to 1.05 V), decap bench
-        // capacitance and the divider's rppd corner
+        // capacitance, the divider's rppd corner and the comparator_decision bench's delay at 1 mV
         case (name)
             "tt":      begin supply = 1.2; plant.beta = 2.00e-3; plant.threshold = 0.572;
-                             plant.capacitance = 200e-12; plant.divider_res = 200e3; end
+                             plant.capacitance = 200e-12; plant.divider_res = 200e3;
+                             plant.decision_ns = 2.2; end
             "ss_hot":  begin supply = 1.1; plant.beta = 1.63e-3; plant.threshold = 0.549;
-                             plant.capacitance = 220e-12; plant.divider_res = 220e3; end
+                             plant.capacitance = 220e-12; plant.divider_res = 220e3;
+                             plant.decision_ns = 3.6; end
             "ss_cold": begin supply = 1.1; plant.beta = 2.39e-3; plant.threshold = 0.608;
-                             plant.capacitance = 220e-12; plant.divider_res = 220e3; end
+                             plant.capacitance = 220e-12; plant.divider_res = 220e3;
+                             plant.decision_ns = 2.7; end
             "ff_cold": begin supply = 1.3; plant.beta = 2.41e-3; plant.threshold = 0.575;
-                             plant.capacitance = 180e-12; plant.divider_res = 180e3; end
+                             plant.capacitance = 180e-12; plant.divider_res = 180e3;
+                             plant.decision_ns = 1.5; end
             default:   $fatal(1, "unknown corner %s", name);
         endcase
     endfunction

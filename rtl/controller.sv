@@ -1,16 +1,16 @@
 // Loop controller of the PAVDO digital LDO.
-// One comparator decision a cycle steps the code C = 256*n + f by a whole unit in main mode, or by a
-// fine step that halves at every reversal once the main array has settled. The applied code adds a
-// proportional term P*d to C, which gives the loop the phase lead it needs against the output pole.
-// The integer part drives a thermometer shift register of unit switches, the top three bits of the
-// fraction select dither cells, and a first-order sigma-delta on the lower five bits toggles the eighth.
+// Each comparator decision steps the code C = 256*n + f, by a whole unit in main mode and by a fine
+// step once the main array has settled. The fine step halves after short runs and doubles on long ones,
+// and a run of EXIT_RUN equal decisions returns to main mode. The applied code adds a proportional term
+// for phase lead; n drives a thermometer of unit switches, f[7:5] selects dither cells and a first-order
+// sigma-delta on f[4:0] toggles the eighth.
 module controller #(
     parameter int SETTLE_REVERSALS = 1,    // reversals in main mode before fine mode
-    parameter int ENTRY_STEP       = 128,   // fine step on entry, one dither cell
+    parameter int ENTRY_STEP       = 128,  // fine step on entry, four dither cells
     parameter int PROPORTIONAL     = 4,    // least proportional term, LSB
-    parameter int LEAD_QUARTERS    = 8,    // proportional term in quarters of the step
+    parameter int LEAD_QUARTERS    = 12,   // proportional term in quarters of the step
     parameter int MAIN_LEAD        = 128,  // proportional term in main mode, LSB
-    parameter int HALVE_RUN        = 4,    // a reversal halves the step only after two runs this short
+    parameter int HALVE_RUN        = 4,    // longest run before a reversal that halves the step
     parameter int GROW_RUN         = 6,    // equal decisions before the fine step grows
     parameter int GROW_UNITS       = 2,    // least units on for the fine step to grow
     parameter int MAX_FINE_STEP    = 64,   // growth cap, below one unit
@@ -56,7 +56,6 @@ module controller #(
     logic [1:0]  reversals;
     logic [7:0]  step;
     logic [4:0]  run_length;
-    logic [4:0]  last_run;
     logic [4:0]  delta_sigma;
 
     // Mode and step
@@ -83,8 +82,8 @@ module controller #(
         end else if (reversal) begin
             next_run = 5'd1;
             if (fine_mode) begin
-                // A trend has long runs one way, so only two short runs in a row halve the step
-                if (run_length <= 5'(HALVE_RUN) && last_run <= 5'(HALVE_RUN) && step > 8'd1)
+                // A trend has long runs one way, so only a short run halves the step
+                if (run_length <= 5'(HALVE_RUN) && step > 8'd1)
                     next_step = step >> 1;
             end else if (int'(reversals) + 1 >= SETTLE_REVERSALS) begin
                 next_fine      = 1'b1;
@@ -155,7 +154,6 @@ module controller #(
             reversals     <= '0;
             step          <= 8'(ENTRY_STEP);
             run_length    <= '0;
-            last_run      <= '0;
             delta_sigma   <= '0;
             main_on       <= '0;
             dither_on     <= '0;
@@ -166,7 +164,6 @@ module controller #(
             reversals   <= next_reversals;
             step        <= next_step;
             run_length  <= next_run;
-            if (reversal && !clamped) last_run <= run_length;
             delta_sigma <= sigma_sum[4:0];
 
             // Thermometer shift register of the main array, up to two places a cycle

@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-# tools/wave.py shadows the standard library's wave module, so tools goes first on the path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from fft import tone  # noqa: E402
-from wave import WaveError  # noqa: E402
+from waveform import WaveError  # noqa: E402
 
 
 def sine(time, amplitude, frequency, phase=0.3):

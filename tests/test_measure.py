@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 TOOLS = Path(__file__).resolve().parents[1] / "tools"
-# tools/wave.py shadows the standard library's wave module, so tools goes first on the path
 sys.path.insert(0, str(TOOLS))
 import measure  # noqa: E402
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from wave import WaveError, window
+from waveform import WaveError, window
 
 
 def whole_periods(frequency, start, stop):

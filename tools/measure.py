@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-import wave
+import waveform
 from fft import tone, whole_periods
-from wave import WaveError
+from waveform import WaveError
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -61,7 +61,7 @@ def enable_time(data):
     time, en = data["time"], data["en"]
     if not en[-1] > 0:
         raise WaveError(f"en ends at {en[-1]:.6g}, never asserted")
-    rise = wave.first_rise(time, en, en[-1] / 2)
+    rise = waveform.first_rise(time, en, en[-1] / 2)
     if rise is None:
         raise WaveError(f"en never rises through {en[-1] / 2:.6g}")
     return rise
@@ -72,15 +72,15 @@ def steady(data, options, figures):
     enable = enable_time(data)
     start, stop = (enable + edge for edge in options.window)
 
-    figures.add("vout_v", wave.mean(time, vout, start, stop))
-    figures.add("ripple_mv", 1e3 * wave.peak_to_peak(time, vout, start, stop))
-    high = wave.time_above(time, data["fine"], data["en"][-1] / 2, start, stop)
+    figures.add("vout_v", waveform.mean(time, vout, start, stop))
+    figures.add("ripple_mv", 1e3 * waveform.peak_to_peak(time, vout, start, stop))
+    high = waveform.time_above(time, data["fine"], data["en"][-1] / 2, start, stop)
     figures.add("fine_pct", 100 * high / (stop - start))
 
 
 def load_range(data, options, figures):
     time, vout = data["time"], data["vout"]
-    means = [wave.mean(time, vout, start, stop) for start, stop in options.windows]
+    means = [waveform.mean(time, vout, start, stop) for start, stop in options.windows]
 
     figures.add("vout_error_mv", 1e3 * max(abs(mean - options.target) for mean in means))
     for number, mean in enumerate(means, 1):
@@ -90,10 +90,10 @@ def load_range(data, options, figures):
 def load_step(data, options, figures):
     time, vout = data["time"], data["vout"]
     step, end = options.step, time[-1]
-    before = wave.mean(time, vout, step - options.before, step)
+    before = waveform.mean(time, vout, step - options.before, step)
 
-    figures.add("undershoot_mv", 1e3 * (before - wave.minimum(time, vout, step, end)))
-    settled = wave.settle_time(time, vout, before, options.band, after=step)
+    figures.add("undershoot_mv", 1e3 * (before - waveform.minimum(time, vout, step, end)))
+    settled = waveform.settle_time(time, vout, before, options.band, after=step)
     figures.add("recovery_us", None if settled is None else 1e6 * (settled - step),
                 f"vout is still outside {before:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
 
@@ -112,18 +112,18 @@ def psrr(data, options, figures):
     else:
         figures.add("rejection_db", None, "no tone on vin or vout")
 
-    centre = wave.mean(time, vout, start, stop)
-    figures.add("deviation_mv", 1e3 * np.max(np.abs(wave.window(time, vout, start, stop)[1] - centre)))
+    centre = waveform.mean(time, vout, start, stop)
+    figures.add("deviation_mv", 1e3 * np.max(np.abs(waveform.window(time, vout, start, stop)[1] - centre)))
 
 
 def startup(data, options, figures):
     time, vout = data["time"], data["vout"]
     enable = enable_time(data)
 
-    settled = wave.settle_time(time, vout, options.target, options.band, after=enable)
+    settled = waveform.settle_time(time, vout, options.target, options.band, after=enable)
     figures.add("settle_us", None if settled is None else 1e6 * (settled - enable),
                 f"vout is still outside {options.target:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
-    last = wave.mean(time, vout, time[-1] - options.last, time[-1])
+    last = waveform.mean(time, vout, time[-1] - options.last, time[-1])
     figures.add("settled_error_mv", 1e3 * (last - options.target))
 
 
@@ -132,11 +132,11 @@ def quiescent(data, options, figures):
     enable = enable_time(data)
     start, stop = (enable + edge for edge in options.window)
 
-    supply = wave.mean(time, data["ivin"] + data["ivdda"], start, stop)
-    load = wave.mean(time, data["iload"], start, stop)
+    supply = waveform.mean(time, data["ivin"] + data["ivdda"], start, stop)
+    load = waveform.mean(time, data["iload"], start, stop)
     # Part of the supply current charges the output capacitor while vout drifts,
     # so take that charge out to leave the static current alone.
-    charge = options.cout * (wave.value_at(time, vout, stop) - wave.value_at(time, vout, start))
+    charge = options.cout * (waveform.value_at(time, vout, stop) - waveform.value_at(time, vout, start))
     figures.add("analog_iq_ua", 1e6 * (supply - load - charge / (stop - start)))
 
 
@@ -186,8 +186,8 @@ def main(argv=None):
     function, columns, _ = BENCHES[options.bench]
 
     try:
-        data = wave.read(options.file)
-        wave.require(data, columns, str(options.file))
+        data = waveform.read(options.file)
+        waveform.require(data, columns, str(options.file))
     except WaveError as error:
         print(f"measure.py {options.bench}: {error}", file=sys.stderr)
         return 1
