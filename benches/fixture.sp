@@ -20,6 +20,6 @@ Renable enable_source en 1k
 
 Xdut vin vdda vddd 0 vout vref clk en fine pavdo
 
-* trtol stays at 1, where XSPICE puts it. At 3 or 7 about one full-circuit run in 45 stopped
-* with "timestep too small" while a near-metastable comparator decision regenerated.
+* trtol stays at 1, where XSPICE puts it. At 7 about one run in seven, and at 3 one in 45,
+* stopped with "timestep too small" while a near-metastable comparator decision regenerated.
 .options method=gear reltol=1e-4

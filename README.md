@@ -26,11 +26,48 @@ of a unit, and the loop keeps tracking the rail.
 
 ## Results
 
-Schematic runs (`signoff run signoff/pavdo.toml`, the co-simulated controller on
-transistors) at the typical corner. The rows at the other corners, and every row not met,
-are in the sign-off report and in `signoff/pending`.
+Every figure below comes from `signoff run signoff/pavdo.toml` on the schematic, with the
+controller co-simulated and every analog block as transistors. "Worst" is the worst of the
+four corners (tt, ss_hot, ss_cold, ff_cold) and "where" names the corner that gave it. The
+mismatch row is ten fixed-seed samples at tt.
 
-RESULTS_TABLE
+| row | figure (bench) | limit | worst | where | status |
+|---|---|---|---|---|---|
+| function_typical | steady.vout_v | 0.97 to 1.03 V | 0.9994 V | tt | met |
+| function | steady.vout_v | 0.97 to 1.03 V | 0.9993 V | ff_cold | met |
+| accuracy | load_range.vout_error_mv | ≤ 30 mV | 1.7 mV | ff_cold | met |
+| accuracy_mismatch | load_range.vout_error_mv | ≤ 30 mV | 4.2 mV | tt, sample 3 | met |
+| ripple | steady.ripple_mv | ≤ 10 mV | 4.8 mV | ff_cold | met |
+| ripple_stretch | steady.ripple_mv | ≤ 5 mV | 4.8 mV | ff_cold | met (stretch) |
+| undershoot | load_step.undershoot_mv | ≤ 200 mV | 165 mV | ff_cold | met |
+| recovery | load_step.recovery_us | ≤ 2 µs | 0.94 µs | ff_cold | met |
+| rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 3.5 dB | ss_hot | open |
+| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.2 dB | ss_cold | missed (stretch) |
+| startup | startup.settle_us | ≤ 3 µs | 0.71 µs | ff_cold | met |
+| analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 10.7 µA | tt | met |
+| controller_current, model_agreement, controller_bench, reset_test, route_violations, setup_slack, hold_slack | | | | | open, not built |
+
+The project's own rows hold the budgets of the plan and two review cases:
+
+| row | figure (bench) | limit | worst | where | status |
+|---|---|---|---|---|---|
+| unit_current | switch_iv.unit_ua | ≥ 72 µA | 81.7 µA | ss_hot | met |
+| dither_ratio | switch_iv.unit_to_cell_ratio | 7.84 to 8.16 | 8.00 | all | met |
+| comparator_decision | comparator_decision.decision_ns | ≤ 5 ns | 3.6 ns | ss_hot | met |
+| comparator_current | comparator_decision.current_ua | ≤ 5 µA | 5.6 µA | ff_cold | open |
+| comparator_threshold | comparator_threshold.threshold_mv | ±4 mV | −1.0 mV | ff_cold | met |
+| kickback | comparator_threshold.kick_mv | ≤ 1 mV | 0.17 mV | ff_cold | met |
+| divider_ratio | divider.ratio_error_pct | ±0.2 % | 0.0001 % | all | met |
+| divider_current | divider.current_ua | ≤ 6 µA | 5.7 µA | ff_cold | met |
+| clock_duty | clock_buffer.duty_cmp_pct | 45 to 55 % | 50.1 % | ss_cold | met |
+| settled_error | startup.settled_error_mv | ±8 mV | −1.6 mV | ff_cold | met |
+| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 90.7 mV | ff_cold | open |
+| decision_capture, decision_logic_loads | decision_capture (synthesised RTL) | 1 flop, 0 gates | 1, 0 | | met |
+
+The whole regulator regulates at every corner. Rail rejection is the open risk of the plan:
+the loop's latency of about 30 ns limits it to roughly 13 dB at 1 MHz even with ideal
+tracking, and the present control law reaches 3.5 to 8.5 dB. Everything open is listed with
+its figure and reason in `signoff/pending`.
 
 ## Use
 
@@ -55,7 +92,13 @@ Other targets are `make loop-model` (the controller RTL around a real-valued pla
 corners and loads, writing the table of the loop-model document) and `make lock` (copies
 the locked limits).
 
-Runtime: RUNTIME_TEXT
+Runtime: one full-circuit run costs 38 CPU-seconds per simulated microsecond at tt (steady,
+6.3 µs in 241 s on one idle core), against the plan's budget of 20. The time goes into about
+210 time points in each 20 ns clock cycle, which the clock edges, the comparator's
+regeneration and the controller's 41 output ramps force, at about 3.6 ms each. The solver's
+truncation tolerance stays at the XSPICE value of 1, since looser settings made some runs stop
+at near-metastable comparator decisions (see the design notes). The complete sign-off run
+takes 21 minutes on 8 cores (156 CPU-minutes), and `.ci/run` on a clean clone CI_MINUTES.
 
 ## Layout of the repository
 
