@@ -60,14 +60,16 @@ Rail rejection
 
 Rejection of the 30 mV, 1 MHz rail sine is the highest risk of the plan and is
 not met. In the loop model it is 3 to 9 dB at the four corners against the 15 dB
-row. Even an ideal tracker that followed the rail with the loop's effective
+row, and on transistors 3.5 to 8.5 dB (psrr, signoff run, schematic), 6.4 dB at
+tt. Even an ideal tracker that followed the rail with the loop's effective
 delay of about 30 ns would give only about 13 dB at tt, so the limit is the
 loop's latency, not its step. The dedicated decision flop of review case R2 adds
 half a cycle to that latency, and a variant without it was not better in the
 model with the same parameters. Fine-step growth (from 6 equal decisions, up to
 64 LSB) was added to follow the rail slope, and the peak deviation in the psrr
 run is bounded by its own row so that a whole-unit cycle cannot pass unseen.
-Both rejection rows and that row stay on the pending list with their figures.
+The 1 MHz row and the deviation row stay on the pending list with their
+figures, and the 10 MHz stretch row is listed there as unmet.
 
 Timestep failures and the cost of a run
 ---------------------------------------

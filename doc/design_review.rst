@@ -121,4 +121,7 @@ steady case at 1 mA stays under 5 mV of ripple and every start-up settles within
 after the ff_cold load step comes after 11 cycles rather than 8, although the
 undershoot (155 mV in the model) is still inside the 200 mV row. Rail rejection
 at 1 MHz is 3 to 9 dB in the model against the 15 dB row, and the peak deviation
-in the psrr case is 26 to 87 mV, so R1 is still open.
+in the psrr case is 26 to 87 mV, so R1 is still open. The transistor runs
+(signoff run, schematic, four corners) agree: the ff_cold load step gives
+165 mV of undershoot and recovers in 0.94 µs, rejection at 1 MHz is 3.5 to
+8.5 dB and the peak deviation in the psrr run is 34 to 91 mV.
