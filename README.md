@@ -98,8 +98,8 @@ Runtime: one full-circuit run costs 38 CPU-seconds per simulated microsecond at 
 regeneration and the controller's 41 output ramps force, at about 3.6 ms each. The solver's
 truncation tolerance stays at the XSPICE value of 1, since looser settings made some runs stop
 at near-metastable comparator decisions (see the design notes). The complete sign-off run
-takes 21 minutes on 8 cores (156 CPU-minutes), and `.ci/run` on a clean clone with an empty HOME took 22 minutes (158 CPU-minutes), most of
-it in that run.
+takes 21 minutes on 8 cores (156 CPU-minutes), and `.ci/run` on a clean clone with an empty
+HOME took 22 minutes (158 CPU-minutes), almost all of it in that run.
 
 ## Layout of the repository
 
