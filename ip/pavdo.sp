@@ -18,9 +18,8 @@ Xdecap vout vss decap
 
 * controller
 * Every XSPICE delay is set, since the defaults of 1 ns would add loop delay. The input bridges
-* have none, because the flops behind them sample half a cycle after the latch resolves. The
-* controller's 0.2 ns stands for its clock-to-output delay, and the 0.2 ns output ramps drive
-* the switch drivers.
+* add none: the controller's 0.2 ns stands for its clock-to-output delay, and up is sampled
+* half a cycle after the latch resolves. The 0.2 ns output ramps drive the switch drivers.
 Ainputs [en up clk_ctrl] [en_d up_d clk_d] input_bridge
 Acontroller [en_d up_d clk_d] [fine_d dither7_d dither6_d dither5_d dither4_d dither3_d dither2_d dither1_d dither0_d main31_d main30_d main29_d main28_d main27_d main26_d main25_d main24_d main23_d main22_d main21_d main20_d main19_d main18_d main17_d main16_d main15_d main14_d main13_d main12_d main11_d main10_d main9_d main8_d main7_d main6_d main5_d main4_d main3_d main2_d main1_d main0_d] controller_model
 Aoutputs [fine_d dither7_d dither6_d dither5_d dither4_d dither3_d dither2_d dither1_d dither0_d main31_d main30_d main29_d main28_d main27_d main26_d main25_d main24_d main23_d main22_d main21_d main20_d main19_d main18_d main17_d main16_d main15_d main14_d main13_d main12_d main11_d main10_d main9_d main8_d main7_d main6_d main5_d main4_d main3_d main2_d main1_d main0_d] [fine dither7 dither6 dither5 dither4 dither3 dither2 dither1 dither0 main31 main30 main29 main28 main27 main26 main25 main24 main23 main22 main21 main20 main19 main18 main17 main16 main15 main14 main13 main12 main11 main10 main9 main8 main7 main6 main5 main4 main3 main2 main1 main0] output_bridge

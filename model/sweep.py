@@ -37,10 +37,11 @@ def controller_defaults():
 def build(parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "loop_bench"
-    unknown = set(parameters) - set(controller_defaults())
+    defaults = controller_defaults()
+    unknown = set(parameters) - set(defaults)
     if unknown:
         sys.exit(f"not controller parameters: {', '.join(sorted(unknown))}")
-    overrides = [f"-G{name}={value}" for name, value in sorted({**controller_defaults(), **parameters}.items())]
+    overrides = [f"-G{name}={value}" for name, value in sorted({**defaults, **parameters}.items())]
     command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-WIDTH",
                "-Wno-TIMESCALEMOD", "--Mdir", str(folder / "obj"), "--top-module", "loop_bench",
                "-o", str(binary.resolve()), *overrides, *SOURCES]

@@ -8,7 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-FLOPS = ("$_DFF", "$_SDFF", "$_DFFE", "$_SDFFE", "$_DFFSR")
+# Yosys fine-grained flip-flops: $_DFF_P_, $_DFFE_PP_, $_DFFSR_PNN_, $_SDFF_PN0_, $_SDFFE_... and so on
+FLOPS = ("$_DFF", "$_SDFF")
 
 
 class SynthesisError(Exception):
