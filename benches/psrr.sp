@@ -7,7 +7,7 @@ Vrail rail 0 sin({vdd} 30m {fin})
 Bload vout 0 I={1m * tanh(max(v(vout), 0) / 0.02)}
 
 .tran 1n 8u 0 2n
-.save v(vout) v(vin_pin)
+.save v(vout) v(vin_pin) v(fine) v(en)
 
 .control
 run
@@ -15,6 +15,8 @@ set wr_singlescale
 set wr_vecnames
 let vout = v(vout)
 let vin = v(vin_pin)
-wrdata wave.dat vout vin
+let fine = v(fine)
+let en = v(en)
+wrdata wave.dat vout vin fine en
 .endc
 .end

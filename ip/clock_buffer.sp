@@ -1,5 +1,5 @@
-* Clock squarer with enable gate for the comparator clock
-.subckt clock_buffer clk_in en clk_cmp clk_ctrl vdda vss
+* Clock squarer with enable gate for the comparator clock, and the controller clock driver
+.subckt clock_buffer clk_in en clk_cmp clk_ctrl vdda vddd vss
 
 * input squarer
 XM1 clkb clk_in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -17,10 +17,12 @@ XM7 cmp1 enb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 XM8 clk_cmp clkb cmp1 vdda sg13_lv_pmos w=2u l=0.13u ng=1
 
 * controller clock, two inverters after clkb
-XM9 clk_sq clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XM10 clk_sq clkb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM11 clk_ctrl clk_sq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM12 clk_ctrl clk_sq vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+* The driver runs from vddd because the controller's clock load, about 300 fF switched at
+* 50 MHz, would otherwise add some 18 uA to the analog quiescent current.
+XM9 clk_sq clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; fan-out of 8 into the last stage
+XM10 clk_sq clkb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XM11 clk_ctrl clk_sq vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; 0.38 ns edges into 300 fF at ss_cold
+XM12 clk_ctrl clk_sq vddd vddd sg13_lv_pmos w=8u l=0.13u ng=8
 
 * wire estimate
 C1 clkb vss 1f

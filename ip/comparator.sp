@@ -4,6 +4,7 @@
 * input pair
 * 8 um2 each gives about 2 mV sigma. The length is held to 2 um because the channel charge
 * that a longer pair draws from dp and dn at each evaluation lifted them above the supply.
+* The layout draws each as two 2 um fingers, AB over BA, with dummies on vss at the row ends.
 XM1 dp inp tail vss sg13_lv_nmos w=4u l=2u ng=1
 XM2 dn inn tail vss sg13_lv_nmos w=4u l=2u ng=1
 
@@ -29,8 +30,4 @@ XM10 outp xa vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XM11 outp xa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM12 outn xb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XM13 outn xb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-
-* wire estimate
-C1 xa vss 1f
-C2 xb vss 1f
 .ends comparator

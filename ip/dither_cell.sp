@@ -7,6 +7,4 @@ XMP vout gate vin vin sg13_lv_pmos w=0.52u l=0.25u ng=1 ; one unit finger, 1/8 o
 * driver
 XMN1 gate on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, one-finger load
 XMP1 gate on vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; small, one-finger load
-
-Cwire gate vss 0.5f ; wire estimate, one finger
 .ends dither_cell

@@ -3,7 +3,10 @@
 .subckt pavdo vin vdda vddd vss vout vref clk en fine
 
 * clock and comparator
-Xclock clk en clk_cmp clk_ctrl vdda vss clock_buffer
+Xclock clk en clk_cmp clk_ctrl vdda vddd vss clock_buffer
+* controller clock load, about 85 flop clock pins of 2.8 fF and 60 fF of wire, until the
+* routed controller gives its own figure
+Cclock clk_ctrl vss 300f
 Xcomparator clk_cmp vref fb set reset vdda vss comparator
 Xlatch set reset up up_b vdda vss sr_latch
 * wire to the controller and its capture flop input

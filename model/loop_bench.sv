@@ -2,16 +2,18 @@
 `timescale 1ns / 1ps
 
 module loop_bench #(
-    parameter int SETTLE_REVERSALS = 2,
-    parameter int ENTRY_STEP       = 32,
+    parameter int SETTLE_REVERSALS = 1,
+    parameter int ENTRY_STEP       = 64,
     parameter int PROPORTIONAL     = 4,
-    parameter int LEAD_QUARTERS    = 4,
-    parameter int MAIN_LEAD        = 128,
-    parameter int HALVE_RUN        = 3,
+    parameter int LEAD_QUARTERS    = 12,
+    parameter int MAX_LEAD         = 128,
+    parameter int MAIN_LEAD        = 64,
+    parameter int HALVE_RUN        = 4,
     parameter int GROW_RUN         = 6,
-    parameter int GROW_UNITS       = 2,
-    parameter int MAX_FINE_STEP    = 64,
-    parameter int EXIT_RUN         = 10
+    parameter int GROW_UNITS       = 1,
+    parameter int STEP_PER_UNIT    = 12,
+    parameter int MAX_FINE_STEP    = 192,
+    parameter int EXIT_RUN         = 28
 );
 
     localparam real PERIOD_NS = 20.0;
@@ -22,17 +24,27 @@ module loop_bench #(
     logic        clk_ctrl;
     logic        en = 1'b0;
     logic        up;
-    logic [31:0] main_on;
-    logic [7:0]  dither_on;
+    logic [31:0] main_on, plant_main;
+    logic [7:0]  dither_on, plant_dither;
     logic        fine;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
     assign #0.3 clk_ctrl = ~clk;
 
     controller #(.SETTLE_REVERSALS(SETTLE_REVERSALS), .ENTRY_STEP(ENTRY_STEP), .PROPORTIONAL(PROPORTIONAL),
-                 .LEAD_QUARTERS(LEAD_QUARTERS), .MAIN_LEAD(MAIN_LEAD), .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .GROW_UNITS(GROW_UNITS),
-                 .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN)) dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
-    pavdo_analog plant (.clk, .en, .main_on, .dither_on, .up);
+                 .LEAD_QUARTERS(LEAD_QUARTERS), .MAX_LEAD(MAX_LEAD), .MAIN_LEAD(MAIN_LEAD),
+                 .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .GROW_UNITS(GROW_UNITS),
+                 .STEP_PER_UNIT(STEP_PER_UNIT), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN)) dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
+    pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .up);
+
+    // Code held still from the window's start, for the untracked rail response
+    logic hold = 1'b0;
+    logic holding = 1'b0;
+    logic [31:0] held_main;
+    logic [7:0]  held_dither;
+
+    assign plant_main   = holding ? held_main : main_on;
+    assign plant_dither = holding ? held_dither : dither_on;
 
     // Case settings
     string corner = "tt";
@@ -48,7 +60,7 @@ module loop_bench #(
     real   sum_v = 0.0, sum_vin_cos = 0.0, sum_vin_sin = 0.0, sum_out_cos = 0.0, sum_out_sin = 0.0;
     real   v_min = 10.0, v_max = -10.0;
     real   samples = 0.0, fine_samples = 0.0;
-    real   pre_sum = 0.0, pre_samples = 0.0, after_min = 10.0;
+    real   pre_sum = 0.0, pre_samples = 0.0, after_min = 10.0, after_max = -10.0;
     real   last_outside_ns = 0.0;
     real   band_center = 1.0;
     int    longest_run = 0, run = 0, main_moves = 0, max_step = 0;
@@ -87,6 +99,7 @@ module loop_bench #(
         void'($value$plusargs("load_ohm=%f", load_ohm));
         void'($value$plusargs("fin=%f", fin));
         void'($value$plusargs("offset=%f", plant.offset));
+        hold = $test$plusargs("hold");
         corner_values(corner);
         plant.vin = supply;
 
@@ -125,9 +138,19 @@ module loop_bench #(
                     if (t >= window_start) begin pre_sum += plant.vout; pre_samples += 1.0; end
                 end else if (bench == "load_step") begin
                     band_center = pre_sum / pre_samples;
-                    if (plant.vout < after_min) after_min = plant.vout;
+                    // overshoot counts only after the lowest point
+                    if (plant.vout < after_min) begin
+                        after_min = plant.vout;
+                        after_max = plant.vout;
+                    end else if (plant.vout > after_max) after_max = plant.vout;
                     if (magnitude(plant.vout - band_center) > 0.015) last_outside_ns = t;
                 end else if (t > ENABLE_NS && magnitude(plant.vout - 1.0) > 0.015) last_outside_ns = t;
+            end
+
+            if (hold && !holding && t >= window_start) begin
+                held_main = main_on;
+                held_dither = dither_on;
+                holding = 1'b1;
             end
 
             if (t >= window_start && t < window_stop) begin
@@ -197,6 +220,7 @@ module loop_bench #(
             end
             "load_step": begin
                 $display("undershoot_mv = %.2f", (band_center - after_min) * 1e3);
+                $display("overshoot_mv = %.2f", (after_max - band_center) * 1e3);
                 $display("recovery_us = %.3f", (last_outside_ns - step_ns) * 1e-3);
                 $display("cycles_to_main = %0d", cycles_to_main);
             end

@@ -21,6 +21,7 @@ LIMITS = {
     "undershoot_mv": 200.0,
     "recovery_us": 2.0,
     "settle_us": 3.0,
+    "overshoot_mv": 60.0,
 }
 REJECTION_DB = 15.0
 
@@ -52,7 +53,7 @@ def build(parameters, folder):
 
 
 def run_case(binary, case):
-    arguments = [f"+{key}={value}" for key, value in case.items()]
+    arguments = [f"+{key}" if value is None else f"+{key}={value}" for key, value in case.items()]
     result = subprocess.run([str(binary), *arguments], capture_output=True, text=True)
     if result.returncode != 0:
         sys.exit(f"loop model failed for {case}:\n{result.stderr}")
@@ -73,12 +74,14 @@ def cases():
             yield {"corner": corner, "bench": "steady", "load_ma": load}
         yield {"corner": corner, "bench": "load_step"}
         yield {"corner": corner, "bench": "psrr", "load_ma": 1.0, "fin": 1e6}
+        yield {"corner": corner, "bench": "psrr", "load_ma": 1.0, "fin": 1e6, "hold": None}
         yield {"corner": corner, "bench": "startup", "load_ohm": 500}
     # Start-up into the lightest load at the strongest corner
     yield {"corner": "ff_cold", "bench": "startup", "load_ma": 0.1}
 
 
-def misses(case, figures):
+def misses(case, figures, untracked):
+    """Misses of one case; untracked maps a corner to its deviation with the code held still."""
     found = []
     bench = case["bench"]
     if bench == "steady":
@@ -89,11 +92,18 @@ def misses(case, figures):
     elif bench == "load_step":
         if figures["undershoot_mv"] > LIMITS["undershoot_mv"]:
             found.append("undershoot")
+        if figures["overshoot_mv"] > LIMITS["overshoot_mv"]:
+            found.append("overshoot")
         if figures["recovery_us"] > LIMITS["recovery_us"]:
             found.append("recovery")
-    elif bench == "psrr":
+    elif bench == "psrr" and "hold" not in case:
         if figures["rejection_db"] < REJECTION_DB:
             found.append("rejection")
+        # R3: the rail must not push the loop out of fine mode, nor beyond the untracked swing
+        if figures["fine_pct"] < 100.0:
+            found.append("main")
+        if figures["deviation_mv"] >= untracked[case["corner"]]:
+            found.append("deviation")
     elif bench == "startup":
         if figures["settle_us"] > LIMITS["settle_us"]:
             found.append("settle")
@@ -105,20 +115,22 @@ def evaluate(parameters, folder, jobs):
     case_list = list(cases())
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda case: run_case(binary, case), case_list))
-    return list(zip(case_list, results))
+    untracked = {case["corner"]: figures["deviation_mv"]
+                 for case, figures in zip(case_list, results) if "hold" in case}
+    return [(case, figures, misses(case, figures, untracked)) for case, figures in zip(case_list, results)]
 
 
 def describe(case, figures):
-    bench = case["bench"]
+    bench = case["bench"] + (" (held)" if "hold" in case else "")
     load = case.get("load_ma", "")
     if "load_ohm" in case:
         load = f"{1.0 / case['load_ohm'] * 1e3:.1f} (R)"
     keys = {
         "steady": ["vout_error_mv", "ripple_mv", "fine_pct", "longest_run", "max_fine_step"],
-        "load_step": ["undershoot_mv", "recovery_us", "cycles_to_main"],
-        "psrr": ["rejection_db", "vout_tone_mv", "deviation_mv"],
+        "load_step": ["undershoot_mv", "overshoot_mv", "recovery_us", "cycles_to_main"],
+        "psrr": ["rejection_db", "vout_tone_mv", "deviation_mv", "fine_pct", "max_fine_step", "longest_run"],
         "startup": ["settle_us", "vout_error_mv"],
-    }[bench]
+    }[case["bench"]]
     text = ", ".join(f"{key} {figures[key]:g}" for key in keys if key in figures)
     return case["corner"], bench, str(load), text
 
@@ -154,8 +166,8 @@ def main():
         parameters = {**base, **combo}
         tag = "_".join(f"{k}{v}" for k, v in sorted(parameters.items())) or "default"
         results = evaluate(parameters, ROOT / args.work / tag, args.jobs)
-        rows = [(*describe(case, figures), " ".join(misses(case, figures))) for case, figures in results]
-        count = sum(len(misses(case, figures)) for case, figures in results)
+        rows = [(*describe(case, figures), " ".join(found)) for case, figures, found in results]
+        count = sum(len(found) for _, _, found in results)
         ranking.append((count, tag))
         if len(combos) == 1:
             text = table(rows)

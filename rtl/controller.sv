@@ -1,20 +1,23 @@
 // Loop controller of the PAVDO digital LDO.
 // Each comparator decision steps the code C = 256*n + f, by a whole unit in main mode and by a fine
-// step once the main array has settled. The fine step halves after short runs and doubles on long ones,
-// and a run of EXIT_RUN equal decisions returns to main mode. The applied code adds a proportional term
-// for phase lead; n drives a thermometer of unit switches, f[7:5] selects dither cells and a first-order
-// sigma-delta on f[4:0] toggles the eighth.
+// step once the main array has settled. The fine step halves after short runs and doubles on long
+// ones, up to a cap that grows with the units on, since the rail's slope in LSB a cycle does too.
+// The applied code adds a proportional term of three steps, at most MAX_LEAD, and a run of EXIT_RUN
+// equal decisions returns to main mode. n drives a thermometer of unit switches, f[7:5] selects
+// dither cells and a first-order sigma-delta on f[4:0] toggles the eighth.
 module controller #(
     parameter int SETTLE_REVERSALS = 1,    // reversals in main mode before fine mode
-    parameter int ENTRY_STEP       = 128,  // fine step on entry, four dither cells
+    parameter int ENTRY_STEP       = 64,   // fine step on entry, two dither cells
     parameter int PROPORTIONAL     = 4,    // least proportional term, LSB
     parameter int LEAD_QUARTERS    = 12,   // proportional term in quarters of the step
-    parameter int MAIN_LEAD        = 128,  // proportional term in main mode, LSB
+    parameter int MAX_LEAD         = 128,  // largest fine-mode proportional term, LSB
+    parameter int MAIN_LEAD        = 64,   // proportional term in main mode, LSB
     parameter int HALVE_RUN        = 4,    // longest run before a reversal that halves the step
     parameter int GROW_RUN         = 6,    // equal decisions before the fine step grows
-    parameter int GROW_UNITS       = 2,    // least units on for the fine step to grow
-    parameter int MAX_FINE_STEP    = 64,   // growth cap, below one unit
-    parameter int EXIT_RUN         = 12    // R, equal decisions that return to main mode
+    parameter int GROW_UNITS       = 1,    // least units on for the fine step to grow
+    parameter int STEP_PER_UNIT    = 12,   // growth cap for each unit on, LSB
+    parameter int MAX_FINE_STEP    = 192,  // growth cap, below one unit
+    parameter int EXIT_RUN         = 28    // R, equal decisions that return to main mode
 ) (
     input  logic        clk,
     input  logic        en,
@@ -68,6 +71,14 @@ module controller #(
 
     assign reversal = decision != last_decision;
 
+    // Largest fine step, in proportion to the units on
+    int step_cap;
+
+    always_comb
+        step_cap = (STEP_PER_UNIT * int'(code[13:8]) < MAX_FINE_STEP) ? STEP_PER_UNIT * int'(code[13:8])
+                                                                    : MAX_FINE_STEP;
+
+
     // Decisions against a clamp count neither as reversals nor toward a run
     assign clamped = decision ? (code == 14'(CODE_MAX)) : (code == 14'd0);
 
@@ -94,11 +105,11 @@ module controller #(
             end
         end else begin
             next_run = (run_length < 5'(EXIT_RUN)) ? run_length + 5'd1 : run_length;
-            // Settled runs are long below two units on, where the output pole is slow, so the step
+            // Settled runs are long with no unit on, where the output pole is slow, so the step
             // grows only above that.
             if (fine_mode && next_run >= 5'(GROW_RUN) && int'(code[13:8]) >= GROW_UNITS
-                    && step < 8'(MAX_FINE_STEP))
-                next_step = step << 1;
+                    && int'(step) < step_cap)
+                next_step = (int'(step) * 2 > step_cap) ? 8'(step_cap) : step << 1;
             if (fine_mode && next_run >= 5'(EXIT_RUN)) begin
                 // Back to main mode; this decision already steps a whole unit
                 next_fine      = 1'b0;
@@ -129,6 +140,8 @@ module controller #(
     always_comb begin
         if (!next_fine)
             lead = 10'(MAIN_LEAD);
+        else if (int'(next_step) * LEAD_QUARTERS / 4 > MAX_LEAD)
+            lead = 10'(MAX_LEAD);
         else if (int'(next_step) * LEAD_QUARTERS / 4 > PROPORTIONAL)
             lead = 10'(int'(next_step) * LEAD_QUARTERS / 4);
         else

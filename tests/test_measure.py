@@ -102,7 +102,21 @@ def test_load_step(tmp_path, capsys):
     code, figures, _ = run(capsys, path, "load_step", "--step", "5u", "--band", "15m", "--before", "1u")
     assert code == 0
     assert figures["undershoot_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["overshoot_mv"] == pytest.approx(28.0, abs=1e-6)
     assert figures["recovery_us"] == pytest.approx(3.05 + 0.05 * 13 / 28, abs=1e-5)
+
+
+@pytest.mark.parametrize("spike, ring", [(0.040, 0.010), (0.010, 0.040)])
+def test_load_step_overshoot_follows_the_dip(tmp_path, capsys, spike, ring):
+    # a spike at the step and a ring after the dip, each larger in turn
+    time, vout = steps((0, 1.0), (5e-6, 1.0), (5.01e-6, 1.0 + spike), (5.02e-6, 1.0),
+                       (5.2e-6, 0.85), (5.6e-6, 1.0 + ring), (6e-6, 1.0), (10e-6, 1.0))
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout)
+
+    code, figures, _ = run(capsys, path, "load_step")
+    assert code == 0
+    assert figures["undershoot_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert figures["overshoot_mv"] == pytest.approx(1e3 * ring, abs=1e-6)
 
 
 def test_load_step_not_recovered(tmp_path, capsys):
@@ -118,14 +132,22 @@ def test_load_step_not_recovered(tmp_path, capsys):
 
 # psrr
 
-def psrr_wave(path, vin_tone, vout_tone):
+def psrr_wave(path, vin_tone, vout_tone, main=None):
+    """main: (start, stop) of a spell out of fine mode, else fine mode throughout."""
     random = np.random.default_rng(3)
     time = np.concatenate(([0.0], np.cumsum(random.uniform(0.2e-9, 2e-9, 9500))))
     time = time[time < 10.5e-6]
     phase = 2 * math.pi * 1e6 * time
     vin = 1.2 + vin_tone * np.sin(phase)
     vout = 1.0 + vout_tone * np.sin(phase - 0.7) + 0.5e-3 * np.sin(2 * math.pi * 50e6 * time)
-    return write_wave(path, time, vin=vin, vout=vout)
+    en = np.where(time < 0.2e-6, 0.0, 1.2)
+    fine = np.where(time < 1e-6, 0.0, 1.2)
+    if main is not None:
+        grid = np.unique(np.concatenate((time, [main[0], main[0] + 1e-12, main[1], main[1] + 1e-12])))
+        vin, vout, en = (np.interp(grid, time, values) for values in (vin, vout, en))
+        time = grid
+        fine = np.where((time > main[0]) & (time <= main[1]), 0.0, np.where(time < 1e-6, 0.0, 1.2))
+    return write_wave(path, time, vin=vin, vout=vout, fine=fine, en=en)
 
 
 def test_psrr(tmp_path, capsys):
@@ -137,6 +159,18 @@ def test_psrr(tmp_path, capsys):
     assert figures["vout_tone_mv"] == pytest.approx(3.0, rel=0.01)
     assert figures["rejection_db"] == pytest.approx(20.0, abs=0.1)
     assert figures["deviation_mv"] == pytest.approx(3.5, rel=0.02)
+    assert figures["fine_pct"] == 100.0
+    assert figures["main_ns"] == 0.0
+
+
+def test_psrr_time_out_of_fine_mode(tmp_path, capsys):
+    # 300 ns in main mode inside a window of 6 periods from 4 us
+    path = psrr_wave(tmp_path / "wave.dat", 30e-3, 3e-3, main=(5e-6, 5.3e-6))
+
+    code, figures, _ = run(capsys, path, "psrr", "--fin", "1e6", "--start", "4u")
+    assert code == 0
+    assert figures["main_ns"] == pytest.approx(300.0, abs=0.01)
+    assert figures["fine_pct"] == pytest.approx(95.0, abs=0.01)
 
 
 def test_psrr_gain_is_negative_rejection(tmp_path, capsys):

@@ -93,6 +93,9 @@ def load_step(data, options, figures):
     before = waveform.mean(time, vout, step - options.before, step)
 
     figures.add("undershoot_mv", 1e3 * (before - waveform.minimum(time, vout, step, end)))
+    # overshoot counts only after the lowest point, so a spike at the step itself is not one
+    after, values = waveform.window(time, vout, step, end)
+    figures.add("overshoot_mv", 1e3 * (np.max(values[np.argmin(values):]) - before))
     settled = waveform.settle_time(time, vout, before, options.band, after=step)
     figures.add("recovery_us", None if settled is None else 1e6 * (settled - step),
                 f"vout is still outside {before:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
@@ -114,6 +117,12 @@ def psrr(data, options, figures):
 
     centre = waveform.mean(time, vout, start, stop)
     figures.add("deviation_mv", 1e3 * np.max(np.abs(waveform.window(time, vout, start, stop)[1] - centre)))
+
+    # Time outside fine mode is measured as time below the level, so that a window spent
+    # wholly in fine mode gives exactly zero.
+    level = data["en"][-1] / 2
+    figures.add("fine_pct", 100 * waveform.time_above(time, data["fine"], level, start, stop) / (stop - start))
+    figures.add("main_ns", 1e9 * waveform.time_above(time, -data["fine"], -level, start, stop))
 
 
 def startup(data, options, figures):
@@ -151,7 +160,7 @@ BENCHES = {
         ("--step", spice_number, "5u", "absolute time of the load step"),
         ("--band", spice_number, "15m", "recovery band around the pre-step mean"),
         ("--before", spice_number, "1u", "length of the pre-step window")]),
-    "psrr": (psrr, ("vin", "vout"), [
+    "psrr": (psrr, ("vin", "vout", "fine", "en"), [
         ("--fin", spice_number, "1e6", "tone frequency"),
         ("--start", spice_number, "4u", "absolute start of the window")]),
     "startup": (startup, ("vout", "en"), [
