@@ -58,18 +58,59 @@ silicon.
 Rail rejection
 --------------
 
-Rejection of the 30 mV, 1 MHz rail sine is the highest risk of the plan and is
-not met. In the loop model it is 3 to 9 dB at the four corners against the 15 dB
-row, and on transistors 3.5 to 8.5 dB (psrr, signoff run, schematic), 6.4 dB at
-tt. Even an ideal tracker that followed the rail with the loop's effective
-delay of about 30 ns would give only about 13 dB at tt, so the limit is the
-loop's latency, not its step. The dedicated decision flop of review case R2 adds
-half a cycle to that latency, and a variant without it was not better in the
-model with the same parameters. Fine-step growth (from 6 equal decisions, up to
-64 LSB) was added to follow the rail slope, and the peak deviation in the psrr
-run is bounded by its own row so that a whole-unit cycle cannot pass unseen.
-The 1 MHz row and the deviation row stay on the pending list with their
-figures, and the 10 MHz stretch row is listed there as unmet.
+Rejection of the 30 mV, 1 MHz rail sine is not met, and the analysis below shows
+that this loop cannot meet it.
+
+With the code held still, the rail reaches VOUT through the array's rail gain
+over its output admittance. A unit in triode has a rail conductance of
+β(V\ :sub:`IN` − V\ :sub:`T`) and an output conductance of
+β(V\ :sub:`OUT` − V\ :sub:`T`), so the DC gain is
+(V\ :sub:`IN` − V\ :sub:`T`)/(V\ :sub:`OUT` − V\ :sub:`T`). The output pole is
+the array's output conductance on the decoupling. With the loop-model values of
+each corner at 1 mA:
+
+======== ========= =========== ============ ============ ===================
+corner   DC gain   output pole untracked    needed loop  best with 30 ns
+                               (held code)  attenuation  of latency
+======== ========= =========== ============ ============ ===================
+tt       1.47      3.2 MHz     44.6 mV      18.5 dB      11.1 dB
+ss_hot   1.22      6.6 MHz     35.6 mV      16.5 dB      13.0 dB
+ss_cold  1.26      5.0 MHz     37.8 mV      17.0 dB      12.5 dB
+ff_cold  1.70      2.2 MHz     44.8 mV      18.5 dB      11.1 dB
+======== ========= =========== ============ ============ ===================
+
+The untracked column is the deviation of the loop model's ``psrr (held)`` case.
+The fourth column is what the loop must take off it to leave the 5.3 mV tone
+that 15 dB allows. A sampled loop cannot cancel a disturbance faster than its
+latency. The comparator samples on the rising edge, the decision flop captures
+half a cycle later, the state and switches update on the next rising edge, and
+the switches then hold for a cycle, which adds half a cycle on average. That is
+about 30 ns. Even a tracker that reproduced the rail's effect exactly, only
+30 ns late, leaves a residue of 2 sin(ωτ/2) ≈ 0.19 of the untracked tone at
+1 MHz, which is the last column: 11 to 13 dB at best. Reaching 15 dB would need a
+latency under about 10 ns, which the half-cycle hold of a 50 MHz sampled loop
+alone uses up. A one-bit decision tracks worse than that ideal, since it knows
+only the sign of the error. Meeting the row would take a change of architecture,
+such as a feedforward of VIN onto the code, or a faster clock.
+
+At 10 MHz, ωτ is 1.9, so no correction arrives in time, and the loop can only
+add to the tone. The rejection is then what the output pole gives. That is
+1.70/√(1 + (10/2.2)²) ≈ 0.36, or 8.8 dB, at ff_cold, and about 3.5 dB at ss_hot,
+where the pole is at 6.6 MHz. The 10 MHz stretch row is out of reach at the slow
+corners for the same reason.
+
+Three control laws have been tried on this row:
+
+1. The plan's law (entry step 32 LSB, halving at every reversal, P of one step,
+   R = 10). It limit-cycled in the loop model (see the first note) and never
+   reached the transistors.
+2. The law shipped before this change (growth from two units on up to 64 LSB, a
+   lead of three steps, R = 12). Transistors gave 3.5 dB at ss_hot to 8.5 dB
+   (psrr at 1 MHz, signoff run, schematic), 6.4 dB at tt, with the loop leaving
+   fine mode at the slow corners and 91 mV of deviation at ff_cold.
+3. The present law (growth capped at 12 LSB a unit, lead at most 128 LSB,
+   R = 28). The loop model gives 5.4 to 7.3 dB and stays in fine mode at every
+   corner. Its transistor figures are in the README's results table.
 
 Timestep failures and the cost of a run
 ---------------------------------------
@@ -113,3 +154,99 @@ force short steps.
 The same search showed that d_cosim has an output delay of its own, 1 ns by
 default, which had been left unset and added to the loop delay. It is now set to
 0.2 ns, and the latch output carries a 3 fF estimate of its wire and flop input.
+
+The fine step outran the rail and its lead flipped whole units
+--------------------------------------------------------------
+
+Under the 30 mV, 1 MHz rail sine the previous law (growth from two units on,
+up to 64 LSB, a lead of three steps, R = 12) left fine mode at both slow
+corners for a quarter of the window and swung VOUT by 87 mV at ff_cold in the
+loop model, against 44 mV with the code held still. On transistors (psrr,
+ff_cold, schematic) VOUT ran between 0.91 and 1.08 V. The step doubled past the
+rate that the rail asks for (about 10 LSB a cycle at ff_cold), and a lead of
+three 64 LSB steps moved the applied code by 384 LSB at every reversal.
+
+Capping the lead alone at 16 or 32 LSB made the loop limit-cycle at the entry
+step in most steady cases (25 or more misses in the sweep, 157 mV of ripple at
+tt and 0.5 mA). With a small lead the runs grow long, so the short-run halving
+never fires. A cap of 12 LSB a unit on the entry step as well starved the
+descent after the start-up ramp, which overshoots to nine units at 0.5 mA, and
+the loop swung by a volt. One set that grew from a run of five settled into an
+eight-cycle cycle in which the step doubled from 16 to 32 on the long run and
+halved on the short one (26 mV at tt and 1 mA).
+
+The shipped law caps the growth, not the entry, at 12 LSB for each unit on, and
+the lead at 128 LSB. Growth starts from one unit on, and R is 28. The loop model
+(``make loop-model``) now keeps every rail case in fine mode, with deviations of
+25 to 39 mV against 36 to 45 mV untracked.
+
+Load-step ringing at ff_cold
+----------------------------
+
+After the 0.5 to 0.75 mA step at ff_cold the previous law undershot by 165 mV
+and then rang to 1.14 V (load_step, ff_cold, schematic). In the loop-model trace
+only 1.2 units were on, so growth (which needed two) never started, and the code
+moved 1 LSB a cycle for 11 cycles. Main mode then added units up to four, and
+the fine mode that followed entered with 128 LSB and a 384 LSB lead. Growth from
+one unit on, an entry step of 64 LSB and a main-mode lead of 64 LSB bring the
+overshoot to 17 mV in the loop model.
+
+Rows on drawn blocks whose bench uses undrawn cells
+---------------------------------------------------
+
+The first configurations of the drawn comparator and dither cell judged them
+with the regulator's block benches, which also instantiate the clock buffer and
+the unit switch. In kind analog signoff will not pass a row whose bench uses a
+cell with no layout, so both rows failed although their figures were met. The
+comparator now has a bench of its own (comparator_alone, clocked through 1 kΩ
+with the drawn latch as its load), and the dither cell has one for its current
+alone. The unit-to-cell ratio and its planted fault stay in the regulator's
+configuration, where the unit switch may be a schematic.
+
+Controller clock load and the analog current
+--------------------------------------------
+
+clk_ctrl drove only the co-simulation bridge. The routed controller hangs about
+85 flops on it (the synthesised count), 2.8 fF of clock pin each in the typical
+library, so the top level now carries 300 fF there with its wire. Driven from
+VDDA, that load alone takes about 18 µA at 50 MHz and 1.2 V, which would have
+put the analog quiescent current over 25 µA. The controller-clock stage of the
+clock buffer now runs from VDDD, whose current belongs to the controller, and
+its last inverter is 4 µm by 8 µm in 1 µm fingers (0.41 ns edges at ss_hot,
+clock_buffer, schematic).
+
+Timestep failure in the threshold bench
+---------------------------------------
+
+With that load the comparator_threshold run at tt stopped with "timestep too
+small" on clk_in, twice, at different times. A 2 fF wire estimate between the
+clock stages only moved the failure. The bench now sets trtol to 1, as XSPICE
+does in the regulator decks, and all four corners run (47 s).
+
+Comparator noise at the DC operating point
+------------------------------------------
+
+The first noise estimate biased the whole comparator with the clock high. Its
+balanced DC point has dp and dn at 0.14 V, so the pair is in triode, and the
+input-referred density came out near 265 µV/√Hz. The bench now biases the input
+pair and tail as they are while the pair integrates, with the drains 0.4 V below
+the supply through noiseless loads. It also took the square root of
+inoise_spectrum, which ngspice already gives in V/√Hz. The estimate is 180 to
+370 µV rms at the comparator input over a 2 ns window (comparator_noise, four
+corners).
+
+Layout of the drawn cells
+-------------------------
+
+In the comparator the first routing ran one net of each pair on Metal2 and the
+other on Metal3, and their capacitance to clk differed by up to 0.17 fF. Both
+nets of each pair now run on Metal2 with one short Metal3 bridge on the axis,
+which leaves under 0.04 fF between them. Lone via pads were under the Metal1
+area rule and were widened to 0.31 µm. The PCell shifts the gate of a 0.15 µm
+device against a 0.3 µm one, so the output inverters' poly did not line up until
+the devices were moved by 0.03 µm. In the dither cell the driver's poly strap
+stopped 20 nm short of the pass gate, and the gate strap's height now follows
+the pass width so that a wider device does not break Metal1 spacing. The latch
+bench compared values with < and > inside .control, which ngspice reads as
+redirection, and the latch starts metastable at its operating point, so the
+bench starts with a reset pulse.

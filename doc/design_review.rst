@@ -110,18 +110,114 @@ Findings
        Loop-model sweep with the added latency (exists). Flow input constraint
        and slack rows (not built).
 
+   * - R3
+     - Under the 30 mV, 1 MHz rail sine the loop left fine mode and swung by
+       whole units. psrr at ff_cold, schematic: VOUT between 0.91 and 1.08 V,
+       91 mV of deviation, against about 45 mV with the code held still. The
+       step doubled to 64 LSB where the rail needs about 10 a cycle, and a lead
+       of three steps moved the applied code by 384 LSB at every reversal. At
+       the slow corners runs passed R = 12.
+     - breaks psrr_deviation, hides a limit cycle
+     - Fine-step growth is capped at 12 LSB for each unit on (the rail's slope
+       in LSB a cycle scales with the units on), the lead at 128 LSB, and R is
+       28. Capping the lead alone made the loop limit-cycle (design notes).
+     - Loop-model rail cases with the held-code reference (exist, in fine mode
+       at every corner). Own row psrr_fine, time outside fine mode under the
+       sine (exists), and psrr_deviation (exists).
+   * - R4
+     - After the load step at ff_cold VOUT undershot by 165 mV and rang to
+       1.14 V. With 1.2 units on the step never grew, so the code moved 1 LSB a
+       cycle for 11 cycles, then main mode added units to four and fine mode
+       re-entered with 128 LSB and a 384 LSB lead.
+     - removes margin of undershoot and recovery
+     - Growth from one unit on, an entry step of 64 LSB and a main-mode lead of
+       64 LSB. The loop model gives 17 mV of overshoot at ff_cold.
+     - Loop-model load steps with overshoot (exist). Own row overshoot (exists),
+       rows undershoot and recovery (exist).
+   * - R5
+     - Rejection at 1 MHz is 3.5 to 8.5 dB on transistors against 15 dB.
+     - breaks rejection_1mhz
+     - None within this architecture. The loop's latency of about 30 ns limits
+       even an ideal tracker to 11 to 13 dB (design notes, Rail rejection), so
+       the row is listed with three recorded attempts.
+     - Row rejection_1mhz (exists, unmet), stretch row rejection_10mhz.
+   * - R6
+     - clk_ctrl drove only the co-simulation bridge, while the controller hangs
+       about 85 flop clock pins on it. Its edges and the delay to the capture
+       edge were never bounded, and the real load from VDDA would add about
+       18 µA to the analog current.
+     - hides a timing and a current budget
+     - 300 fF on clk_ctrl in the top level until the flow gives its figure, the
+       controller-clock stage on VDDD with a 4 µm by 8 µm last inverter.
+     - Own rows clock_edge and capture_delay at every corner (exist), row
+       analog_iq (exists).
+
+   * - R7
+     - The fine step can stay above its per-unit cap. A run of exactly five
+       decisions neither halves nor doubles it, and a step grown with many
+       units on is not cut when units turn off. Loop model, steady from EN:
+       152 mV at ff_cold and 0.45 mA (step 64, runs of 5), 83 mV at tt and
+       0.54 mA (step 96), 42 mV at ss_cold and 0.36 mA, 32 mV at ss_hot and
+       0.2 mA. The sweep's four loads miss it.
+     - whole-unit limit cycle between the rows' loads
+     - Proposed: also halve at a reversal while the step is above the cap.
+       With the R9 change the four cases give 1.1 to 4.3 mV in the reviewer's
+       runs. Not applied yet, because it changes the law after its transistor
+       runs.
+     - Open, listed. Needs loop-model steady cases at 0.05 mA spacing.
+   * - R8
+     - At ff_cold with one or two units on, settled runs reach six, the step
+       grows and halves again and settles near 6 to 12 LSB. Loop model: 34 mV
+       at 0.67 mA steady, 38 mV after a 0.3 to 0.5 mA step.
+     - ripple between the rows' loads
+     - Proposed: two long runs in a row before growth, or a growth run that
+       lengthens as units fall. A longer GROW_RUN alone raised the ff_cold
+       undershoot to 148 mV.
+     - Open, listed.
+   * - R9
+     - With no unit on the step cannot grow, so the rail sine at 0.1 mA makes a
+       run of 28 and returns to main mode. Loop model, tt, psrr at 0.1 mA: two
+       units switch on at each rail trough, 105 mV of ripple and 81 mV of
+       deviation.
+     - whole-unit response to the rail at light load
+     - Proposed: growth with no unit on from a later run (12) to a small cap
+       (32 LSB). The reviewer's runs kept every rail case from 0.1 to 2 mA in
+       fine mode.
+     - Open, listed. The rail rows are at 1 mA, where runs are at most 22.
+   * - R10
+     - A load step of 0.25 mA from light load gets no help for 26 to 29
+       cycles. Loop model: 0.1 to 0.35 mA gives 444 mV of undershoot at tt and
+       465 mV at ff_cold.
+     - breaks the undershoot and recovery figures below 0.5 mA (the rows are
+       written for 0.5 to 0.75 mA)
+     - R9 halves the droop. Under 200 mV needs a faster path for a real
+       droop, such as the coarse array that later work adds.
+     - Open, listed.
+   * - R11
+     - The held-code reference of the rail case depends on the cycle at which
+       the code is frozen (44.8 to 61.6 mV at ff_cold for holds 80 ns apart),
+       because the snapshot carries that cycle's lead and sigma-delta bit.
+     - weakens the R3 check
+     - Proposed: freeze without the lead and with the fraction at its mean, or
+       average several hold instants. The transistor row psrr_deviation keeps
+       the 15 mV bound, unmet.
+     - Open, listed.
+   * - R12
+     - Wrap-around outside the shipped set: EXIT_RUN of 32 or more, or a step
+       parameter of 256 or more, wraps through the casts.
+     - minor
+     - Proposed: elaboration-time checks on the parameter ranges.
+     - Open, listed.
+
 Where the fixes stand
 ---------------------
 
-The loop-model results (Loop model, Results) are written by
-``make loop-model`` from the controller RTL as shipped. With P at three quarters
-of the fine step (at least 4 LSB), an entry step of 128 LSB and R = 12, every
-steady case at 1 mA stays under 5 mV of ripple and every start-up settles within
-1.2 µs. Two figures remain outside the plan's budgets. The first main-array step
-after the ff_cold load step comes after 11 cycles rather than 8, although the
-undershoot (155 mV in the model) is still inside the 200 mV row. Rail rejection
-at 1 MHz is 3 to 9 dB in the model against the 15 dB row, and the peak deviation
-in the psrr case is 26 to 87 mV, so R1 is still open. The transistor runs
-(signoff run, schematic, four corners) agree: the ff_cold load step gives
-165 mV of undershoot and recovers in 0.94 µs, rejection at 1 MHz is 3.5 to
-8.5 dB and the peak deviation in the psrr run is 34 to 91 mV.
+The review of the present law (R3 to R12) was made by a reviewer who had only the
+specification, the design documents and the changed RTL and model, and who
+worked cases by hand, with the loop model and with a cycle replica of it. The
+transistor runs of the law (psrr at 1 MHz and load_step at four corners, with the
+comparator, latch and dither cells extracted) were started before its report
+came in. They gave rejection of 7.1 to 8.6 dB, the loop in fine mode for the
+whole rail window at every corner, 22 to 35 mV of deviation, 55 to 125 mV of
+undershoot, 5 to 21 mV of overshoot and recovery within 0.48 µs. R7 to R12 came
+after those runs and are not fixed yet. They are on the pending list.

@@ -94,9 +94,9 @@ for 11 cycles until main mode took over, and the fine mode that followed rang
 to 142 mV of overshoot. With no unit on, settled runs are up to 11 decisions
 long, so growth stays off there.
 
-R = 28 exceeds the longest run under the rail sine (22, at ss_cold) by six.
-Runs that long at light load never reach it, because decisions made against a
-clamp do not count.
+R = 28 exceeds the longest run under the rail sine at 1 mA (22, at ss_cold)
+by six. At 0.1 mA, with no unit on, the step cannot grow and the rail sine does
+reach R (design review, R9).
 
 Choice of parameters
 --------------------
