@@ -161,9 +161,10 @@ Findings
        0.2 mA. The sweep's four loads miss it.
      - whole-unit limit cycle between the rows' loads
      - Proposed: also halve at a reversal while the step is above the cap.
-       With the R9 change the four cases give 1.1 to 4.3 mV in the reviewer's
-       runs. Not applied yet, because it changes the law after its transistor
-       runs.
+       In a scratch copy this change alone kept the sweep at 5 misses and
+       brought the four cases to 1.1 to 4.3 mV with a settled step of 1 LSB.
+       Not applied yet, because it changes the law after its transistor runs
+       and review.
      - Open, listed. Needs loop-model steady cases at 0.05 mA spacing.
    * - R8
      - At ff_cold with one or two units on, settled runs reach six, the step

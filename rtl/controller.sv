@@ -78,7 +78,6 @@ module controller #(
         step_cap = (STEP_PER_UNIT * int'(code[13:8]) < MAX_FINE_STEP) ? STEP_PER_UNIT * int'(code[13:8])
                                                                     : MAX_FINE_STEP;
 
-
     // Decisions against a clamp count neither as reversals nor toward a run
     assign clamped = decision ? (code == 14'(CODE_MAX)) : (code == 14'd0);
 
