@@ -250,3 +250,15 @@ the pass width so that a wider device does not break Metal1 spacing. The latch
 bench compared values with < and > inside .control, which ngspice reads as
 redirection, and the latch starts metastable at its operating point, so the
 bench starts with a reset pulse.
+
+Start-up overshoot at light load
+--------------------------------
+
+The waveform of the load_step run at ff_cold (extracted cells, present law)
+shows the start-up into 0.5 mA before the step. VOUT peaks at 1.246 V 0.26 µs
+after EN, then rings and stays within 15 mV of 1.00 V only 2.38 µs after EN. At
+tt it peaks at 1.142 V and settles in 1.01 µs, and at the slow corners it peaks
+at 1.05 to 1.06 V. The main array ramps past the units that 0.5 mA needs during
+the loop's delay, and the 64 LSB entry step of the present law comes down more
+slowly than the 128 LSB step of the previous one. The startup row (2 mA, 0.60 µs
+at worst) does not see it. It is listed, not fixed.
