@@ -92,10 +92,11 @@ def load_step(data, options, figures):
     step, end = options.step, time[-1]
     before = waveform.mean(time, vout, step - options.before, step)
 
-    figures.add("undershoot_mv", 1e3 * (before - waveform.minimum(time, vout, step, end)))
     # overshoot counts only after the lowest point, so a spike at the step itself is not one
-    after, values = waveform.window(time, vout, step, end)
-    figures.add("overshoot_mv", 1e3 * (np.max(values[np.argmin(values):]) - before))
+    values = waveform.window(time, vout, step, end)[1]
+    lowest = np.argmin(values)
+    figures.add("undershoot_mv", 1e3 * (before - values[lowest]))
+    figures.add("overshoot_mv", 1e3 * (np.max(values[lowest:]) - before))
     settled = waveform.settle_time(time, vout, before, options.band, after=step)
     figures.add("recovery_us", None if settled is None else 1e6 * (settled - step),
                 f"vout is still outside {before:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
