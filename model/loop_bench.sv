@@ -9,9 +9,11 @@ module loop_bench #(
     parameter int MAX_LEAD         = 128,
     parameter int MAIN_LEAD        = 64,
     parameter int HALVE_RUN        = 4,
-    parameter int GROW_RUN         = 6,
-    parameter int GROW_UNITS       = 1,
+    parameter int GROW_RUN         = 7,
     parameter int STEP_PER_UNIT    = 12,
+    parameter int EMPTY_STEP       = 32,
+    parameter int EMPTY_GROW_RUN   = 12,
+    parameter int SINGLE_GROW_RUN  = 9,
     parameter int MAX_FINE_STEP    = 192,
     parameter int EXIT_RUN         = 28
 );
@@ -33,15 +35,27 @@ module loop_bench #(
 
     controller #(.SETTLE_REVERSALS(SETTLE_REVERSALS), .ENTRY_STEP(ENTRY_STEP), .PROPORTIONAL(PROPORTIONAL),
                  .LEAD_QUARTERS(LEAD_QUARTERS), .MAX_LEAD(MAX_LEAD), .MAIN_LEAD(MAIN_LEAD),
-                 .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .GROW_UNITS(GROW_UNITS),
-                 .STEP_PER_UNIT(STEP_PER_UNIT), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN)) dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
+                 .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .STEP_PER_UNIT(STEP_PER_UNIT),
+                 .EMPTY_STEP(EMPTY_STEP), .EMPTY_GROW_RUN(EMPTY_GROW_RUN), .SINGLE_GROW_RUN(SINGLE_GROW_RUN), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN)) dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
     pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .up);
 
     // Code held still from the window's start, for the untracked rail response
+    // The rail stays quiet until the hold, and the held code carries neither the lead nor the
+    // cycle's sigma-delta bit, so the reference does not depend on the cycle it was taken at.
     logic hold = 1'b0;
     logic holding = 1'b0;
+    logic [13:0] held_code;
     logic [31:0] held_main;
     logic [7:0]  held_dither;
+    logic [5:0]  held_sum = '0;
+
+    always @(negedge clk_ctrl)
+        if (holding) held_sum <= {1'b0, held_sum[4:0]} + {1'b0, held_code[4:0]};
+
+    always_comb begin
+        held_main = (held_code[13:8] == 6'd0) ? 32'd0 : (32'hffffffff >> (32 - int'(held_code[13:8])));
+        held_dither = {held_sum[5], 7'((8'd1 << held_code[7:5]) - 8'd1)};
+    end
 
     assign plant_main   = holding ? held_main : main_on;
     assign plant_dither = holding ? held_dither : dither_on;
@@ -50,6 +64,8 @@ module loop_bench #(
     string corner = "tt";
     string bench = "steady";
     real   load_ma = 1.0;
+    real   step_from_ma = 0.5, step_to_ma = 0.75;
+    real   arrive_from_ma = -1.0;
     real   load_ohm = 0.0;
     real   fin = 1e6;
     real   ripple_v = 0.030;
@@ -63,6 +79,7 @@ module loop_bench #(
     real   pre_sum = 0.0, pre_samples = 0.0, after_min = 10.0, after_max = -10.0;
     real   last_outside_ns = 0.0;
     real   band_center = 1.0;
+    real   peak_v = 0.0;
     int    longest_run = 0, run = 0, main_moves = 0, max_step = 0;
     int    cycles_to_main = -1;
     real   deviation_max = 0.0;
@@ -99,6 +116,9 @@ module loop_bench #(
         void'($value$plusargs("load_ohm=%f", load_ohm));
         void'($value$plusargs("fin=%f", fin));
         void'($value$plusargs("offset=%f", plant.offset));
+        void'($value$plusargs("step_from_ma=%f", step_from_ma));
+        void'($value$plusargs("step_to_ma=%f", step_to_ma));
+        void'($value$plusargs("arrive_from_ma=%f", arrive_from_ma));
         hold = $test$plusargs("hold");
         corner_values(corner);
         plant.vin = supply;
@@ -108,7 +128,7 @@ module loop_bench #(
             "steady":  begin window_start = ENABLE_NS + 4000.0; window_stop = ENABLE_NS + 6000.0; end
             "startup": begin window_start = ENABLE_NS + 4000.0; window_stop = ENABLE_NS + 5000.0; end
             "load_step": begin window_start = step_ns - 1000.0; window_stop = step_ns + 3000.0;
-                               load_ma = 0.5; end
+                               load_ma = step_from_ma; end
             "psrr":    begin window_start = 4000.0; window_stop = 4000.0 + 4.0 * 1e9 / fin *
                                                   $ceil(fin * 1e-6); end
             default:   $fatal(1, "unknown bench %s", bench);
@@ -126,12 +146,16 @@ module loop_bench #(
             #(SAMPLE_NS);
             t = $realtime;
 
-            if (bench == "psrr")
+            if (bench == "psrr" && !(hold && t < window_start))
                 plant.vin = supply + ripple_v * $sin(2.0 * 3.141592653589793 * fin * t * 1e-9);
+            // A steady case can arrive from another load, to reach another state of the loop
+            if (bench == "steady" && arrive_from_ma >= 0.0)
+                plant.load_current = 1e-3 * ((t < ENABLE_NS + 1500.0) ? arrive_from_ma : load_ma);
             if (load_ohm > 0.0)
                 plant.load_current = plant.vout / load_ohm;
             if (bench == "load_step" && t >= step_ns)
-                plant.load_current = (t >= step_ns + 1.0) ? 0.75e-3 : 0.5e-3 + 0.25e-3 * (t - step_ns);
+                plant.load_current = 1e-3 * ((t >= step_ns + 1.0) ? step_to_ma
+                                     : step_from_ma + (step_to_ma - step_from_ma) * (t - step_ns));
 
             if (bench == "startup" || bench == "load_step") begin
                 if (bench == "load_step" && t < step_ns) begin
@@ -144,12 +168,14 @@ module loop_bench #(
                         after_max = plant.vout;
                     end else if (plant.vout > after_max) after_max = plant.vout;
                     if (magnitude(plant.vout - band_center) > 0.015) last_outside_ns = t;
-                end else if (t > ENABLE_NS && magnitude(plant.vout - 1.0) > 0.015) last_outside_ns = t;
+                end else if (t > ENABLE_NS) begin
+                    if (magnitude(plant.vout - 1.0) > 0.015) last_outside_ns = t;
+                    if (plant.vout > peak_v) peak_v = plant.vout;
+                end
             end
 
             if (hold && !holding && t >= window_start) begin
-                held_main = main_on;
-                held_dither = dither_on;
+                held_code = dut.code;
                 holding = 1'b1;
             end
 
@@ -217,6 +243,7 @@ module loop_bench #(
         case (bench)
             "startup": begin
                 $display("settle_us = %.3f", (last_outside_ns - ENABLE_NS) * 1e-3);
+                $display("peak_mv = %.2f", (peak_v - 1.0) * 1e3);
             end
             "load_step": begin
                 $display("undershoot_mv = %.2f", (band_center - after_min) * 1e3);

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/controller.sv", "model/pavdo_analog.sv", "model/loop_bench.sv"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 LOADS = [0.1, 0.5, 1.0, 2.0]
+# Steady loads between the rows' loads, where a step stuck above its cap showed (review R7)
+DENSE_LOADS = [round(0.1 + 0.05 * index, 2) for index in range(39)]
 
 # Limits the sweep is judged by: the specification's rows, with the systematic error budget
 LIMITS = {
@@ -22,6 +24,7 @@ LIMITS = {
     "recovery_us": 2.0,
     "settle_us": 3.0,
     "overshoot_mv": 60.0,
+    "peak_mv": 60.0,
 }
 REJECTION_DB = 15.0
 
@@ -44,7 +47,7 @@ def build(parameters, folder):
         sys.exit(f"not controller parameters: {', '.join(sorted(unknown))}")
     overrides = [f"-G{name}={value}" for name, value in sorted({**defaults, **parameters}.items())]
     command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-WIDTH",
-               "-Wno-TIMESCALEMOD", "--Mdir", str(folder / "obj"), "--top-module", "loop_bench",
+               "-Wno-TIMESCALEMOD", "-Werror-USERFATAL", "--Mdir", str(folder / "obj"), "--top-module", "loop_bench",
                "-o", str(binary.resolve()), *overrides, *SOURCES]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0 or not binary.exists():
@@ -73,11 +76,26 @@ def cases():
         for load in LOADS:
             yield {"corner": corner, "bench": "steady", "load_ma": load}
         yield {"corner": corner, "bench": "load_step"}
-        yield {"corner": corner, "bench": "psrr", "load_ma": 1.0, "fin": 1e6}
-        yield {"corner": corner, "bench": "psrr", "load_ma": 1.0, "fin": 1e6, "hold": None}
+        # A quarter-milliamp step from light load, below the rows' step
+        yield {"corner": corner, "bench": "load_step", "step_from_ma": 0.1, "step_to_ma": 0.35}
+        for load in LOADS:
+            yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6}
+            yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6, "hold": None}
         yield {"corner": corner, "bench": "startup", "load_ohm": 500}
+        yield {"corner": corner, "bench": "startup", "load_ma": 0.5}
     # Start-up into the lightest load at the strongest corner
     yield {"corner": "ff_cold", "bench": "startup", "load_ma": 0.1}
+
+
+def dense_cases():
+    # Each load from EN and arriving from a quarter milliamp above and below
+    for corner in CORNERS:
+        for load in DENSE_LOADS:
+            yield {"corner": corner, "bench": "steady", "load_ma": load, "dense": None}
+            for arrival in (load - 0.25, load + 0.25):
+                if 0.1 <= arrival <= 2.0:
+                    yield {"corner": corner, "bench": "steady", "load_ma": load, "dense": None,
+                           "arrive_from_ma": round(arrival, 2)}
 
 
 def misses(case, figures, untracked):
@@ -97,39 +115,60 @@ def misses(case, figures, untracked):
         if figures["recovery_us"] > LIMITS["recovery_us"]:
             found.append("recovery")
     elif bench == "psrr" and "hold" not in case:
-        if figures["rejection_db"] < REJECTION_DB:
+        if case["load_ma"] == 1.0 and figures["rejection_db"] < REJECTION_DB:
             found.append("rejection")
         # R3: the rail must not push the loop out of fine mode, nor beyond the untracked swing
         if figures["fine_pct"] < 100.0:
             found.append("main")
-        if figures["deviation_mv"] >= untracked[case["corner"]]:
+        if figures["deviation_mv"] >= untracked[(case["corner"], case["load_ma"])]:
             found.append("deviation")
     elif bench == "startup":
         if figures["settle_us"] > LIMITS["settle_us"]:
             found.append("settle")
+        if figures["peak_mv"] > LIMITS["peak_mv"]:
+            found.append("peak")
     return found
 
 
 def evaluate(parameters, folder, jobs):
     binary = build(parameters, folder)
-    case_list = list(cases())
+    case_list = list(cases()) + list(dense_cases())
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda case: run_case(binary, case), case_list))
-    untracked = {case["corner"]: figures["deviation_mv"]
+        results = list(pool.map(lambda case: run_case(binary, {k: v for k, v in case.items() if k != "dense"}),
+                                case_list))
+    untracked = {(case["corner"], case["load_ma"]): figures["deviation_mv"]
                  for case, figures in zip(case_list, results) if "hold" in case}
     return [(case, figures, misses(case, figures, untracked)) for case, figures in zip(case_list, results)]
+
+
+def dense_rows(results):
+    """One row for each corner's dense steady sweep: its worst ripple and error, and the loads that miss."""
+    rows = []
+    for corner in CORNERS:
+        found = [(case, figures, misses) for case, figures, misses in results
+                 if "dense" in case and case["corner"] == corner]
+        worst_ripple = max(found, key=lambda item: item[1]["ripple_mv"])
+        worst_error = max(found, key=lambda item: abs(item[1]["vout_error_mv"]))
+        text = (f"worst ripple_mv {worst_ripple[1]['ripple_mv']:g} at {worst_ripple[0]['load_ma']:g} mA, "
+                f"worst vout_error_mv {worst_error[1]['vout_error_mv']:g} at {worst_error[0]['load_ma']:g} mA")
+        missed = " ".join(f"{name}@{case['load_ma']:g}" + (f"<{case['arrive_from_ma']:g}" if "arrive_from_ma" in case else "")
+                          for case, _, names in found for name in names)
+        rows.append((corner, "steady (dense)", "0.1-2.0", text, missed))
+    return rows
 
 
 def describe(case, figures):
     bench = case["bench"] + (" (held)" if "hold" in case else "")
     load = case.get("load_ma", "")
+    if "step_from_ma" in case:
+        load = f"{case['step_from_ma']:g}-{case['step_to_ma']:g}"
     if "load_ohm" in case:
         load = f"{1.0 / case['load_ohm'] * 1e3:.1f} (R)"
     keys = {
         "steady": ["vout_error_mv", "ripple_mv", "fine_pct", "longest_run", "max_fine_step"],
         "load_step": ["undershoot_mv", "overshoot_mv", "recovery_us", "cycles_to_main"],
         "psrr": ["rejection_db", "vout_tone_mv", "deviation_mv", "fine_pct", "max_fine_step", "longest_run"],
-        "startup": ["settle_us", "vout_error_mv"],
+        "startup": ["settle_us", "peak_mv", "vout_error_mv"],
     }[case["bench"]]
     text = ", ".join(f"{key} {figures[key]:g}" for key in keys if key in figures)
     return case["corner"], bench, str(load), text
@@ -166,7 +205,8 @@ def main():
         parameters = {**base, **combo}
         tag = "_".join(f"{k}{v}" for k, v in sorted(parameters.items())) or "default"
         results = evaluate(parameters, ROOT / args.work / tag, args.jobs)
-        rows = [(*describe(case, figures), " ".join(found)) for case, figures, found in results]
+        rows = [(*describe(case, figures), " ".join(found)) for case, figures, found in results
+                if "dense" not in case] + dense_rows(results)
         count = sum(len(found) for _, _, found in results)
         ranking.append((count, tag))
         if len(combos) == 1:

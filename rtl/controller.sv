@@ -1,7 +1,8 @@
 // Loop controller of the PAVDO digital LDO.
 // Each comparator decision steps the code C = 256*n + f, by a whole unit in main mode and by a fine
-// step once the main array has settled. The fine step halves after short runs and doubles on long
-// ones, up to a cap that grows with the units on, since the rail's slope in LSB a cycle does too.
+// step once the main array has settled. The fine step halves after short runs, or whenever it is
+// above its cap, and doubles on long ones up to a cap that grows with the units on, since the
+// rail's slope in LSB a cycle does too.
 // The applied code adds a proportional term of three steps, at most MAX_LEAD, and a run of EXIT_RUN
 // equal decisions returns to main mode. n drives a thermometer of unit switches, f[7:5] selects
 // dither cells and a first-order sigma-delta on f[4:0] toggles the eighth.
@@ -13,9 +14,11 @@ module controller #(
     parameter int MAX_LEAD         = 128,  // largest fine-mode proportional term, LSB
     parameter int MAIN_LEAD        = 64,   // proportional term in main mode, LSB
     parameter int HALVE_RUN        = 4,    // longest run before a reversal that halves the step
-    parameter int GROW_RUN         = 6,    // equal decisions before the fine step grows
-    parameter int GROW_UNITS       = 1,    // least units on for the fine step to grow
+    parameter int GROW_RUN         = 7,    // equal decisions before the fine step grows
     parameter int STEP_PER_UNIT    = 12,   // growth cap for each unit on, LSB
+    parameter int EMPTY_STEP       = 32,   // growth cap with no unit on, LSB
+    parameter int EMPTY_GROW_RUN   = 12,   // equal decisions before growth with no unit on
+    parameter int SINGLE_GROW_RUN  = 9,    // equal decisions before growth with one unit on
     parameter int MAX_FINE_STEP    = 192,  // growth cap, below one unit
     parameter int EXIT_RUN         = 28    // R, equal decisions that return to main mode
 ) (
@@ -29,6 +32,28 @@ module controller #(
 
     localparam int UNIT = 256;
     localparam int CODE_MAX = 32 * UNIT + 255;
+
+    // Parameter ranges
+    // The step, lead, run and reversal registers are 8, 10, 5 and 2 bits wide, and a set outside
+    // these ranges would wrap through the casts below instead of failing.
+    if (SETTLE_REVERSALS < 1 || SETTLE_REVERSALS > 3) begin : settle_range
+        $fatal(1, "SETTLE_REVERSALS must lie in 1 to 3");
+    end
+    if (ENTRY_STEP < 1 || ENTRY_STEP > 255 || EMPTY_STEP < 1 || EMPTY_STEP > 255
+            || MAX_FINE_STEP < 1 || MAX_FINE_STEP > 255 || STEP_PER_UNIT < 1 || STEP_PER_UNIT > 255) begin : step_range
+        $fatal(1, "fine steps and caps must lie in 1 to 255 LSB");
+    end
+    if (PROPORTIONAL < 0 || LEAD_QUARTERS < 0 || MAX_LEAD < PROPORTIONAL || MAX_LEAD > 1023
+            || MAIN_LEAD < 0 || MAIN_LEAD > 1023) begin : lead_range
+        $fatal(1, "leads must lie in 0 to 1023 LSB, with PROPORTIONAL at most MAX_LEAD");
+    end
+    if (EXIT_RUN < 2 || EXIT_RUN > 31) begin : exit_range
+        $fatal(1, "EXIT_RUN must lie in 2 to 31");
+    end
+    if (HALVE_RUN < 1 || HALVE_RUN >= GROW_RUN || HALVE_RUN >= SINGLE_GROW_RUN || HALVE_RUN >= EMPTY_GROW_RUN
+            || GROW_RUN > EXIT_RUN || SINGLE_GROW_RUN > EXIT_RUN || EMPTY_GROW_RUN > EXIT_RUN) begin : run_range
+        $fatal(1, "runs must hold HALVE_RUN < each growth run <= EXIT_RUN");
+    end
 
     // Reset synchroniser
     // EN low clears everything at once; its release waits two clock edges.
@@ -71,12 +96,21 @@ module controller #(
 
     assign reversal = decision != last_decision;
 
-    // Largest fine step, in proportion to the units on
-    int step_cap;
+    // Growth cap and run
+    // With one unit or none on, settled runs are longer because the output pole is slow there, so
+    // growth waits for a longer run.
+    int step_cap, grow_run;
 
-    always_comb
-        step_cap = (STEP_PER_UNIT * int'(code[13:8]) < MAX_FINE_STEP) ? STEP_PER_UNIT * int'(code[13:8])
-                                                                    : MAX_FINE_STEP;
+    always_comb begin
+        if (code[13:8] == 6'd0) begin
+            step_cap = EMPTY_STEP;
+            grow_run = EMPTY_GROW_RUN;
+        end else begin
+            step_cap = (STEP_PER_UNIT * int'(code[13:8]) < MAX_FINE_STEP) ? STEP_PER_UNIT * int'(code[13:8])
+                                                                        : MAX_FINE_STEP;
+            grow_run = (code[13:8] == 6'd1) ? SINGLE_GROW_RUN : GROW_RUN;
+        end
+    end
 
     // Decisions against a clamp count neither as reversals nor toward a run
     assign clamped = decision ? (code == 14'(CODE_MAX)) : (code == 14'd0);
@@ -92,8 +126,9 @@ module controller #(
         end else if (reversal) begin
             next_run = 5'd1;
             if (fine_mode) begin
-                // A trend has long runs one way, so only a short run halves the step
-                if (run_length <= 5'(HALVE_RUN) && step > 8'd1)
+                // A trend has long runs one way, so only a short run halves the step. A step
+                // grown with more units on is cut back once they have turned off.
+                if ((run_length <= 5'(HALVE_RUN) || int'(step) > step_cap) && step > 8'd1)
                     next_step = step >> 1;
             end else if (int'(reversals) + 1 >= SETTLE_REVERSALS) begin
                 next_fine      = 1'b1;
@@ -104,10 +139,7 @@ module controller #(
             end
         end else begin
             next_run = (run_length < 5'(EXIT_RUN)) ? run_length + 5'd1 : run_length;
-            // Settled runs are long with no unit on, where the output pole is slow, so the step
-            // grows only above that.
-            if (fine_mode && next_run >= 5'(GROW_RUN) && int'(code[13:8]) >= GROW_UNITS
-                    && int'(step) < step_cap)
+            if (fine_mode && int'(next_run) >= grow_run && int'(step) < step_cap)
                 next_step = (int'(step) * 2 > step_cap) ? 8'(step_cap) : step << 1;
             if (fine_mode && next_run >= 5'(EXIT_RUN)) begin
                 // Back to main mode; this decision already steps a whole unit
