@@ -11,7 +11,7 @@ LAYOUT_CELLS := comparator sr_latch dither_cell
 LAYOUTS  := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim layout pictures sim test loop-model crossings lock signoff pending check clean
+.PHONY: all cosim layout pictures sim test loop-model crossings review-cases lock signoff pending check clean
 
 all: cosim layout
 
@@ -71,6 +71,17 @@ crossings: $(COSIM) $(LAYOUTS)
 	  echo; echo "## Every figure"; echo; \
 	  sed -n '1s/^/| /;1s/,/ | /g;1s/$$/ |/;1p' $(BUILD)/crossings/spec/values.csv; echo "|---|---|---|---|---|"; \
 	  sed -n '2,$$s/^/| /;2,$$s/,/ | /g;2,$$s/$$/ |/;2,$$p' $(BUILD)/crossings/spec/values.csv; } > doc/crossings.md
+
+# Transistor runs of the design review's loop cases, outside CI
+review-cases: $(COSIM) $(LAYOUTS)
+	$(SIGNOFF) sim benches/review.toml review_r7 review_r8 review_r13 --corner ff_cold --samples 0 -j 3 \
+		--out $(BUILD)/review/ff_cold > $(BUILD)/review_ff_cold.log 2>&1 || true
+	$(SIGNOFF) sim benches/review.toml review_r9 --corner tt --samples 0 -j 1 \
+		--out $(BUILD)/review/tt > $(BUILD)/review_tt.log 2>&1 || true
+	@# The cases print figures with no row of their own; a case that printed none has failed.
+	@status=0; for case in review_r7 review_r8 review_r13 review_r9; do \
+		grep -h "^$$case " $(BUILD)/review_ff_cold.log $(BUILD)/review_tt.log || { echo "$$case failed"; status=1; }; \
+	done; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

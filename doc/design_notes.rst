@@ -17,16 +17,16 @@ behaves as a double integrator, so the error keeps growing for a few cycles
 after the code has passed its target, and a reversal that halves the step at
 once loses the lead needed to stop the next overshoot.
 
-The shipped set enters fine mode at the first reversal with a 128 LSB step,
-halves only after runs of four or fewer, and applies three quarters of the step
-(at least 4 LSB) as the proportional term. With R = 12 the sweep misses only the
-rail-rejection cases and the 0.1 mA ripple case at ff_cold.
+The set chosen then entered fine mode at the first reversal with a 128 LSB step,
+halved only after runs of four or fewer, and applied three quarters of the step
+(at least 4 LSB) as the proportional term. With R = 12 the sweep of that time
+missed only the rail-rejection cases and the 0.1 mA ripple case at ff_cold.
 
 Two variants were tried and dropped. Halving only after two short runs in a row
 gave 17 to 27 misses. Letting the fine step grow from the fourth equal decision,
 as one review case suggested, gave 12 misses against 5, because a step that
 grows that early meets the half-cycle delay and starts the climb of DR1 again.
-Growth now waits for the sixth equal decision.
+Growth then waited for the sixth equal decision.
 
 The loop model ran another controller than the one shipped
 ----------------------------------------------------------
@@ -108,9 +108,11 @@ Three control laws have been tried on this row:
    lead of three steps, R = 12). Transistors gave 3.5 dB at ss_hot to 8.5 dB
    (psrr at 1 MHz, signoff run, schematic), 6.4 dB at tt, with the loop leaving
    fine mode at the slow corners and 91 mV of deviation at ff_cold.
-3. The present law (growth capped at 12 LSB a unit, lead at most 128 LSB,
-   R = 28). The loop model gives 5.4 to 7.3 dB and stays in fine mode at every
-   corner. Its transistor figures are in the README's results table.
+3. The per-unit capped law (growth capped at 12 LSB a unit, lead at most
+   128 LSB, R = 28). The loop model gives 5.4 to 7.3 dB and stays in fine mode
+   at every corner. Transistors gave 7.1 to 8.6 dB. The later repairs of its
+   growth (design review, R7 to R9) leave the rail row's figure about where it
+   was, and the present figures are in the README's results table.
 
 Timestep failures and the cost of a run
 ---------------------------------------
@@ -175,9 +177,9 @@ the loop swung by a volt. One set that grew from a run of five settled into an
 eight-cycle cycle in which the step doubled from 16 to 32 on the long run and
 halved on the short one (26 mV at tt and 1 mA).
 
-The shipped law caps the growth, not the entry, at 12 LSB for each unit on, and
-the lead at 128 LSB. Growth starts from one unit on, and R is 28. The loop model
-(``make loop-model``) now keeps every rail case in fine mode, with deviations of
+The law of that change capped the growth, not the entry, at 12 LSB for each unit
+on, and the lead at 128 LSB. Growth started from one unit on, and R was 28. The
+loop model (``make loop-model``) then kept every rail case in fine mode, with deviations of
 25 to 39 mV against 36 to 45 mV untracked.
 
 Load-step ringing at ff_cold
@@ -254,11 +256,62 @@ bench starts with a reset pulse.
 Start-up overshoot at light load
 --------------------------------
 
-The waveform of the load_step run at ff_cold (extracted cells, present law)
+The waveform of the load_step run at ff_cold (extracted cells, previous law)
 shows the start-up into 0.5 mA before the step. VOUT peaks at 1.246 V 0.26 µs
 after EN, then rings and stays within 15 mV of 1.00 V only 2.38 µs after EN. At
 tt it peaks at 1.142 V and settles in 1.01 µs, and at the slow corners it peaks
-at 1.05 to 1.06 V. The main array ramps past the units that 0.5 mA needs during
-the loop's delay, and the 64 LSB entry step of the present law comes down more
-slowly than the 128 LSB step of the previous one. The startup row (2 mA, 0.60 µs
-at worst) does not see it. It is listed, not fixed.
+at 1.05 to 1.06 V. The startup row (2 mA, 0.60 µs at worst) does not see it.
+
+The main array ramps to six units before the comparator first sees VOUT above
+1.00 V. The 64 LSB entry step is above the cap of five units, so it does not
+grow, and the code comes down by a quarter unit a cycle for 26 cycles. The
+ringing after that was the step stuck above its cap (design review, R7): with
+one unit or none on, the step stayed at 64 LSB through runs of five. With R7
+fixed it halves at each reversal from there, and the loop model settles that
+start-up at ff_cold in 1.08 µs instead of 2.38 µs.
+
+The peak itself is not fixed, and the analysis below shows that the control
+law alone cannot fix it. At ff_cold one unit alone carries 0.1 mA with only
+57 mV across it, so its steady VOUT is 1.24 V, and only the load and the
+divider discharge the 180 pF output, at about 0.6 mV/ns at 0.1 mA. The loop
+stops the ramp about 1.5 cycles after VOUT crosses 1.00 V. To stay within
+60 mV over those 30 ns, the net charging current at the crossing must stay
+below about 0.36 mA, which a code ramp reaches only at about 4.5 LSB a cycle.
+At that rate the 24.6 units that 2 mA needs at ss_hot take 27 µs, against the
+3 µs of the startup row. Three variants were tried in the loop model and
+dropped: a start-up step of 64 or 128 LSB a cycle from EN to the first
+reversal, and whole-unit steps down after it before fine mode. The best of
+them left 162 mV into 0.5 mA and 243 mV into 0.1 mA at ff_cold, and each added
+misses elsewhere.
+
+A real fix needs a path that sinks current during start-up or a reference
+that rises slowly, and both are analog blocks outside the plan. The PMOS array
+cannot pull VOUT above VIN, so the peak stays inside the 1.1 to 1.3 V range
+that the load already sees on the rail. It stays listed, with the loop
+model's start-up cases as its record.
+
+
+Growth after a short run
+------------------------
+
+The first repair tried for step pumping at one unit on (design review, R8)
+allowed growth only in a run that followed a long one. Under the rail sine the
+runs against the trend are short, so the step could no longer follow the rail,
+and every rail case at 0.5 to 2 mA left fine mode in the loop model (62
+misses against 24 before). The shipped repair lengthens the growth run with
+one unit on instead (``SINGLE_GROW_RUN`` = 9).
+
+
+A fine step held between halving and growth
+-------------------------------------------
+
+The second review of the law found that a small fine step can lock at ff_cold
+between the rows' loads. A reversal halves the step only after a run of four
+or fewer, and growth needs seven decisions (nine with one unit on), so runs of
+five and six leave the step where it is. At 0.93 mA a step of 4 LSB with runs
+of five swings the code across a dither-cell boundary every ten cycles, 17.0 mV
+in the loop model and 16.8 mV on transistors (review_r13, ff_cold, extracted
+cells). The R8 repair widened that gap from one run length to two. The three
+fixes tried in copies each moved the cycle elsewhere (design review, R13), so it
+is listed, not fixed. The 1 mA row's load stays clean in 420 variants of load,
+offset and arrival in the loop model.

@@ -160,65 +160,113 @@ Findings
        0.54 mA (step 96), 42 mV at ss_cold and 0.36 mA, 32 mV at ss_hot and
        0.2 mA. The sweep's four loads miss it.
      - whole-unit limit cycle between the rows' loads
-     - Proposed: also halve at a reversal while the step is above the cap.
-       In a scratch copy this change alone kept the sweep at 5 misses and
-       brought the four cases to 1.1 to 4.3 mV with a settled step of 1 LSB.
-       Not applied yet, because it changes the law after its transistor runs
-       and review.
-     - Open, listed. Needs loop-model steady cases at 0.05 mA spacing.
+     - The step also halves at any reversal while it is above its cap. Loop
+       model: the four cases give 4.3, 2.3, 1.4 and 1.1 mV and settle at a
+       1 LSB step. The same state below the cap is R13.
+     - Fixed. Loop-model dense steady cases (exist). Transistors, review_r7 at
+       ff_cold (``make review-cases``, extracted cells): 149.8 mV of ripple
+       with the previous law, 4.3 mV with this one.
    * - R8
      - At ff_cold with one or two units on, settled runs reach six, the step
        grows and halves again and settles near 6 to 12 LSB. Loop model: 34 mV
        at 0.67 mA steady, 38 mV after a 0.3 to 0.5 mA step.
      - ripple between the rows' loads
-     - Proposed: two long runs in a row before growth, or a growth run that
-       lengthens as units fall. A longer GROW_RUN alone raised the ff_cold
-       undershoot to 148 mV.
-     - Open, listed.
+     - Growth waits for 9 equal decisions with one unit on and for 7 from two
+       units on (was 6). Loop model: 7.1 mV at 0.67 mA and 8.0 mV after the
+       step. The ff_cold load step undershoots 141 to 162 mV over 23 step
+       instants (86 to 146 before). Blocking growth after a short run was
+       tried and dropped (design notes, Growth after a short run).
+     - Fixed for its cases, and the general form is R13. Transistors, review_r8
+       at ff_cold (0.55 mA arriving from 0.3 mA): 6.6 mV with the previous
+       law and 7.1 mV with this one, so the pumping of the model did
+       not appear there.
    * - R9
      - With no unit on the step cannot grow, so the rail sine at 0.1 mA makes a
        run of 28 and returns to main mode. Loop model, tt, psrr at 0.1 mA: two
        units switch on at each rail trough, 105 mV of ripple and 81 mV of
        deviation.
      - whole-unit response to the rail at light load
-     - Proposed: growth with no unit on from a later run (12) to a small cap
-       (32 LSB). The reviewer's runs kept every rail case from 0.1 to 2 mA in
-       fine mode.
-     - Open, listed. The rail rows are at 1 mA, where runs are at most 22.
+     - With no unit on the step grows after 12 equal decisions, up to 32 LSB.
+       Loop model: every corner stays in fine mode at 0.1 mA, 21.4 mV of
+       deviation at tt.
+     - Fixed at 0.1 mA, and R14 is the rest. Loop-model rail cases at 0.1, 0.5
+       and 2 mA (exist). Transistors, review_r9 at tt (psrr at 0.1 mA):
+       84.6 mV of deviation and 80 ns in main mode with the previous law,
+       18.7 mV and none with this one.
    * - R10
      - A load step of 0.25 mA from light load gets no help for 26 to 29
        cycles. Loop model: 0.1 to 0.35 mA gives 444 mV of undershoot at tt and
        465 mV at ff_cold.
      - breaks the undershoot and recovery figures below 0.5 mA (the rows are
        written for 0.5 to 0.75 mA)
-     - R9 halves the droop. Under 200 mV needs a faster path for a real
-       droop, such as the coarse array that later work adds.
-     - Open, listed.
+     - R9's growth brings it to 221 mV at tt and 250 mV at ff_cold. Under
+       200 mV needs a faster path for a real droop, such as the coarse array
+       that later work adds.
+     - Open, listed. Loop-model 0.1 to 0.35 mA step (exists).
    * - R11
      - The held-code reference of the rail case depends on the cycle at which
        the code is frozen (44.8 to 61.6 mV at ff_cold for holds 80 ns apart),
        because the snapshot carries that cycle's lead and sigma-delta bit.
      - weakens the R3 check
-     - Proposed: freeze without the lead and with the fraction at its mean, or
-       average several hold instants. The transistor row psrr_deviation keeps
-       the 15 mV bound, unmet.
-     - Open, listed.
+     - The held case keeps the rail quiet until the hold, holds the code
+       without its lead and drives the dither cells through a sigma-delta of
+       the bench's own. Over 10 hold instants it moves by at most 1.3 mV at
+       1 mA, but by about ±3 mV at 0.1 mA, where the output pole is slow.
+     - Fixed at 1 mA, listed for light load. Loop-model held rail cases
+       (exist).
    * - R12
      - Wrap-around outside the shipped set: EXIT_RUN of 32 or more, or a step
        parameter of 256 or more, wraps through the casts.
      - minor
-     - Proposed: elaboration-time checks on the parameter ranges.
-     - Open, listed.
+     - ``$fatal`` at elaboration for every parameter outside the range of its
+       register, and for HALVE_RUN < each growth run <= R. The second review
+       found LEAD_QUARTERS unbounded (it overflows at 10,000,000), and it is
+       now bounded at 1024.
+     - Fixed. tests/test_controller_ranges.py elaborates wrapping sets in
+       Icarus, and the loop model stops on them in Verilator.
+   * - R13
+     - A fine step of 2 to 8 LSB at or below its cap still locks between
+       halving (runs of 4 or fewer) and growth (7, or 9 with one unit on),
+       because runs of 5 to 6 do neither. Loop model at ff_cold: 17.0 mV at
+       0.93 mA from EN (step 4, runs of 5), 17.9 mV at 0.54 mA arriving from
+       1.54 mA, 13.1 mV at 0.77 mA. On a 0.01 mA grid 16 cases exceed 10 mV
+       against 93 with the previous law, and none exceeds 20 mV against 51.
+     - ripple between the rows' loads, 4 % from the ripple row's load
+     - None clean yet. Tried in copies: halving after runs of up to 6 (a new
+       cycle at step 8), halving after two middle runs in a row (42 mV at
+       0.11 mA), one LSB off after a middle run (23 mV at 0.93 mA).
+     - Open, listed. Loop-model cases at the loads above (exist). Transistors,
+       review_r13 at ff_cold (0.93 mA): 16.8 mV.
+   * - R14
+     - The rail sine at light load. At ff_cold from 0.1 to 0.5 mA the tracked
+       deviation is above the held figure at 19 of 21 loads (68.5 against
+       36.1 mV at 0.38 mA), because the 32 LSB cap with no unit on, and its
+       96 LSB lead, are far above the 4 LSB a cycle that the rail needs. At
+       ss_hot and 0.14 to 0.16 mA one unit's cap of 12 LSB is below the
+       18 LSB a cycle that 1.7 units of current need, so runs reach R (43.9
+       against 26.4 mV). The previous law stayed in fine mode there.
+     - breaks the R3 criterion between the rail loads (the rail row is at
+       1 mA)
+     - None clean yet. Tried in copies: a cap of 8, 12 or 16 LSB with no unit
+       on, and a cap from the units on plus one. Each either left fine mode at
+       the slow corners or raised the light-load step's overshoot to 212 mV.
+     - Open, listed. Loop-model rail cases at 0.14 and 0.38 mA (exist).
 
 Where the fixes stand
 ---------------------
 
-The review of the present law (R3 to R12) was made by a reviewer who had only the
-specification, the design documents and the changed RTL and model, and who
-worked cases by hand, with the loop model and with a cycle replica of it. The
-transistor runs of the law (psrr at 1 MHz and load_step at four corners, with the
-comparator, latch and dither cells extracted) were started before its report
-came in. They gave rejection of 7.1 to 8.6 dB, the loop in fine mode for the
-whole rail window at every corner, 22 to 35 mV of deviation, 55 to 125 mV of
-undershoot, 5 to 21 mV of overshoot and recovery within 0.48 µs. R7 to R12 came
-after those runs and are not fixed yet. They are on the pending list.
+R3 to R12 were found by a reviewer who had only the specification, the design
+documents and the changed RTL and model. Its first report came after the
+transistor runs of that law (psrr at 1 MHz and load_step at four corners, with
+the comparator, latch and dither cells extracted), which gave 7.1 to 8.6 dB of
+rejection, fine mode for the whole rail window at every corner, 22 to 35 mV of
+deviation, 55 to 125 mV of undershoot, 5 to 21 mV of overshoot and recovery
+within 0.48 µs.
+
+The repairs of R7 to R12 were then made in the loop model and reviewed again,
+before any transistor run, by a second reviewer with the same material. It
+confirmed R7, R8, R9 and R12 for their cases, R11 at 1 mA, and found R13 and
+R14 and the LEAD_QUARTERS bound. The transistor runs of the review cases
+(``make review-cases``, extracted cells) came after that review, and the
+previous law's figures there come from the same decks with the previous RTL. The law's figures on the rows are those of the CI run in the
+README.

@@ -46,21 +46,33 @@ The cases
 ---------
 
 Every corner is run in steady state at 0.1, 0.5, 1 and 2 mA, with the
-0.5 to 0.75 mA load step, with a 30 mV rail sine at 1 MHz and 1 mA, and with a
-start-up into 500 Ω. A start-up into 0.1 mA at ff_cold is added for DR2. The
-steady figures are taken from 4 to 6 µs after EN, like the transistor bench.
+0.5 to 0.75 mA load step and a 0.1 to 0.35 mA step, with a 30 mV rail sine at
+1 MHz at each of those four loads, and with start-ups into 500 Ω and into
+0.5 mA. A start-up into 0.1 mA at ff_cold is added for DR2. The steady figures
+are taken from 4 to 6 µs after EN, like the transistor bench.
 
-The rail case is run twice at each corner. The second run (``psrr (held)``)
-freezes the switch outputs at the start of the window, so its deviation is
-what the rail does to VOUT with the code held still. We call that the untracked
-figure of the corner. It is 36 to 45 mV, which is the array's rail gain over its
-output admittance at 1 MHz.
+A steady state can depend on how the loop got there, so each corner is also run
+at every load from 0.1 to 2 mA in steps of 0.05 mA, once from EN and twice more
+arriving from a load 0.25 mA above and below, which changes 1.5 µs after EN.
+The table gives one row per corner for these 456 cases (``steady (dense)``),
+with the worst ripple and error and every case that misses, written as
+``ripple@0.55<0.3`` for 0.55 mA arriving from 0.3 mA.
+
+Each rail case is run twice. The second run (``psrr (held)``) keeps the rail
+quiet until the window starts, then holds the code as it stands there, without
+its lead, and drives the dither cells from it through a sigma-delta of the
+bench's own. Its deviation is what the rail does to VOUT with the code held
+still. We call that the untracked figure of the corner and load. At 1 mA it is
+38 to 49 mV, which is the array's rail gain over its output admittance at
+1 MHz. At 0.1 mA the output pole is slow, so a held code also drifts by a few
+millivolts over the window, and the figure there is less clean.
 
 The sweep counts a miss for an error above the 8 mV systematic budget, ripple
 above 10 mV at any load, an undershoot above 200 mV or an overshoot above 60 mV
-after the load step, a recovery or start-up beyond the rows' limits, rejection
-below 15 dB, and in the rail case any time outside fine mode (``main``) or a
-peak deviation at or above the untracked figure (``deviation``).
+after either load step, a recovery or start-up beyond the rows' limits, a
+start-up peak more than 60 mV above 1.00 V (``peak``), rejection below 15 dB at
+1 mA, and in every rail case any time outside fine mode (``main``) or a peak
+deviation at or above the untracked figure of that load (``deviation``).
 
 ``longest_run`` is the longest run of equal decisions in the window, which
 R (``EXIT_RUN``) must exceed. ``max_fine_step`` is the largest fine step seen
@@ -72,10 +84,10 @@ The control law
 ---------------
 
 In fine mode the step halves at a reversal that ends a run of ``HALVE_RUN`` or
-fewer decisions, and doubles on every decision from the ``GROW_RUN``-th of a
-run on. Growth stops at ``STEP_PER_UNIT`` LSB for each unit on, and at
-``MAX_FINE_STEP``. The cap follows the units because the rail's slope, in LSB a
-cycle, does. A 30 mV sine at 1 MHz moves the rail by up to 3.8 mV a cycle, and
+fewer decisions, and at any reversal while it is above its cap. It doubles on
+every decision from the ``GROW_RUN``-th of a run on. Growth stops at
+``STEP_PER_UNIT`` LSB for each unit on, and at ``MAX_FINE_STEP``. The cap follows
+the units because the rail's slope, in LSB a cycle, does. A 30 mV sine at 1 MHz moves the rail by up to 3.8 mV a cycle, and
 holding the current against it takes about 10 LSB a cycle at ff_cold (2.4 units
 on at 1 mA), 27 at tt (4.7 units) and 100 to 130 at the slow corners (10 to 12
 units), so 4 to 11 LSB for each unit on. A cap of 12 LSB a unit lets the step
@@ -88,15 +100,30 @@ overshoot. With a fixed lead of 32 LSB the loop limit-cycled at the entry step
 in half the steady cases (see the design notes). The cap of 128 LSB only bounds
 what a large step at the slow corners adds at each reversal.
 
-Growth starts from one unit on (``GROW_UNITS``). With two, as before, the load
-step at ff_cold, where 1.2 units carry 0.5 mA, moved the code by 1 LSB a cycle
-for 11 cycles until main mode took over, and the fine mode that followed rang
-to 142 mV of overshoot. With no unit on, settled runs are up to 11 decisions
-long, so growth stays off there.
+A step grown while many units were on used to stay above the cap of fewer
+units, because a run of exactly ``HALVE_RUN`` + 1 decisions neither halves nor
+doubles it. At ff_cold and 0.45 mA a step of 64 LSB held a whole-unit cycle of
+152 mV that way (design review, R7). Halving whenever the step is above its cap
+removes that state.
+
+The growth run depends on the units on. From two units on it is ``GROW_RUN``
+(7). With one unit on, settled runs at ff_cold reach 6 and 7 decisions, which
+used to grow the step to 12 LSB, halve it again at the next short run and hold
+a cycle of 20 to 36 mV between 6 and 12 LSB (R8). There growth waits for
+``SINGLE_GROW_RUN`` (9) decisions. With no unit on the step could not grow
+before, and the rail sine at 0.1 mA made runs of 28 and returned the loop to
+main mode (R9). It now grows after ``EMPTY_GROW_RUN`` (12) decisions up to
+``EMPTY_STEP`` (32 LSB). Growth from one unit on stays, for the load step at
+ff_cold (R4). Runs of five and six still neither halve nor grow a step, and
+at ff_cold that holds a small step in a cycle of up to 18 mV between the
+sweep's loads (design review, R13).
 
 R = 28 exceeds the longest run under the rail sine at 1 mA (22, at ss_cold)
-by six. At 0.1 mA, with no unit on, the step cannot grow and the rail sine does
-reach R (design review, R9).
+by six, and at 0.1 mA (24, at ss_hot) by four.
+
+The parameters are checked at elaboration. A set that would wrap one of the
+step, lead, run or reversal registers, or that breaks ``HALVE_RUN`` < each growth
+run <= R, stops the build with ``$fatal`` in Verilator, Icarus and Yosys.
 
 Choice of parameters
 --------------------
@@ -113,32 +140,49 @@ parameter                 value   role
 ``MAX_LEAD``              128     largest fine-mode proportional term (LSB)
 ``MAIN_LEAD``             64      proportional term in main mode (LSB)
 ``HALVE_RUN``             4       longest run that still halves the step
-``GROW_RUN``              6       equal decisions before the fine step doubles
-``GROW_UNITS``            1       least units on for growth
+``GROW_RUN``              7       equal decisions before the fine step doubles
+``SINGLE_GROW_RUN``       9       the same with one unit on
+``EMPTY_GROW_RUN``        12      the same with no unit on
 ``STEP_PER_UNIT``         12      growth cap for each unit on (LSB)
+``EMPTY_STEP``            32      growth cap with no unit on (LSB)
 ``MAX_FINE_STEP``         192     largest fine step (LSB)
 ``EXIT_RUN``              28      R, equal decisions that return to main mode
 ========================= ======= ==============================================
 
-It was chosen in three random searches of about 150 sets in all, and then a
-grid of 48 sets around the best. The searches also tried growth by half the step
-instead of doubling and a shrink to a quarter instead of a half, and neither
-did better. The grid varied ``STEP_PER_UNIT`` (8, 12, 16), ``MAX_LEAD`` (64, 96,
-128, 192), ``MAIN_LEAD`` (64, 128) and R (20, 24). Of those, 12 LSB a unit with
-R = 24 gave the fewest misses (5). R was then raised to 28 for margin. R = 31
-brought whole-step cycles of 32 to 42 mV at 0.1 mA at both slow corners. The
-set misses only the rejection cases, at every corner, and the ripple at 0.1 mA
-and ff_cold (10.8 mV, as with the previous law, at a load where no ripple row
-applies).
+The core of the set was chosen in three random searches of about 150 sets in
+all, and then a grid of 48 sets around the best. The searches also tried growth
+by half the step instead of doubling and a shrink to a quarter instead of a
+half, and neither did better. The grid varied ``STEP_PER_UNIT`` (8, 12, 16),
+``MAX_LEAD`` (64, 96, 128, 192), ``MAIN_LEAD`` (64, 128) and R (20, 24), and R
+was then raised from 24 to 28 for margin. R = 31 brought whole-step cycles of
+32 to 42 mV at 0.1 mA at both slow corners.
 
-Against the previous law (growth from two units on, up to 64 LSB, a lead of
-three steps with no cap, R = 12), the rail cases now stay in fine mode at every
-corner (73 % at worst before), and the peak deviation is below the untracked
-figure everywhere (87 mV against 44 at ff_cold before). The overshoot after the
-load step fell from 142 to 17 mV at ff_cold and the undershoot from 155 to
-139 mV. The first move of the main array now comes 22 cycles after that step,
-against the 8 cycles that DR7 asked of the plan, because the fine step carries
-the first part of the recovery.
+The growth runs come from a grid over ``GROW_RUN`` (6 to 9), ``SINGLE_GROW_RUN``
+(9, 11) and ``HALVE_RUN`` (4, 5) on the sweep with the dense and arriving steady
+cases. 7, 9 and 4 gave the fewest misses. Two other repairs of R8 were tried
+and dropped. Blocking growth in the run after a short one kept the step from
+following the rail, and the rail cases left fine mode at every corner (62
+misses). A larger ``PROPORTIONAL`` (8 or 16) raised the ripple at ff_cold.
+
+On the sweep without the review cases of R13 and R14 the previous law has 24
+misses, with whole-unit cycles of up to 152 mV in the dense steady cases at
+every corner and the rail at 0.1 mA taking the loop out of fine mode at tt and
+ff_cold. The shipped set has 21 there, and 33 with those review cases. They are:
+
+- rejection at 1 mA, at every corner, which is out of reach within this
+  architecture (design notes, Rail rejection);
+- the start-up peak, at 152 mV into 0.5 mA at tt and 104 to 285 mV at ff_cold
+  (design notes, Start-up overshoot at light load);
+- the 0.1 to 0.35 mA load step at tt and ff_cold, at 221 and 250 mV of
+  undershoot (design review, R10);
+- ripple at 0.1 to 0.25 mA at ff_cold, at most 10.8 mV, where one sigma-delta
+  pulse of one dither cell is about 6 mV (DR8) and no ripple row applies;
+- the rail deviation at 0.1 mA at tt and ff_cold and at 0.5 mA at ff_cold,
+  where the tracked figure is 3 to 5 mV above the untracked one;
+- the six steady cases of R13 at ff_cold, 11.5 to 17.9 mV, where a step of
+  4 LSB is held between halving and growth;
+- the four rail cases of R14, two at ss_hot that leave fine mode and two at
+  ff_cold whose deviation is about twice the held figure.
 
 Results
 -------

@@ -85,6 +85,15 @@ def cases():
         yield {"corner": corner, "bench": "startup", "load_ma": 0.5}
     # Start-up into the lightest load at the strongest corner
     yield {"corner": "ff_cold", "bench": "startup", "load_ma": 0.1}
+    # Review cases between the grid's loads: a fine step held between halving and growth
+    # (R13), and the rail at light load (R14)
+    for load in (0.77, 0.93, 0.96):
+        yield {"corner": "ff_cold", "bench": "steady", "load_ma": load}
+    for load, arrival in ((0.54, 1.54), (0.62, 1.62), (1.04, 1.29)):
+        yield {"corner": "ff_cold", "bench": "steady", "load_ma": load, "arrive_from_ma": arrival}
+    for corner, load in (("ss_hot", 0.14), ("ss_hot", 0.16), ("ff_cold", 0.14), ("ff_cold", 0.38)):
+        yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6}
+        yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6, "hold": None}
 
 
 def dense_cases():
@@ -160,6 +169,8 @@ def dense_rows(results):
 def describe(case, figures):
     bench = case["bench"] + (" (held)" if "hold" in case else "")
     load = case.get("load_ma", "")
+    if "arrive_from_ma" in case:
+        load = f"{case['load_ma']:g}<{case['arrive_from_ma']:g}"
     if "step_from_ma" in case:
         load = f"{case['step_from_ma']:g}-{case['step_to_ma']:g}"
     if "load_ohm" in case:

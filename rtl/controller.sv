@@ -43,9 +43,9 @@ module controller #(
             || MAX_FINE_STEP < 1 || MAX_FINE_STEP > 255 || STEP_PER_UNIT < 1 || STEP_PER_UNIT > 255) begin : step_range
         $fatal(1, "fine steps and caps must lie in 1 to 255 LSB");
     end
-    if (PROPORTIONAL < 0 || LEAD_QUARTERS < 0 || MAX_LEAD < PROPORTIONAL || MAX_LEAD > 1023
+    if (PROPORTIONAL < 0 || LEAD_QUARTERS < 0 || LEAD_QUARTERS > 1024 || MAX_LEAD < PROPORTIONAL || MAX_LEAD > 1023
             || MAIN_LEAD < 0 || MAIN_LEAD > 1023) begin : lead_range
-        $fatal(1, "leads must lie in 0 to 1023 LSB, with PROPORTIONAL at most MAX_LEAD");
+        $fatal(1, "leads must lie in 0 to 1023 LSB, with PROPORTIONAL at most MAX_LEAD and LEAD_QUARTERS at most 1024");
     end
     if (EXIT_RUN < 2 || EXIT_RUN > 31) begin : exit_range
         $fatal(1, "EXIT_RUN must lie in 2 to 31");
