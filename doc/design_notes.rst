@@ -99,7 +99,7 @@ add to the tone. The rejection is then what the output pole gives. That is
 where the pole is at 6.6 MHz. The 10 MHz stretch row is out of reach at the slow
 corners for the same reason.
 
-Three control laws have been tried on this row:
+Four control laws have been tried on this row:
 
 1. The plan's law (entry step 32 LSB, halving at every reversal, P of one step,
    R = 10). It limit-cycled in the loop model (see the first note) and never
@@ -110,9 +110,10 @@ Three control laws have been tried on this row:
    fine mode at the slow corners and 91 mV of deviation at ff_cold.
 3. The per-unit capped law (growth capped at 12 LSB a unit, lead at most
    128 LSB, R = 28). The loop model gives 5.4 to 7.3 dB and stays in fine mode
-   at every corner. Transistors gave 7.1 to 8.6 dB. The later repairs of its
-   growth (design review, R7 to R9) leave the rail row's figure about where it
-   was, and the present figures are in the README's results table.
+   at every corner. Transistors gave 7.1 to 8.6 dB.
+4. Its repair of the second review (design review, R7 to R9). Transistors give
+   3.9 to 6.8 dB, because the longer growth run follows the rail less well
+   (see Rail rejection lost to the longer growth run).
 
 Timestep failures and the cost of a run
 ---------------------------------------
@@ -315,3 +316,23 @@ cells). The R8 repair widened that gap from one run length to two. The three
 fixes tried in copies each moved the cycle elsewhere (design review, R13), so it
 is listed, not fixed. The 1 mA row's load stays clean in 420 variants of load,
 offset and arrival in the loop model.
+
+
+Rail rejection lost to the longer growth run
+--------------------------------------------
+
+The repairs of R7 to R9 cost rail rejection on transistors, which the loop
+model did not show. The CI run of this law (psrr at 1 MHz, extracted cells)
+gives 3.9 dB at ss_hot, 4.7 at ss_cold, 6.4 at ff_cold and 6.8 at tt, against
+7.1 to 8.6 dB with the previous law, while the loop model moved by at most
+1.1 dB at any corner and rose at ss_hot. The loop stays in fine mode at every
+corner. Two psrr runs at ss_hot with the same deck point at the growth run:
+the previous RTL gives 7.1 dB and 25.0 mV of deviation, and this law with
+``GROW_RUN`` back at 6 gives 6.7 dB and 20.3 mV. In the loop model that
+variant also clears the six steady cases of R13, but it brings back a growth
+cycle at tt and 0.45 mA arriving from 0.7 mA (20.8 mV) and at ff_cold and
+1.45 mA arriving from 1.7 mA (18.7 mV). It is the starting point of the next
+change of the law, which needs its own review, and is not shipped here. The
+loop model's rejection is therefore not good enough to choose between laws
+within about 3 dB, and a law change must be judged by the transistor psrr run
+at every corner.

@@ -269,4 +269,6 @@ confirmed R7, R8, R9 and R12 for their cases, R11 at 1 mA, and found R13 and
 R14 and the LEAD_QUARTERS bound. The transistor runs of the review cases
 (``make review-cases``, extracted cells) came after that review, and the
 previous law's figures there come from the same decks with the previous RTL. The law's figures on the rows are those of the CI run in the
-README.
+README. That run showed a cost that neither review nor the loop model had
+found: rail rejection fell to 3.9 to 6.8 dB (design notes, Rail rejection lost
+to the longer growth run).

@@ -1,0 +1,416 @@
+// Self-checking controller testbench around the real-number analog model, for Icarus
+`timescale 1ns / 1ps
+
+module controller_bench;
+
+    localparam real PERIOD_NS  = 20.0;
+    localparam real SAMPLE_NS  = 0.05;
+    localparam real TARGET_V   = 1.0;
+    localparam real BAND_V     = 0.015;
+    localparam real MEAN_V     = 0.008;
+    localparam real SETTLE_NS  = 3000.0;
+    localparam int  WINDOW_START = 200;   // cycles from the event, 4 us
+    localparam int  WINDOW_CYCLES = 100;  // 2 us
+    localparam int  CLAMP_REACH = 200;
+    localparam int  CLAMP_HOLD = 100;
+
+    logic        clk = 1'b0;
+    logic        clk_ctrl;
+    logic        en = 1'b0;
+    logic        up, plant_up;
+    logic        direct = 1'b0;
+    logic        direct_up = 1'b0;
+    logic [31:0] main_on;
+    logic [7:0]  dither_on;
+    logic        fine;
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+    assign #0.3 clk_ctrl = ~clk;
+
+    // With direct set the plant's latch is cut off and the bench drives up itself
+    assign up = direct ? direct_up : plant_up;
+
+    controller dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
+    pavdo_analog plant (.clk, .en, .main_on, .dither_on, .up(plant_up));
+
+    // Corner values of the loop model
+    real supply;
+
+    function automatic void corner_values(string name);
+        if (name == "tt") begin
+            supply = 1.2; plant.beta = 2.00e-3; plant.threshold = 0.572;
+            plant.capacitance = 200e-12; plant.divider_res = 200e3; plant.decision_ns = 2.2;
+        end else if (name == "ss_hot") begin
+            supply = 1.1; plant.beta = 1.63e-3; plant.threshold = 0.549;
+            plant.capacitance = 220e-12; plant.divider_res = 220e3; plant.decision_ns = 3.6;
+        end else if (name == "ss_cold") begin
+            supply = 1.1; plant.beta = 2.39e-3; plant.threshold = 0.608;
+            plant.capacitance = 220e-12; plant.divider_res = 220e3; plant.decision_ns = 2.7;
+        end else if (name == "ff_cold") begin
+            supply = 1.3; plant.beta = 2.41e-3; plant.threshold = 0.575;
+            plant.capacitance = 180e-12; plant.divider_res = 180e3; plant.decision_ns = 1.5;
+        end else
+            $fatal(1, "unknown corner %s", name);
+    endfunction
+
+    // Check bookkeeping
+    int    failures = 0;
+    int    checks = 0;
+    string case_name = "reset";
+
+    task automatic check(input string name, input bit passed, input string detail);
+        checks++;
+        if (!passed) begin
+            failures++;
+            $display("FAILED %s.%s: %s", case_name, name, detail);
+        end
+    endtask
+
+    function automatic real magnitude(real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    function automatic logic [31:0] thermometer(int count);
+        return (count <= 0) ? 32'd0 : 32'hffffffff >> (32 - count);
+    endfunction
+
+    function automatic bit is_thermometer(logic [31:0] bits);
+        if ($isunknown(bits)) return 1'b0;
+        return ((33'(bits) + 33'd1) & 33'(bits)) == 33'd0;
+    endfunction
+
+    // Load, band and window, every model step
+    real load_ma = 0.0;
+    real leak_ohm = 0.0;
+    real last_outside_ns = 0.0;
+    real window_sum = 0.0;
+    real window_samples = 0.0;
+    bit  window_fine = 1'b1;
+    bit  measuring = 1'b0;
+
+    initial forever begin
+        #(SAMPLE_NS);
+        // A leak path from the rail into VOUT, a load that no code can hold down
+        plant.load_current = load_ma * 1e-3;
+        if (leak_ohm > 0.0)
+            plant.load_current -= (plant.vin - plant.vout) / leak_ohm;
+
+        if (magnitude(plant.vout - TARGET_V) > BAND_V) last_outside_ns = $realtime;
+        if (measuring) begin
+            window_sum += plant.vout;
+            window_samples += 1.0;
+            if (fine !== 1'b1) window_fine = 1'b0;
+        end
+    end
+
+    // Output invariants, 1 ns after every edge of the controller clock
+    // Sampling starts after the first edge, which clears the controller while EN is low.
+    bit    sampling = 1'b0;
+    int    unknown_edges, main_gaps, dither_gaps;
+    string unknown_note, main_note, dither_note;
+
+    initial begin
+        @(clk_ctrl);
+        sampling = 1'b1;
+    end
+
+    always @(clk_ctrl) begin
+        #1;
+        if (sampling) begin
+            if ($isunknown(main_on) || $isunknown(dither_on) || $isunknown(fine)) begin
+                if (unknown_edges == 0)
+                    unknown_note = $sformatf("main_on %b dither_on %b fine %b at %.1f ns",
+                                             main_on, dither_on, fine, $realtime);
+                unknown_edges++;
+            end
+            if (!is_thermometer(main_on)) begin
+                if (main_gaps == 0) main_note = $sformatf("main_on %b at %.1f ns", main_on, $realtime);
+                main_gaps++;
+            end
+            if (!is_thermometer({25'd0, dither_on[6:0]})) begin
+                if (dither_gaps == 0) dither_note = $sformatf("dither_on[6:0] %b at %.1f ns", dither_on[6:0], $realtime);
+                dither_gaps++;
+            end
+        end
+    end
+
+    // Sigma-delta against the applied fraction
+    // Over 32 updates the ones of dither_on[7] times 32 equal the fraction's sum plus the
+    // accumulator's change, so a correct modulator stays within one count of the sum over 32.
+    int    sigma_updates = 0, sigma_ones = 0, sigma_sum = 0, sigma_windows, sigma_misses;
+    string sigma_note;
+
+    always @(negedge clk_ctrl) begin
+        int fraction;
+        if (dut.running !== 1'b1) begin
+            sigma_updates = 0;
+            sigma_ones = 0;
+            sigma_sum = 0;
+        end else begin
+            fraction = int'(dut.applied_fraction[4:0]);
+            #0.5;
+            sigma_sum += fraction;
+            sigma_ones += int'(dither_on[7]);
+            sigma_updates++;
+            if (sigma_updates == 32) begin
+                sigma_windows++;
+                if (32 * sigma_ones - sigma_sum > 32 || sigma_sum - 32 * sigma_ones > 32) begin
+                    if (sigma_misses == 0)
+                        sigma_note = $sformatf("%0d ones against a fraction sum of %0d in the window ending %.1f ns",
+                                               sigma_ones, sigma_sum, $realtime);
+                    sigma_misses++;
+                end
+                sigma_updates = 0;
+                sigma_ones = 0;
+                sigma_sum = 0;
+            end
+        end
+    end
+
+    // Runs of equal decisions at the state update
+    logic decision_seen = 1'b0;
+    int   decision_run = 0;
+
+    always @(negedge clk_ctrl) begin
+        decision_run = (dut.decision === decision_seen) ? decision_run + 1 : 1;
+        decision_seen = dut.decision;
+    end
+
+    // Up pattern while the plant is cut off
+    logic [15:0] pattern = 16'hace1;
+
+    always @(posedge clk) begin
+        #2;
+        if (direct) begin
+            direct_up = pattern[0];
+            pattern = pattern[0] ? (pattern >> 1) ^ 16'hb400 : pattern >> 1;
+        end
+    end
+
+    // Case frame
+    real enable_ns;
+
+    task automatic begin_case(input string name, input string corner, input real load);
+        en = 1'b0;
+        case_name = name;
+        unknown_edges = 0;
+        main_gaps = 0;
+        dither_gaps = 0;
+        sigma_windows = 0;
+        sigma_misses = 0;
+        direct = 1'b0;
+        leak_ohm = 0.0;
+        load_ma = load;
+        corner_values(corner);
+        plant.vin = supply;
+        repeat (10) @(posedge clk);
+        plant.vout = 0.0;
+        @(negedge clk);
+        en = 1'b1;
+        enable_ns = $realtime;
+    endtask
+
+    task automatic end_case();
+        check("unknown", unknown_edges == 0, $sformatf("%0d edges with X or Z, first %s", unknown_edges, unknown_note));
+        check("main_thermometer", main_gaps == 0, $sformatf("%0d edges, first %s", main_gaps, main_note));
+        check("dither_thermometer", dither_gaps == 0, $sformatf("%0d edges, first %s", dither_gaps, dither_note));
+        check("sigma_delta", sigma_windows > 0 && sigma_misses == 0,
+              $sformatf("%0d of %0d windows missed, first %s", sigma_misses, sigma_windows, sigma_note));
+    endtask
+
+    // Mean VOUT and fine mode over a window that opens some cycles from now
+    task automatic check_regulation(input int start_cycles);
+        real mean_v;
+        repeat (start_cycles) @(posedge clk);
+        window_sum = 0.0;
+        window_samples = 0.0;
+        window_fine = 1'b1;
+        measuring = 1'b1;
+        repeat (WINDOW_CYCLES) @(posedge clk);
+        measuring = 1'b0;
+        mean_v = window_sum / window_samples;
+        check("mean", magnitude(mean_v - TARGET_V) <= MEAN_V,
+              $sformatf("mean VOUT %.2f mV from 1.00 V, limit %.0f mV", (mean_v - TARGET_V) * 1e3, MEAN_V * 1e3));
+        check("fine", window_fine, "fine mode left in the window");
+    endtask
+
+    // Code driven to a clamp and held there
+    task automatic check_clamp(input int clamp_code, input logic [31:0] main_held, input logic [6:0] dither_held);
+        int reached = -1, moved = 0;
+        string note;
+        for (int cycle = 1; cycle <= CLAMP_REACH && reached < 0; cycle++) begin
+            @(negedge clk_ctrl);
+            #0.5;
+            if (dut.code === 14'(clamp_code)) reached = cycle;
+        end
+        check("reaches", reached > 0, $sformatf("code %0d after %0d cycles, clamp %0d", dut.code, CLAMP_REACH, clamp_code));
+
+        for (int cycle = 1; cycle <= CLAMP_HOLD; cycle++) begin
+            @(negedge clk_ctrl);
+            #0.5;
+            if (dut.code !== 14'(clamp_code) || main_on !== main_held || dither_on[6:0] !== dither_held) begin
+                if (moved == 0)
+                    note = $sformatf("code %0d main_on %h dither_on %b at %.1f ns", dut.code, main_on, dither_on, $realtime);
+                moved++;
+            end
+        end
+        check("holds", reached > 0 && moved == 0, $sformatf("%0d of %0d cycles off the clamp, first %s", moved, CLAMP_HOLD, note));
+    endtask
+
+    // Cases
+    task automatic run_startup();
+        begin_case("startup", "tt", 2.0);
+        repeat (250) @(posedge clk);
+        check("settle", last_outside_ns - enable_ns <= SETTLE_NS,
+              $sformatf("VOUT last outside 1.00 V +- 15 mV at %.3f us after EN, limit 3 us",
+                        (last_outside_ns - enable_ns) * 1e-3));
+        end_case();
+    endtask
+
+    task automatic run_code_end(input string name, input string corner, input real load);
+        begin_case(name, corner, load);
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
+    task automatic run_zero_clamp();
+        begin_case("zero_clamp", "tt", 0.5);
+        repeat (150) @(posedge clk);
+        load_ma = 0.0;
+        leak_ohm = 20e3;
+        check_clamp(0, 32'd0, 7'd0);
+        leak_ohm = 0.0;
+        load_ma = 0.5;
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
+    // Full code carries about 2.7 mA at ss_hot
+    task automatic run_full_clamp();
+        begin_case("full_clamp", "ss_hot", 2.0);
+        repeat (150) @(posedge clk);
+        load_ma = 4.0;
+        check_clamp(dut.CODE_MAX, 32'hffffffff, 7'h7f);
+        load_ma = 2.0;
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
+    task automatic run_enable_drop();
+        int    high = 0;
+        string note;
+        begin_case("enable_drop", "tt", 1.0);
+        repeat (150) @(posedge clk);
+        #3 en = 1'b0;
+        #1;
+        for (int sample = 0; sample <= 50; sample++) begin
+            if (main_on !== 32'd0 || dither_on !== 8'd0 || fine !== 1'b0) begin
+                if (high == 0)
+                    note = $sformatf("main_on %h dither_on %b fine %b at %.1f ns", main_on, dither_on, fine, $realtime);
+                high++;
+            end
+            @(clk_ctrl);
+            #1;
+        end
+        check("outputs_low", high == 0, $sformatf("%0d samples with an output high, first %s", high, note));
+        #7 en = 1'b1;
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
+    task automatic run_fine_exit();
+        int    exit_cycle = -1, exit_run = 0, units_before = 0, units_after = 0, moved_cycle = -1;
+        logic  was_fine;
+        string note;
+        begin_case("fine_exit", "tt", 0.5);
+        repeat (250) @(posedge clk);
+        check("fine_before", fine === 1'b1, "not in fine mode before the step");
+        load_ma = 2.0;
+
+        // The first decision to see the step is applied at the third update, so a run of
+        // EXIT_RUN must end fine mode by update EXIT_RUN + 2
+        for (int cycle = 1; cycle <= dut.EXIT_RUN + 2 && exit_cycle < 0; cycle++) begin
+            @(negedge clk_ctrl);
+            was_fine = fine;
+            units_before = $countones(main_on);
+            #0.5;
+            if (was_fine === 1'b1 && fine === 1'b0) begin
+                exit_cycle = cycle;
+                exit_run = decision_run;
+            end
+        end
+        if (exit_cycle > 0)
+            note = $sformatf("fine mode left after a run of %0d decisions, EXIT_RUN %0d", exit_run, dut.EXIT_RUN);
+        else
+            note = $sformatf("fine mode not left within %0d cycles of the step", dut.EXIT_RUN + 2);
+        check("exit_run", exit_cycle > 0 && exit_run == dut.EXIT_RUN, note);
+
+        // The exit decision steps a whole unit, so the array grows at once or one cycle later
+        for (int cycle = 0; cycle <= 1 && exit_cycle > 0 && moved_cycle < 0; cycle++) begin
+            if (cycle > 0) begin
+                @(negedge clk_ctrl);
+                #0.5;
+            end
+            units_after = $countones(main_on);
+            if (units_after > units_before) moved_cycle = cycle;
+            units_before = units_after;
+        end
+        check("main_moves", moved_cycle >= 0, "main array did not grow within one cycle of the exit");
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
+    // The plant is cut off and the applied code forced, so the accumulator sees one fraction
+    logic [13:0] forced_code = '0;
+
+    task automatic run_sigma_delta();
+        logic [13:0] held [8] = '{14'h0000, {6'd1, 8'd1}, {6'd3, 8'd37}, {6'd8, 8'd77},
+                                  {6'd16, 8'd144}, {6'd24, 8'd179}, {6'd31, 8'd219}, {6'd32, 8'd255}};
+        int    ones, fraction, mismatches = 0;
+        string note;
+        begin_case("sigma_delta", "tt", 1.0);
+        direct = 1'b1;
+        repeat (20) @(posedge clk);
+        force dut.applied = forced_code;
+        foreach (held[index]) begin
+            fraction = int'(held[index][4:0]);
+            forced_code = held[index];
+            // Up to two units a cycle, so 32 units take 16 cycles
+            repeat (20) @(negedge clk_ctrl);
+            ones = 0;
+            for (int cycle = 0; cycle < 32; cycle++) begin
+                @(negedge clk_ctrl);
+                #0.5;
+                ones += int'(dither_on[7]);
+                if (main_on !== thermometer(int'(held[index][13:8]))
+                        || dither_on[6:0] !== 7'(thermometer(int'(held[index][7:5])))) begin
+                    if (mismatches == 0)
+                        note = $sformatf("code %0d gives main_on %h dither_on %b", held[index], main_on, dither_on);
+                    mismatches++;
+                end
+            end
+            check($sformatf("duty_%0d", fraction), ones >= fraction - 1 && ones <= fraction + 1,
+                  $sformatf("%0d ones of dither_on[7] in 32 cycles at fraction %0d", ones, fraction));
+        end
+        release dut.applied;
+        check("held_outputs", mismatches == 0, $sformatf("%0d cycles off the code, first %s", mismatches, note));
+        repeat (40) @(posedge clk);
+        end_case();
+    endtask
+
+    initial begin
+        run_startup();
+        run_code_end("low_end", "ff_cold", 0.1);
+        run_code_end("high_end", "ss_hot", 2.0);
+        run_zero_clamp();
+        run_full_clamp();
+        run_enable_drop();
+        run_fine_exit();
+        run_sigma_delta();
+
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $finish;
+    end
+
+endmodule

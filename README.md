@@ -44,17 +44,19 @@ samples at tt.
 |---|---|---|---|---|---|
 | function_typical | steady.vout_v | 0.97 to 1.03 V | 0.9994 V | tt | met |
 | function | steady.vout_v | 0.97 to 1.03 V | 0.9993 V | ff_cold | met |
-| accuracy | load_range.vout_error_mv | ≤ 30 mV | 1.6 mV | ff_cold | met |
-| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 5.9 mV | tt, sample 5 | met |
+| accuracy | load_range.vout_error_mv | ≤ 30 mV | 1.4 mV | ff_cold | met |
+| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 6.2 mV | tt, sample 5 | met |
 | ripple | steady.ripple_mv | ≤ 10 mV | 4.8 mV | ff_cold | met |
 | ripple_stretch | steady.ripple_mv | ≤ 5 mV | 4.8 mV | ff_cold | met (stretch) |
-| undershoot | load_step.undershoot_mv | ≤ 200 mV | 125 mV | ff_cold | met |
-| recovery | load_step.recovery_us | ≤ 2 µs | 0.48 µs | ff_cold | met |
-| rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 7.1 dB | ss_hot | unmet, out of reach by analysis |
-| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.0 dB | ss_cold | unmet (stretch) |
-| startup | startup.settle_us | ≤ 3 µs | 0.60 µs | ff_cold | met |
+| undershoot | load_step.undershoot_mv | ≤ 200 mV | 151 mV | ff_cold | met |
+| recovery | load_step.recovery_us | ≤ 2 µs | 0.68 µs | ff_cold | met |
+| rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 3.9 dB | ss_hot | unmet, out of reach by analysis |
+| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.2 dB | ss_hot | unmet (stretch) |
+| startup | startup.settle_us | ≤ 3 µs | 0.51 µs | ff_cold | met |
 | analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 11.0 µA | tt | met |
-| controller_current, model_agreement, controller_bench, reset_test, route_violations, setup_slack, hold_slack | | | | | open, not built |
+| controller_bench | controller_bench.failures (Icarus, 62 checks) | 0 | 0 | | met |
+| reset_test | reset_test.unknown_outputs (Icarus) | 0 | 0 | | met |
+| controller_current, model_agreement, route_violations, setup_slack, hold_slack | | | | | open, not built |
 
 The project's own rows hold the budgets of the plan and the review cases:
 
@@ -76,18 +78,21 @@ The project's own rows hold the budgets of the plan and the review cases:
 | capture_delay | clock_buffer.capture_delay_ns | 6 to 14 ns | 10.3 ns | ss_hot | met |
 | settled_error | startup.settled_error_mv | ±8 mV | −1.1 mV | ff_cold | met |
 | psrr_fine | psrr.main_ns at 1 MHz | 0 ns | 0 ns | all | met |
-| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 35.4 mV | tt | open |
-| overshoot | load_step.overshoot_mv | ≤ 25 mV | 21.4 mV | ff_cold | met |
+| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 39.8 mV | ff_cold | open |
+| overshoot | load_step.overshoot_mv | ≤ 25 mV | 20.6 mV | ff_cold | met |
 | decision_capture, decision_logic_loads | decision_capture (synthesised RTL) | 1 flop, 0 gates | 1, 0 | | met |
 
 Rail rejection is the open risk of the plan. The loop's latency of about 30 ns
 limits even an ideal tracker to 11 to 13 dB at 1 MHz (doc/design_notes.rst, Rail
-rejection). The present law keeps the loop in fine mode under the rail sine,
-where the previous one swung by whole units. Its review found a whole-unit cycle
-at loads between the rows' loads (R7 in doc/design_review.rst), which is not
-fixed yet. Everything open is listed with its figure and reason in
-`signoff/pending`. The crossings of the specification's ranges that CI leaves
-out are in doc/crossings.md (`make crossings`).
+rejection). The present law keeps the loop in fine mode under the rail sine at
+every corner, and its repairs of the second review remove the whole-unit cycles
+of up to 150 mV that the previous law held at loads between the rows' loads (R7
+to R9 in doc/design_review.rst). They cost rail rejection: 3.9 to 6.8 dB here,
+against 7.1 to 8.6 dB with the previous law. A smaller cycle of up to 18 mV at
+ff_cold between the rows' loads (R13) and the rail at light load (R14) are open.
+Everything open is listed with its figure and reason in `signoff/pending`. The
+crossings of the specification's ranges that CI leaves out are in
+doc/crossings.md (`make crossings`).
 
 ## Use
 
@@ -99,6 +104,7 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and `vlnggen` | all benches, with the controller through d_cosim |
 | KLayout with IHP's PCells | the drawn cells |
 | Verilator | the controller library for d_cosim and the loop model |
+| Icarus Verilog | the elaboration tests of the controller's parameter ranges |
 | IHP SG13G2 kit 0.3.0 under `$PDK_ROOT` | device models |
 | Python 3 with NumPy and pytest | the project's measurements and their tests |
 
@@ -112,8 +118,9 @@ make check    # what CI runs: tests, the pending list and signoff run on each co
 Other targets are `make loop-model` (the controller RTL around a real-valued plant, over
 corners and loads, writing the table of the loop-model document), `make layout` (the
 drawn cells into build/layout), `make pictures` (their PNGs in doc/), `make crossings`
-(block benches at the crossings outside CI, writing doc/crossings.md) and `make lock`
-(copies the locked limits).
+(block benches at the crossings outside CI, writing doc/crossings.md), `make review-cases`
+(the design review's loop cases on transistors, outside CI) and `make lock` (copies the
+locked limits).
 
 Runtime: one full-circuit run costs 38 CPU-seconds per simulated microsecond at tt (steady,
 6.3 µs in 241 s on one idle core), against the plan's budget of 20. The time goes into about
@@ -139,7 +146,7 @@ cells add 1.4 to 2.8 fF a net, next to the switch drivers and the clock that set
 | `model/` | the loop model (real-valued plant and bench) and its sweep |
 | `benches/` | ngspice decks of the blocks and of the whole regulator |
 | `tools/` | the measurements that turn a bench's waveform into figures, with their FFT |
-| `tests/` | tests of the tools |
+| `tests/` | tests of the tools and of the controller's parameter checks |
 | `signoff/` | the sign-off configuration, the copied limits and the list of open items |
 | `doc/` | design review, loop model and design notes |
 
