@@ -1,0 +1,32 @@
+# Controller constraints, 50 MHz on clk_ctrl
+set period 20.0
+create_clock -name clk -period $period [get_ports clk]
+
+# The clock buffer's edge into the controller is at most 0.5 ns (clock_edge row)
+set_input_transition 0.4 [get_ports clk]
+
+# Sign-off derates, so that the flow repairs against them
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Comparator decision
+# The comparator fires on the falling edge of clk, and the latch output settles within 5 ns of
+# it. The decision flop alone samples it, on the next rising edge.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {up en}]
+set_input_delay -clock clk -clock_fall -max 5.0 [get_ports up]
+set_input_delay -clock clk -clock_fall -min 1.0 [get_ports up]
+
+# Enable
+# EN is asynchronous to clk. It clears every register without the clock, and its release
+# reaches the logic through the two-flop synchroniser, so the path keeps only a bound of one
+# period to the synchroniser and no hold or removal check.
+set_input_delay -clock clk 0.0 [get_ports en]
+set_max_delay -ignore_clock_latency $period -from [get_ports en]
+set_false_path -hold -from [get_ports en]
+
+# Switch drivers
+# The outputs change on the falling edge and must settle within half a period, ahead of the
+# next comparator decision. Each drives a switch's gate driver (about 2 fF) and its wire.
+set_load 0.010 [all_outputs]
+set_output_delay -clock clk -clock_fall -max [expr {$period / 2}] [all_outputs]
+set_output_delay -clock clk -clock_fall -min 0.0 [all_outputs]

@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""Controller through the OpenROAD flow at 50 MHz, with its timing, clock load and current."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+WORK = ROOT / "build" / "flow"
+CONFIG = FLOW / "config.mk"
+SDC = FLOW / "controller.sdc"
+REPORT_TCL = FLOW / "corner_report.tcl"
+SUPPLY_V = 1.2
+
+# Liberty variable of the flow for each corner of the reports
+CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "TYP_LIB_FILES"}
+
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+class Missing(Exception):
+    pass
+
+
+def fail(message):
+    print(f"run.py: {message}", file=sys.stderr)
+    return 1
+
+
+def tail(path, lines=30):
+    if not path.is_file():
+        return f"{path} was not written"
+    return "\n".join(path.read_text(errors="replace").splitlines()[-lines:])
+
+
+def flow_environment():
+    environment = dict(os.environ)
+    # Tools keep their own settings under HOME, so they get a fresh one in the work folder
+    environment["HOME"] = str(WORK / "home")
+    environment.pop("MAKEFLAGS", None)
+    environment.pop("MFLAGS", None)
+    return environment
+
+
+def make_command(*targets):
+    return ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
+            "FLOW_VARIANT=base", *targets]
+
+
+def liberty_files(environment):
+    """The Liberty file of each corner as the flow sees it."""
+    result = subprocess.run(make_command("-s", *(f"print-{name}" for name in CORNERS.values())),
+                            capture_output=True, text=True, env=environment)
+    if result.returncode != 0:
+        raise Missing(f"make could not read the flow's Liberty files:\n{result.stderr}")
+    found = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(": ")
+        found[name] = value.split()
+    files = {}
+    for corner, name in CORNERS.items():
+        paths = found.get(name, [])
+        if len(paths) != 1 or not Path(paths[0]).is_file():
+            raise Missing(f"{name} should name one Liberty file, not {paths}")
+        files[corner] = paths[0]
+    return files
+
+
+def run_flow(environment):
+    log = WORK / "flow.log"
+    with log.open("w") as stream:
+        result = subprocess.run(make_command("finish"), stdout=stream, stderr=subprocess.STDOUT,
+                                env=environment, cwd=ROOT)
+    if result.returncode != 0:
+        raise Missing(f"the flow failed, see {log}:\n{tail(log)}")
+
+
+def run_corner(corner, liberty, results, environment):
+    report = WORK / f"corner_{corner}.rpt"
+    log = WORK / f"corner_{corner}.log"
+    environment = dict(environment, RESULTS_DIR=str(results), CORNER_NAME=corner, CORNER_LIBERTY=liberty,
+                       CORNER_REPORT=str(report), CONTROLLER_SDC=str(SDC))
+    command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(REPORT_TCL)]
+    with log.open("w") as stream:
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment, cwd=WORK)
+    if result.returncode != 0 or not report.is_file():
+        raise Missing(f"the {corner} corner's session failed, see {log}:\n{tail(log)}")
+    return report.read_text()
+
+
+def one(pattern, text, what, flags=0):
+    found = re.findall(pattern, text, re.MULTILINE | flags)
+    if len(found) != 1:
+        raise Missing(f"{what}: expected one match of {pattern!r}, found {len(found)}")
+    return found[0]
+
+
+def worst_slacks(text, corner):
+    setup = float(one(rf"^worst slack max {NUMBER}$", text, f"{corner} setup slack"))
+    hold = float(one(rf"^worst slack min {NUMBER}$", text, f"{corner} hold slack"))
+    return setup, hold
+
+
+def check_constraints(text, corner):
+    section = one(r"^check_setup begin\n(.*?)^check_setup end$", text, f"{corner} check_setup", re.DOTALL)
+    if section.strip():
+        raise Missing(f"check_setup at the {corner} corner is not clean:\n{section}")
+
+
+def check_decision_paths(text, corner):
+    section = one(r"^up paths begin\n(.*?)^up paths end$", text, f"{corner} paths from up", re.DOTALL)
+    ends = re.findall(r"^Startpoint: up \(input port clocked by clk\)\nEndpoint: (\S+)", section, re.MULTILINE)
+    slacks = re.findall(r"^\s*\S+\s+slack \((?:MET|VIOLATED)\)$", section, re.MULTILINE)
+    if len(ends) != 2 or len(slacks) != 2 or not all(end.startswith("decision") for end in ends):
+        raise Missing(f"up is not timed to its capture flop at the {corner} corner, ends {ends}")
+
+
+def clock_pin_ff(text):
+    one(r"^\s*capacitance (1fF)$", text, "capacitance unit")
+    block = one(r"^Net clk\n((?:.+\n)+?)^\s*Number of drivers", text, "clk net report")
+    value = one(rf"^\s*Total capacitance: {NUMBER}(?:-{NUMBER})?$", block, "clk total capacitance")
+    return max(float(item) for item in value if item)
+
+
+def controller_ua(text):
+    one(r"Power \(Watts\)", text, "power header")
+    row = one(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%$", text, "power total")
+    return float(row[3]) / SUPPLY_V * 1e6
+
+
+def structure(text):
+    registers = int(one(r"^registers (\d+)$", text, "register count"))
+    loads = re.findall(r"^up_load (register|logic) (\S+) (\S+)$", text, re.MULTILINE)
+    register_loads = sum(kind == "register" for kind, _, _ in loads)
+    logic_loads = len(loads) - register_loads
+    return registers, register_loads, logic_loads
+
+
+def metric(path, name):
+    """One metric of an ORFS JSON log, which must hold the name exactly once."""
+    if not path.is_file():
+        raise Missing(f"{path} was not written")
+    pairs = json.loads(path.read_text(), object_pairs_hook=lambda items: items)
+    values = [value for key, value in pairs if key == name]
+    if len(values) != 1 or not isinstance(values[0], (int, float)):
+        raise Missing(f"{path.name}: expected one number for {name}, found {values}")
+    return values[0]
+
+
+def route_violations(logs, reports):
+    count = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
+    drc_report = reports / "5_route_drc.rpt"
+    if not drc_report.is_file():
+        raise Missing(f"{drc_report} was not written")
+    listed = len(re.findall(r"^\s*violation type:", drc_report.read_text(), re.MULTILINE))
+    if listed != count:
+        raise Missing(f"the router counts {count} violations and its report lists {listed}")
+    return int(count)
+
+
+def main():
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name) or not Path(os.environ[name]).is_dir():
+            return fail(f"{name} is not set to a folder")
+    for tool in ("make", "yosys", "openroad", "klayout"):
+        if shutil.which(tool) is None:
+            return fail(f"{tool} is not on PATH")
+
+    started = time.monotonic()
+    if WORK.exists():
+        shutil.rmtree(WORK)
+    (WORK / "home").mkdir(parents=True)
+    environment = flow_environment()
+
+    try:
+        liberty = liberty_files(environment)
+        run_flow(environment)
+    except Missing as error:
+        return fail(str(error))
+
+    results = WORK / "results" / "ihp-sg13g2" / "controller" / "base"
+    logs = WORK / "logs" / "ihp-sg13g2" / "controller" / "base"
+    reports = WORK / "reports" / "ihp-sg13g2" / "controller" / "base"
+
+    # Each figure is printed once it is read, and a missing one stops nothing but itself
+    figures = {}
+    problems = []
+
+    def take(names, reader):
+        try:
+            values = reader()
+        except (Missing, OSError, ValueError) as error:
+            problems.append(str(error))
+            return
+        for name, value in zip(names, values if isinstance(values, tuple) else (values,)):
+            figures[name] = value
+
+    texts = {}
+    for corner in CORNERS:
+        try:
+            texts[corner] = run_corner(corner, liberty[corner], results, environment)
+        except Missing as error:
+            problems.append(str(error))
+
+    take(["route_violations"], lambda: route_violations(logs, reports))
+    for corner in ("slow", "fast"):
+        if corner in texts:
+            take([], lambda: check_constraints(texts[corner], corner))
+            take([], lambda: check_decision_paths(texts[corner], corner))
+            take([f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns"],
+                 lambda: worst_slacks(texts[corner], corner))
+    if all(f"setup_slack_{corner}_ns" in figures for corner in ("slow", "fast")):
+        figures["setup_slack_ns"] = min(figures["setup_slack_slow_ns"], figures["setup_slack_fast_ns"])
+        figures["hold_slack_ns"] = min(figures["hold_slack_slow_ns"], figures["hold_slack_fast_ns"])
+    take(["cell_count"], lambda: int(metric(logs / "6_report.json", "finish__design__instance__count__stdcell")))
+    take(["area_um2"], lambda: metric(logs / "6_report.json", "finish__design__instance__area__stdcell"))
+    if "typical" in texts:
+        take(["clock_pin_ff"], lambda: clock_pin_ff(texts["typical"]))
+        take(["controller_ua"], lambda: controller_ua(texts["typical"]))
+        take(["flops", "up_loads", "up_logic_loads"], lambda: structure(texts["typical"]))
+
+    order = ["route_violations", "setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
+             "setup_slack_fast_ns", "hold_slack_fast_ns", "cell_count", "area_um2", "clock_pin_ff",
+             "controller_ua", "flops", "up_loads", "up_logic_loads"]
+    formats = {"area_um2": "{:.1f}", "clock_pin_ff": "{:.2f}", "controller_ua": "{:.1f}"}
+    for name in order:
+        if name in figures:
+            value = figures[name]
+            text = formats.get(name, "{:.4f}").format(value) if isinstance(value, float) else str(value)
+            print(f"{name} = {text}")
+
+    # The latch output must reach exactly one register, its capture flop, and no logic
+    if figures.get("up_loads", 1) != 1 or figures.get("up_logic_loads", 0) != 0:
+        problems.append("up does not load exactly its one capture flop in the routed netlist")
+
+    print(f"flow and reports took {time.monotonic() - started:.0f} s", file=sys.stderr)
+    for problem in problems:
+        fail(problem)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

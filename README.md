@@ -56,7 +56,11 @@ samples at tt.
 | analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 11.0 µA | tt | met |
 | controller_bench | controller_bench.failures (Icarus, 62 checks) | 0 | 0 | | met |
 | reset_test | reset_test.unknown_outputs (Icarus) | 0 | 0 | | met |
-| controller_current, model_agreement, route_violations, setup_slack, hold_slack | | | | | open, not built |
+| route_violations | flow.route_violations (OpenROAD, 50 MHz) | 0 | 0 | | met |
+| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.91 ns | slow | met |
+| hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.12 ns | fast | met |
+| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 434 µA | typical | stretch, printed |
+| model_agreement | | | | | open, not built |
 
 The project's own rows hold the budgets of the plan and the review cases:
 
@@ -104,7 +108,8 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and `vlnggen` | all benches, with the controller through d_cosim |
 | KLayout with IHP's PCells | the drawn cells |
 | Verilator | the controller library for d_cosim and the loop model |
-| Icarus Verilog | the elaboration tests of the controller's parameter ranges |
+| Icarus Verilog | the controller bench, the reset test and the elaboration tests of the parameter ranges |
+| OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` | the controller's flow (`flow/run.py`) |
 | IHP SG13G2 kit 0.3.0 under `$PDK_ROOT` | device models |
 | Python 3 with NumPy and pytest | the project's measurements and their tests |
 
@@ -143,10 +148,11 @@ cells add 1.4 to 2.8 fF a net, next to the switch drivers and the clock that set
 | `ip/` | one SPICE subcircuit a block, with the top level `pavdo` and its arrays |
 | `layout/` | one KLayout script a drawn cell, and the script of their pictures |
 | `rtl/` | the controller and its co-simulation wrapper |
-| `model/` | the loop model (real-valued plant and bench) and its sweep |
-| `benches/` | ngspice decks of the blocks and of the whole regulator |
-| `tools/` | the measurements that turn a bench's waveform into figures, with their FFT |
+| `model/` | the loop model (real-valued plant and bench), its sweep, and the controller bench around that plant |
+| `benches/` | ngspice decks of the blocks and of the whole regulator, and the controller's reset test |
+| `tools/` | the measurements that turn a bench's waveform into figures, with their FFT, and the runners of the logic benches |
 | `tests/` | tests of the tools and of the controller's parameter checks |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints and the script that reports timing, clock load and current |
 | `signoff/` | the sign-off configuration, the copied limits and the list of open items |
 | `doc/` | design review, loop model and design notes |
 
