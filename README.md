@@ -139,7 +139,12 @@ the revision before the cells were drawn. With them drawn, `.ci/run` on a clean 
 empty HOME took 22 minutes again, 22 of them in the regulator's sign-off run. With the extracted comparator, latch and dither
 cells the tt load step (8 µs) took 273 s of wall time as one of eight runs on eight cores,
 about 34 s per simulated microsecond, so extraction adds no measurable cost. The extracted
-cells add 1.4 to 2.8 fF a net, next to the switch drivers and the clock that set the step.
+cells add 1.4 to 2.8 fF a net, next to the switch drivers and the clock that set the step. With the controller's flow, its
+bench and its reset test added, `.ci/run` on a clean clone with an empty HOME took 38 minutes,
+35 of them in the regulator's sign-off run (2110 s for its rows, 106 s for its two faults),
+against the 30 that CI aims at. The transistor benches at four corners still take most of it,
+and the flow (about 5 minutes on one thread) and the controller bench (about 2 minutes) run
+beside them.
 
 ## Layout of the repository
 
