@@ -11,7 +11,7 @@ LAYOUT_CELLS := comparator sr_latch dither_cell
 LAYOUTS  := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all cosim layout pictures sim test loop-model crossings review-cases lock signoff pending check clean
+.PHONY: all cosim layout pictures sim test loop-model model datasheet plotting crossings review-cases lock signoff pending check clean
 
 all: cosim layout
 
@@ -48,12 +48,30 @@ sim: $(COSIM)
 		grep "^$$bench tt:" $(BUILD)/sim.$$bench.log || { echo "$$bench failed:"; tail -5 $(BUILD)/sim.$$bench.log; }; \
 	done; exit $$status
 
-test:
+# matplotlib for the datasheet's plots, kept in build/ rather than in the system
+PLOTTING := $(BUILD)/python/matplotlib
+
+$(PLOTTING):
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --target $(BUILD)/python matplotlib
+
+plotting: $(PLOTTING)
+
+test: $(PLOTTING)
 	verilator --lint-only -Wall $(RTL)
-	$(PYTHON) -m pytest -q tests
+	PYTHONPATH=$(BUILD)/python $(PYTHON) -m pytest -q tests
 
 loop-model:
 	$(PYTHON) model/sweep.py --jobs 6 --out doc/loop_model_table.rst
+
+# Real-number model at every corner, each fitted to block simulations of its own corner
+model: $(COSIM) $(LAYOUTS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(BUILD)/model
+
+# Datasheet table and plots from a whole sign-off run (`make check` leaves build/signoff/pavdo)
+RUN ?= $(BUILD)/signoff/pavdo
+
+datasheet: $(PLOTTING)
+	PYTHONPATH=$(BUILD)/python $(PYTHON) tools/datasheet.py --run $(RUN) --out doc
 
 # Block benches once at the crossings that CI leaves out; doc/crossings.md is committed
 CROSSINGS := ss_cold_1v3,ff_hot_1v1,ff_wcs,ss_bcs

@@ -16,11 +16,11 @@ Ven en 0 pwl(0 0 66n 0 68n {vdd})
 
 Xbuf clk_in en clk_cmp clk_ctrl vbuf vclock 0 clock_buffer
 
-* loads: the comparator clock pin and the controller's clock estimate
+* loads: the comparator clock pin and the controller's routed clock net
 Xcmp clk_cmp inp inn outp outn vdda 0 comparator
 Vinp inp 0 0.601
 Vinn inn 0 0.6
-Cctrl clk_ctrl 0 300f
+Cctrl clk_ctrl 0 24f
 
 .save v(clk_in) v(clk_cmp) v(clk_ctrl) v(en) i(Vbuf) i(Vclock)
 .tran 10p 245n

@@ -1,6 +1,6 @@
 comparator threshold, hysteresis and kickback through the divider and reference filter
-* trtol at 1, as XSPICE sets it in the regulator decks. At the default of 7 the tt run
-* stopped with "timestep too small" on clk_in once the clock buffer drove the 300 fF load.
+* trtol at 1, as XSPICE sets it in the regulator decks. The default of 7 also runs with the
+* routed clock load, but its coarser steps moved kick_mv by up to 0.05 mV (ss_cold).
 .options method=gear reltol=1e-4 trtol=1
 
 .param span = 12m
@@ -19,7 +19,7 @@ Vck ck_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ck_src clk_in 1k
 Ven en 0 {vdd}
 Xbuf clk_in en clk_cmp clk_ctrl vdda vdda 0 clock_buffer
-Cctrl clk_ctrl 0 300f
+Cctrl clk_ctrl 0 24f
 
 * reference, 0.6 V through 1 kohm onto the filter
 Vref ref_src 0 0.6

@@ -30,7 +30,8 @@ Findings
        added to the applied code, and R equal decisions return the loop to the
        main array. P, R and the entry step come from the loop model.
      - Loop-model sweep (exists). Rows ripple, startup and recovery (exist).
-       Controller bench (not built).
+       Row controller_bench (exists): its start-up, clamp and fine-exit cases
+       around the real-number model, in Icarus.
    * - DR2
      - A decision at the top of the fraction moved the main register and left
        the fraction alone. Start-up into 0.1 mA at ff_cold emptied the register
@@ -39,7 +40,9 @@ Findings
      - Every step is saturating arithmetic on the whole code, so a down step
        with the register empty also clears the fraction.
      - Loop-model start-up into 0.1 mA at ff_cold (exists). Row accuracy at
-       ff_cold (exists). Controller bench cases at both ends (not built).
+       ff_cold (exists). Row controller_bench (exists): its cases low_end
+       (0.1 mA at ff_cold), high_end (2 mA at ss_hot), zero_clamp and
+       full_clamp.
    * - DR3
      - At 0.1 mA and ff_cold the output pole is about 26 cycles long, settled
        runs grow to about 15, and the mean sits about 35 mV high.
@@ -68,7 +71,8 @@ Findings
      - Each input device has W·L of 8 µm² or more (4 µm by 2 µm), latch pairs
        are sized, and 2.6σ is allotted to the ten-sample row.
      - Row accuracy_mismatch, ten fixed-seed samples of load_range (exists).
-       Comparator offset bench with mismatch samples (not built).
+       Own row comparator_offset, twenty fixed-seed samples of
+       comparator_threshold (exists).
    * - DR7
      - At ff_cold and 0.5 mA the array conductance is about 1.3 mS, so the
        droop after the load step tends to 190 mV with a 140 ns time constant.
@@ -107,8 +111,11 @@ Findings
        delay. The loop model carries the extra half cycle of latency.
      - Row decision_capture (exists): after synthesis ``up`` loads exactly
        one flop, and a planted second path is reported by the project's test.
-       Loop-model sweep with the added latency (exists). Flow input constraint
-       and slack rows (not built).
+       Loop-model sweep with the added latency (exists). The flow constrains
+       ``up`` as launched by the falling controller clock edge plus the
+       comparator and latch delay, and rows setup_slack and hold_slack
+       (exist, flow bench) time its capture flop at the slow and fast
+       corners.
 
    * - R3
      - Under the 30 mV, 1 MHz rail sine the loop left fine mode and swung by

@@ -4,10 +4,9 @@
 
 * clock and comparator
 Xclock clk en clk_cmp clk_ctrl vdda vddd vss clock_buffer
-* controller clock load, estimated at 85 flop clock pins of 2.8 fF and 60 fF of wire. The routed
-* controller's clock net is 24 fF behind its root buffer, and the heavier estimate stays until
-* every bench has been rerun with that figure.
-Cclock clk_ctrl vss 300f
+* controller clock load, the routed clock net up to the controller's root buffer as the flow
+* reports it (clock_pin_ff)
+Cclock clk_ctrl vss 24f
 Xcomparator clk_cmp vref fb set reset vdda vss comparator
 Xlatch set reset up up_b vdda vss sr_latch
 * wire to the controller and its capture flop input

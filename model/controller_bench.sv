@@ -25,33 +25,14 @@ module controller_bench;
     logic        fine;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
-    assign #0.3 clk_ctrl = ~clk;
 
     // With direct set the plant's latch is cut off and the bench drives up itself
     assign up = direct ? direct_up : plant_up;
 
     controller dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
-    pavdo_analog plant (.clk, .en, .main_on, .dither_on, .up(plant_up));
+    pavdo_analog plant (.clk, .en, .main_on, .dither_on, .clk_ctrl, .up(plant_up));
 
-    // Corner values of the loop model
     real supply;
-
-    function automatic void corner_values(string name);
-        if (name == "tt") begin
-            supply = 1.2; plant.beta = 2.00e-3; plant.threshold = 0.572;
-            plant.capacitance = 200e-12; plant.divider_res = 200e3; plant.decision_ns = 2.2;
-        end else if (name == "ss_hot") begin
-            supply = 1.1; plant.beta = 1.63e-3; plant.threshold = 0.549;
-            plant.capacitance = 220e-12; plant.divider_res = 220e3; plant.decision_ns = 3.6;
-        end else if (name == "ss_cold") begin
-            supply = 1.1; plant.beta = 2.39e-3; plant.threshold = 0.608;
-            plant.capacitance = 220e-12; plant.divider_res = 220e3; plant.decision_ns = 2.7;
-        end else if (name == "ff_cold") begin
-            supply = 1.3; plant.beta = 2.41e-3; plant.threshold = 0.575;
-            plant.capacitance = 180e-12; plant.divider_res = 180e3; plant.decision_ns = 1.5;
-        end else
-            $fatal(1, "unknown corner %s", name);
-    endfunction
 
     // Check bookkeeping
     int    failures = 0;
@@ -201,7 +182,7 @@ module controller_bench;
         direct = 1'b0;
         leak_ohm = 0.0;
         load_ma = load;
-        corner_values(corner);
+        plant.corner_defaults(corner, supply);
         plant.vin = supply;
         repeat (10) @(posedge clk);
         plant.vout = 0.0;

@@ -31,13 +31,12 @@ module loop_bench #(
     logic        fine;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
-    assign #0.3 clk_ctrl = ~clk;
 
     controller #(.SETTLE_REVERSALS(SETTLE_REVERSALS), .ENTRY_STEP(ENTRY_STEP), .PROPORTIONAL(PROPORTIONAL),
                  .LEAD_QUARTERS(LEAD_QUARTERS), .MAX_LEAD(MAX_LEAD), .MAIN_LEAD(MAIN_LEAD),
                  .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .STEP_PER_UNIT(STEP_PER_UNIT),
                  .EMPTY_STEP(EMPTY_STEP), .EMPTY_GROW_RUN(EMPTY_GROW_RUN), .SINGLE_GROW_RUN(SINGLE_GROW_RUN), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN)) dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
-    pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .up);
+    pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .clk_ctrl, .up);
 
     // Code held still from the window's start, for the untracked rail response
     // The rail stays quiet until the hold, and the held code carries neither the lead nor the
@@ -62,6 +61,7 @@ module loop_bench #(
 
     // Case settings
     string corner = "tt";
+    string parameter_file;
     string bench = "steady";
     real   load_ma = 1.0;
     real   step_from_ma = 0.5, step_to_ma = 0.75;
@@ -70,7 +70,11 @@ module loop_bench #(
     real   fin = 1e6;
     real   ripple_v = 0.030;
     real   supply;
+    real   rail_ohm = 0.0;
+    real   step_us = 5.0, window_us = 2.0;
     real   stop_ns, window_start, window_stop, step_ns;
+    int    wave_file = 0, wave_every = 20, wave_count = 0;
+    string wave_name;
 
     // Measurements over the window
     real   sum_v = 0.0, sum_vin_cos = 0.0, sum_vin_sin = 0.0, sum_out_cos = 0.0, sum_out_sin = 0.0;
@@ -89,26 +93,6 @@ module loop_bench #(
         return value < 0.0 ? -value : value;
     endfunction
 
-    function automatic void corner_values(string name);
-        // Unit switch fitted to the switch_iv bench (triode, VOUT 0.90 to 1.05 V), decap bench
-        // capacitance, the divider's rppd corner and the comparator_decision bench's delay at 1 mV
-        case (name)
-            "tt":      begin supply = 1.2; plant.beta = 2.00e-3; plant.threshold = 0.572;
-                             plant.capacitance = 200e-12; plant.divider_res = 200e3;
-                             plant.decision_ns = 2.2; end
-            "ss_hot":  begin supply = 1.1; plant.beta = 1.63e-3; plant.threshold = 0.549;
-                             plant.capacitance = 220e-12; plant.divider_res = 220e3;
-                             plant.decision_ns = 3.6; end
-            "ss_cold": begin supply = 1.1; plant.beta = 2.39e-3; plant.threshold = 0.608;
-                             plant.capacitance = 220e-12; plant.divider_res = 220e3;
-                             plant.decision_ns = 2.7; end
-            "ff_cold": begin supply = 1.3; plant.beta = 2.41e-3; plant.threshold = 0.575;
-                             plant.capacitance = 180e-12; plant.divider_res = 180e3;
-                             plant.decision_ns = 1.5; end
-            default:   $fatal(1, "unknown corner %s", name);
-        endcase
-    endfunction
-
     initial begin
         void'($value$plusargs("corner=%s", corner));
         void'($value$plusargs("bench=%s", bench));
@@ -119,13 +103,23 @@ module loop_bench #(
         void'($value$plusargs("step_from_ma=%f", step_from_ma));
         void'($value$plusargs("step_to_ma=%f", step_to_ma));
         void'($value$plusargs("arrive_from_ma=%f", arrive_from_ma));
+        void'($value$plusargs("rail_ohm=%f", rail_ohm));
+        void'($value$plusargs("step_us=%f", step_us));
+        void'($value$plusargs("window_us=%f", window_us));
+        void'($value$plusargs("wave_every=%d", wave_every));
+        if ($value$plusargs("wave=%s", wave_name)) begin
+            wave_file = $fopen(wave_name, "w");
+            if (wave_file == 0) $fatal(1, "cannot write %s", wave_name);
+            $fdisplay(wave_file, "time vin vout");
+        end
         hold = $test$plusargs("hold");
-        corner_values(corner);
+        plant.corner_defaults(corner, supply);
+        if ($value$plusargs("parameters=%s", parameter_file)) plant.read_parameters(parameter_file, supply);
         plant.vin = supply;
 
-        step_ns = 5000.0;
+        step_ns = step_us * 1e3;
         case (bench)
-            "steady":  begin window_start = ENABLE_NS + 4000.0; window_stop = ENABLE_NS + 6000.0; end
+            "steady":  begin window_start = ENABLE_NS + 4000.0; window_stop = window_start + window_us * 1e3; end
             "startup": begin window_start = ENABLE_NS + 4000.0; window_stop = ENABLE_NS + 5000.0; end
             "load_step": begin window_start = step_ns - 1000.0; window_stop = step_ns + 3000.0;
                                load_ma = step_from_ma; end
@@ -141,13 +135,16 @@ module loop_bench #(
 
     // Sampler
     initial begin
-        real t, angle;
+        real t, angle, rail;
         forever begin
             #(SAMPLE_NS);
             t = $realtime;
 
+            // rail at the pins, behind the bench's source resistance
+            rail = supply;
             if (bench == "psrr" && !(hold && t < window_start))
-                plant.vin = supply + ripple_v * $sin(2.0 * 3.141592653589793 * fin * t * 1e-9);
+                rail = supply + ripple_v * $sin(2.0 * 3.141592653589793 * fin * t * 1e-9);
+            plant.vin = rail - rail_ohm * plant.array_current;
             // A steady case can arrive from another load, to reach another state of the loop
             if (bench == "steady" && arrive_from_ma >= 0.0)
                 plant.load_current = 1e-3 * ((t < ENABLE_NS + 1500.0) ? arrive_from_ma : load_ma);
@@ -191,6 +188,9 @@ module loop_bench #(
                 sum_out_cos += plant.vout * $cos(angle);
                 sum_out_sin += plant.vout * $sin(angle);
                 trace_v.push_back(plant.vout);
+                if (wave_file != 0 && wave_count % wave_every == 0)
+                    $fdisplay(wave_file, "%.6e %.6e %.6e", t * 1e-9, plant.vin, plant.vout);
+                wave_count++;
             end
 
             if (t >= stop_ns) begin
@@ -229,6 +229,7 @@ module loop_bench #(
     task automatic report();
         real mean, vin_tone, out_tone;
         mean = sum_v / samples;
+        if (wave_file != 0) $fclose(wave_file);
         foreach (trace_v[i])
             if (magnitude(trace_v[i] - mean) > deviation_max) deviation_max = magnitude(trace_v[i] - mean);
         $display("corner = %s", corner);

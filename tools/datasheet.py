@@ -1,0 +1,612 @@
+#!/usr/bin/env python3
+"""Electrical characteristics table and plots of the PAVDO datasheet, from a signoff run folder."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import waveform  # noqa: E402
+from waveform import WaveError  # noqa: E402
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+MODEL = "model"
+
+LOAD_WINDOWS_US = [(0.1, 3.0, 4.0), (1.0, 5.5, 6.5), (2.0, 8.0, 9.0)]
+STEP_US = 5.0
+MODEL_STEP_US = 2.5
+STEP_PLOT_US = (4.5, 7.0)
+ENABLE_US = 0.2
+STARTUP_PLOT_US = (0.0, 3.0)
+MODEL_REJECTION = {1e5: "rejection_100khz_db", 1e6: "rejection_1mhz_db", 1e7: "rejection_10mhz_db"}
+TRANSISTOR_REJECTION = ["rejection_1mhz", "rejection_10mhz"]
+REJECTION_LIMIT_ROW = "rejection_1mhz"
+TRANSISTOR_MARKER = {"marker": "s", "markersize": 8, "linestyle": "none", "markerfacecolor": "none",
+                     "markeredgewidth": 1.5}
+SPECTRUM_HZ = (5e3, 25e6)
+SPECTRUM_FLOOR_V = 1e-7
+
+FIGURE_INCHES = (6.4, 4.0)
+DPI = 100
+MAX_PNG_BYTES = 80_000
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# Configuration
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    about: str = ""
+    unit: str = ""
+    min: float = None
+    max: float = None
+    corners: tuple = ()
+    samples: int = 0
+    statistic: str = "worst"
+    stretch: bool = False
+    at: dict = field(default_factory=dict)
+
+    @property
+    def bench(self):
+        return self.figure.rpartition(".")[0]
+
+    def margin(self, value):
+        return min([sign * (value - bar) for sign, bar in ((1, self.min), (-1, self.max)) if bar is not None],
+                   default=0.0)
+
+
+@dataclass
+class Config:
+    corners: list
+    typical: str
+    rows: list
+
+
+def read_config(path):
+    """Corners and rows of a signoff configuration, with the included files' entries first."""
+    corners, rows = [], []
+
+    def visit(path, chain):
+        if path in chain:
+            raise DatasheetError(f"{path}: included twice in one chain")
+        try:
+            with open(path, "rb") as stream:
+                data = tomllib.load(stream)
+        except OSError as error:
+            raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            visit(ROOT / include, chain + [path])
+
+        for entry in data.get("corner", []):
+            corners.append((entry["name"], entry.get("process", "")))
+        for entry in data.get("spec", []):
+            if "name" not in entry or "figure" not in entry:
+                raise DatasheetError(f"{path}: a [[spec]] row lacks its name or figure")
+            rows.append(Row(name=entry["name"], figure=entry["figure"], about=entry.get("about", ""),
+                            unit=entry.get("unit", ""), min=entry.get("min"), max=entry.get("max"),
+                            corners=tuple(entry.get("corners", ())), samples=entry.get("samples", 0),
+                            statistic=entry.get("statistic", "worst"), stretch=entry.get("stretch", False),
+                            at=entry.get("at", {})))
+
+    visit(Path(path), [])
+    if not corners:
+        raise DatasheetError(f"{path}: no [[corner]] entries")
+    names = [name for name, _ in corners]
+    typical = next((name for name, process in corners if process == "tt"), names[0])
+    return Config(names, typical, rows)
+
+
+# Figures of the run
+
+@dataclass
+class Figure:
+    value: float
+    where: str
+    corner: str
+    netlist: str
+
+
+def read_values(path, config):
+    """{row: [Figure]} from values.csv. Every line must belong to a row and a corner of the configuration."""
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines:
+        raise DatasheetError(f"{path}: file is empty")
+
+    header = [name.strip() for name in lines[0]]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise DatasheetError(f"{path}: no column {', '.join(missing)} (header is {','.join(header)})")
+    index = {name: header.index(name) for name in COLUMNS}
+    rows = {row.name: row for row in config.rows}
+
+    figures = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}: line {number} has {len(fields)} fields, the header has {len(header)}")
+        entry = {name: fields[column].strip() for name, column in index.items()}
+        try:
+            value = float(entry["value"])
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: value '{entry['value']}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number}: value {entry['value']} is not finite")
+        row = rows.get(entry["row"])
+        if row is None:
+            raise DatasheetError(f"{path}: line {number}: row '{entry['row']}' is not in the configuration")
+        if entry["unit"] != row.unit:
+            raise DatasheetError(f"{path}: line {number}: unit '{entry['unit']}', "
+                                 f"the row {row.name} has '{row.unit}'")
+        corner = re.split(r"[ ,]", entry["where"], maxsplit=1)[0]
+        if corner not in config.corners:
+            raise DatasheetError(f"{path}: line {number}: '{entry['where']}' names no corner of the configuration")
+        if entry["netlist"] not in NETLISTS:
+            raise DatasheetError(f"{path}: line {number}: netlist '{entry['netlist']}' is not one of "
+                                 f"{', '.join(NETLISTS)}")
+        figures.setdefault(row.name, []).append(Figure(value, entry["where"], corner, NETLISTS[entry["netlist"]]))
+    return figures
+
+
+class Run:
+    def __init__(self, folder, config_path, partial=False):
+        self.folder = Path(folder)
+        self.spec = self.folder / "spec"
+        self.config = read_config(config_path)
+        self.figures = read_values(self.spec / "values.csv", self.config)
+        self.partial = partial
+
+    @property
+    def label(self):
+        folder = self.folder.resolve()
+        return str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
+
+    def row(self, name):
+        return next(row for row in self.config.rows if row.name == name)
+
+    def file(self, bench, corner, name):
+        """Path of a file in a bench's run folder, or None where it is missing and --partial is given."""
+        path = self.spec / bench / corner / name
+        if path.is_file():
+            return path
+        what = "file" if path.parent.is_dir() else "run folder"
+        if not self.partial:
+            raise DatasheetError(f"{path}: no such {what} (--partial plots what there is)")
+        return None
+
+    def printed(self, bench, corner, name):
+        """A figure that a command bench printed in its command.log, or None with --partial."""
+        path = self.file(bench, corner, "command.log")
+        if path is None:
+            return None
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(errors="replace"))
+        if not found:
+            if self.partial:
+                return None
+            raise DatasheetError(f"{path}: no line '{name} = number'")
+        try:
+            value = float(found[-1])
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = '{found[-1]}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {name} is {found[-1]}")
+        return value
+
+    def worst(self, name, corner):
+        """The least favourable figure of a row at a corner, or None with --partial."""
+        row = self.row(name)
+        here = [figure.value for figure in self.figures.get(name, []) if figure.corner == corner]
+        if here:
+            return min(here, key=row.margin)
+        if not self.partial:
+            raise DatasheetError(f"{self.spec / 'values.csv'}: no figure of {name} at {corner} "
+                                 "(--partial plots what there is)")
+        return None
+
+    def netlist(self, bench, corners):
+        kinds = sorted({figure.netlist for row in self.config.rows if row.bench == bench
+                        for figure in self.figures.get(row.name, []) if figure.corner in corners})
+        if not kinds:
+            return "netlist not recorded"
+        return " and ".join(kinds) + (" netlists" if len(kinds) > 1 else " netlist")
+
+
+# Table
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.min is not None and row.max is not None:
+        if row.min == row.max:
+            return f"{row.min:g}{unit}"
+        return f"{row.min:g} to {row.max:g}{unit}"
+    if row.min is not None:
+        return f"at least {row.min:g}{unit}"
+    if row.max is not None:
+        return f"at most {row.max:g}{unit}"
+    return "none"
+
+
+def required_corners(row, config):
+    if row.corners:
+        return list(row.corners)
+    if row.samples:
+        return [config.typical]
+    return list(config.corners)
+
+
+def corner_cell(row, figures):
+    value = min((figure.value for figure in figures), key=row.margin)
+    text = f"{value:.4g}"
+    statistic = re.search(r", (\S+ of \d+ samples)$", figures[0].where)
+    samples = {figure.where for figure in figures if re.search(r"\bsample \d+", figure.where)}
+    if statistic:
+        text += f" ({statistic[1]})"
+    elif samples:
+        text += f" (worst of {len(samples)} samples)"
+    return text
+
+
+def status(row, figures, required):
+    if not figures:
+        text = "not run"
+    elif row.min is None and row.max is None:
+        text = "reported"
+    elif any(row.margin(figure.value) < 0 for figure in figures):
+        text = "not met"
+    elif set(required) <= {figure.corner for figure in figures}:
+        text = "met"
+    else:
+        text = "met where run"
+    return text + " (stretch)" if row.stretch else text
+
+
+def source(row, figures):
+    if row.bench == MODEL:
+        return "model"
+    return ", ".join(sorted({figure.netlist for figure in figures}))
+
+
+def table_rows(run):
+    """Header and cells of the table, one line per row of the configuration."""
+    config = run.config
+    lines = [["Row", "Description", "Limit", *config.corners, "Source", "Status"]]
+    for row in config.rows:
+        figures = run.figures.get(row.name, [])
+        required = required_corners(row, config)
+        cells = []
+        for corner in config.corners:
+            here = [figure for figure in figures if figure.corner == corner]
+            cells.append(corner_cell(row, here) if here else "not run" if corner in required else "")
+        lines.append([row.name, row.about, limit_text(row), *cells, source(row, figures),
+                      status(row, figures, required)])
+    return lines
+
+
+def rst_text(text):
+    return re.sub(r"([\\`*|])", r"\\\1", text)
+
+
+def table(run):
+    lines = [f".. Generated by tools/datasheet.py (make datasheet) from {run.label}.", "",
+             ".. list-table:: Electrical characteristics", "   :header-rows: 1", ""]
+    for cells in table_rows(run):
+        for number, cell in enumerate(cells):
+            text = f"``{cell}``" if number == 0 and cell != "Row" else rst_text(cell)
+            lines.append(f"   {'* -' if number == 0 else '  -'} {text}".rstrip())
+    return "\n".join(lines) + "\n"
+
+
+# Plots
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        raise DatasheetError("matplotlib is missing: python3 -m pip install --target build/python matplotlib, "
+                             "then run with PYTHONPATH=build/python") from None
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot
+
+
+def read_wave(path, names):
+    try:
+        data = waveform.read(path)
+        waveform.require(data, names, str(path))
+    except WaveError as error:
+        raise DatasheetError(str(error)) from None
+    return data
+
+
+def clipped(data, name, start, stop, shift=0.0):
+    """Samples of a column between start and stop, after moving the record by shift seconds."""
+    time = data["time"] + shift
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    if not stop > start:
+        return np.array([]), np.array([])
+    return waveform.window(time, data[name], start, stop)
+
+
+def read_spectrum(path):
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != ["frequency", "amplitude"]:
+        raise DatasheetError(f"{path}: header is not 'frequency amplitude'")
+    try:
+        table = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError:
+        raise DatasheetError(f"{path}: a line holds something other than two numbers") from None
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise DatasheetError(f"{path}: needs two finite numbers on each of at least 2 lines")
+    return table[:, 0], table[:, 1]
+
+
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def shown(run, bench, corners, missing):
+    """Caption sentence that names the bench, the corners plotted and the netlist."""
+    plotted = [corner for corner in corners if corner not in missing]
+    if not plotted:
+        return f"The {bench} bench was not run at {listing(corners)}."
+    text = f"The {bench} bench at {listing(plotted)}, {run.netlist(bench, plotted)}."
+    if missing:
+        text += f" Not run at {listing(missing)}."
+    return text
+
+
+def colours(run):
+    return {corner: f"C{number}" for number, corner in enumerate(run.config.corners)}
+
+
+def plot_vout_load(run, axes):
+    loads = [load for load, _, _ in LOAD_WINDOWS_US]
+    missing, levels = [], [1.0]
+    for corner in run.config.corners:
+        path = run.file("load_range", corner, "wave.dat")
+        if path is None:
+            missing.append(corner)
+            continue
+        data = read_wave(path, ["vout"])
+        try:
+            vout = [waveform.mean(data["time"], data["vout"], start * 1e-6, stop * 1e-6)
+                    for _, start, stop in LOAD_WINDOWS_US]
+        except WaveError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        axes.plot(loads, vout, marker="o", color=colours(run)[corner], label=corner)
+        levels += vout
+
+    # At least 20 mV tall, so a few millivolts of load regulation don't fill the plot.
+    axes.axhline(1.0, color="grey", linestyle=":", linewidth=1)
+    axes.set_ylim(min(0.99, min(levels) - 0.002), max(1.01, max(levels) + 0.002))
+    axes.ticklabel_format(axis="y", useOffset=False)
+    axes.set_xlabel("load current (mA)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_xlim(0, 2.1)
+    return ("VOUT against load current, each point the mean of the last microsecond at that load. "
+            + shown(run, "load_range", run.config.corners, missing))
+
+
+def plot_load_step(run, axes):
+    start, stop = (bound * 1e-6 for bound in STEP_PLOT_US)
+    missing = []
+    for corner in run.config.corners:
+        path = run.file("load_step", corner, "wave.dat")
+        if path is None:
+            missing.append(corner)
+            continue
+        time, vout = clipped(read_wave(path, ["vout"]), "vout", start, stop)
+        axes.plot(time * 1e6, vout, color=colours(run)[corner], linewidth=1, label=corner)
+
+    typical = run.config.typical
+    model = run.file(MODEL, typical, "model_step.dat")
+    if model is not None:
+        # The model steps earlier in its shorter record, so it is moved onto the transistors' step.
+        shift = (STEP_US - MODEL_STEP_US) * 1e-6
+        time, vout = clipped(read_wave(model, ["vout"]), "vout", start, stop, shift)
+        axes.plot(time * 1e6, vout, color=colours(run)[typical], linestyle="--", linewidth=1,
+                  label=f"model, {typical}")
+
+    axes.axvline(STEP_US, color="grey", linestyle=":", linewidth=1, label="step")
+    axes.set_xlim(*STEP_PLOT_US)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    text = ("VOUT through the 0.5 to 0.75 mA load step at 5 us. "
+            + shown(run, "load_step", run.config.corners, missing))
+    if model is None:
+        return text + f" The model's step at {typical} is missing."
+    return text + (f" Dashed, the model bench's step at {typical}, "
+                   f"moved by {STEP_US - MODEL_STEP_US:g} us onto the same step.")
+
+
+def plot_startup(run, axes):
+    start, stop = (bound * 1e-6 for bound in STARTUP_PLOT_US)
+    missing = []
+    for corner in run.config.corners:
+        path = run.file("startup", corner, "wave.dat")
+        if path is None:
+            missing.append(corner)
+            continue
+        time, vout = clipped(read_wave(path, ["vout"]), "vout", start, stop)
+        axes.plot(time * 1e6, vout, color=colours(run)[corner], linewidth=1, label=corner)
+
+    axes.axvline(ENABLE_US, color="grey", linestyle=":", linewidth=1, label="EN")
+    axes.axhline(1.0, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlim(*STARTUP_PLOT_US)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    return (f"Start-up into 2 mA, EN asserted at {ENABLE_US * 1e3:g} ns. "
+            + shown(run, "startup", run.config.corners, missing))
+
+
+def tone(row):
+    if "fin" not in row.at:
+        raise DatasheetError(f"the row {row.name} sets no tone frequency (at = {{fin = ...}})")
+    return row.at["fin"]
+
+
+def plot_rejection(run, axes):
+    model_missing, transistor_missing, levels = [], [], []
+    for corner in run.config.corners:
+        colour = colours(run)[corner]
+        model = {frequency: run.printed(MODEL, corner, name) for frequency, name in MODEL_REJECTION.items()}
+        points = [(frequency, value) for frequency, value in model.items() if value is not None]
+        if len(points) < len(model):
+            model_missing.append(corner)
+        if points:
+            axes.plot(*zip(*points), marker="o", color=colour, label=corner)
+            levels += [value for _, value in points]
+        named = bool(points)
+
+        transistors = {tone(run.row(name)): run.worst(name, corner) for name in TRANSISTOR_REJECTION}
+        points = [(frequency, value) for frequency, value in transistors.items() if value is not None]
+        if len(points) < len(transistors):
+            transistor_missing.append(corner)
+        if points:
+            axes.plot(*zip(*points), color=colour, label=None if named else corner, **TRANSISTOR_MARKER)
+            levels += [value for _, value in points]
+
+    # legend entries for the two kinds of figure, in grey
+    axes.plot([], [], marker="o", color="grey", label="model")
+    axes.plot([], [], color="grey", label="transistors", **TRANSISTOR_MARKER)
+    bar = run.row(REJECTION_LIMIT_ROW).min
+    axes.axhline(bar, color="grey", linestyle=":", linewidth=1, label=f"limit {bar:g} dB")
+    axes.set_xscale("log")
+    axes.set_xlim(5e4, 2e7)
+    axes.set_ylim(0, max([40, *levels]) + 5)
+    axes.set_xlabel("rail tone frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+
+    plotted = [corner for corner in run.config.corners if corner not in model_missing]
+    text = "Rejection of a 30 mV rail tone at 1 mA. "
+    text += (f"Lines, the model bench at {listing(plotted)}." if plotted else "The model bench was not run.")
+    if plotted and model_missing:
+        text += f" Model not run at {listing(model_missing)}."
+    psrr = [corner for corner in run.config.corners if corner not in transistor_missing]
+    if psrr:
+        text += f" Squares, the psrr bench at {listing(psrr)}, {run.netlist('psrr', psrr)}."
+        if transistor_missing:
+            text += f" The psrr bench was not run at {listing(transistor_missing)}."
+    else:
+        text += " The psrr bench was not run."
+    return text
+
+
+def plot_spectrum(run, axes):
+    typical = run.config.typical
+    ripple = {corner: run.printed(MODEL, corner, "ripple_mv") for corner in run.config.corners if corner != typical}
+    missing = [corner for corner, value in ripple.items() if value is None]
+    known = {corner: value for corner, value in ripple.items() if value is not None}
+    worst = max(known, key=known.get) if known else None
+
+    shown_corners = []
+    for corner, style in ((worst, {"alpha": 0.8}), (typical, {})):
+        if corner is None:
+            continue
+        path = run.file(MODEL, corner, "model_spectrum.dat")
+        if path is None:
+            missing.append(corner)
+            continue
+        frequency, amplitude = read_spectrum(path)
+        inside = (frequency >= SPECTRUM_HZ[0]) & (frequency <= SPECTRUM_HZ[1])
+        level = 20 * np.log10(np.maximum(amplitude[inside], SPECTRUM_FLOOR_V))
+        axes.plot(frequency[inside], level, color=colours(run)[corner], linewidth=0.8, label=corner, **style)
+        shown_corners.append(corner)
+
+    axes.set_xscale("log")
+    axes.set_xlim(*SPECTRUM_HZ)
+    axes.set_ylim(bottom=20 * math.log10(SPECTRUM_FLOOR_V) - 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VOUT peak amplitude (dBV)")
+    text = "Spectrum of VOUT over the model's 200 us record at 1 mA, Hann window."
+    if not shown_corners:
+        return text + " The model bench was not run."
+    text += f" The model bench at {listing(reversed(shown_corners))}"
+    text += f", {worst} having the largest ripple of the other corners." if worst in shown_corners else "."
+    if missing:
+        text += f" Not run at {listing(corner for corner in run.config.corners if corner in missing)}."
+    return text
+
+
+PLOTS = [
+    ("datasheet_vout_load.png", "VOUT against load", plot_vout_load),
+    ("datasheet_load_step.png", "Load step", plot_load_step),
+    ("datasheet_startup.png", "Start-up", plot_startup),
+    ("datasheet_rejection.png", "Rail rejection", plot_rejection),
+    ("datasheet_spectrum.png", "Ripple spectrum", plot_spectrum),
+]
+
+
+def write_plots(run, out):
+    """Write every PNG and return the figures' reStructuredText with their captions."""
+    plt = pyplot()
+    lines = [f".. Generated by tools/datasheet.py (make datasheet) from {run.label}.", ""]
+    for name, title, draw in PLOTS:
+        figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+        try:
+            caption = draw(run, axes)
+            axes.grid(True, which="major", linewidth=0.5, alpha=0.5)
+            if axes.get_legend_handles_labels()[0]:
+                axes.legend(fontsize="small", ncol=2 if len(axes.get_legend_handles_labels()[0]) > 4 else 1)
+            else:
+                axes.text(0.5, 0.5, "no data", transform=axes.transAxes, ha="center", va="center")
+            figure.tight_layout()
+            path = out / name
+            # No Software entry, so the committed files change only with their data.
+            figure.savefig(path, dpi=DPI, metadata={"Software": None})
+        finally:
+            plt.close(figure)
+        if path.stat().st_size > MAX_PNG_BYTES:
+            raise DatasheetError(f"{path}: {path.stat().st_size} bytes, more than {MAX_PNG_BYTES}")
+        lines += [f".. figure:: {name}", f"   :alt: {title}", "", f"   {rst_text(caption)}", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/pavdo", help="signoff run folder")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the table, figures and PNGs")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/pavdo.toml")
+    parser.add_argument("--partial", action="store_true",
+                        help="plot what the run holds and name the missing corners in the captions")
+    options = parser.parse_args(argv)
+
+    try:
+        run = Run(options.run, options.config, options.partial)
+        options.out.mkdir(parents=True, exist_ok=True)
+        text = table(run)
+        figures = write_plots(run, options.out)
+        (options.out / "datasheet_table.rst").write_text(text)
+        (options.out / "datasheet_figures.rst").write_text(figures)
+    except DatasheetError as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
