@@ -104,11 +104,21 @@ review-cases: $(COSIM) $(LAYOUTS)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# The configurations run side by side, since the drawn cells' checks are short beside the
+# regulator's; each log is printed whole once all have ended.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
 signoff: $(COSIM) $(LAYOUTS)
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml|signoff/corners.toml) continue;; esac; \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+	@mkdir -p $(BUILD)/logs
+	@for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ $(SIGNOFF) run $$config > $(BUILD)/logs/signoff.$$name.log 2>&1; \
+		  echo $$? > $(BUILD)/logs/signoff.$$name.status; } & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== $(SIGNOFF) run $$config"; cat $(BUILD)/logs/signoff.$$name.log; \
+		[ "$$(cat $(BUILD)/logs/signoff.$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
