@@ -69,9 +69,10 @@ model: $(COSIM) $(LAYOUTS)
 
 # Datasheet table and plots from a whole sign-off run (`make check` leaves build/signoff/pavdo)
 RUN ?= $(BUILD)/signoff/pavdo
+RUN_NAME ?= signoff run signoff/pavdo.toml in $(RUN)
 
 datasheet: $(PLOTTING)
-	PYTHONPATH=$(BUILD)/python $(PYTHON) tools/datasheet.py --run $(RUN) --out doc
+	PYTHONPATH=$(BUILD)/python $(PYTHON) tools/datasheet.py --run $(RUN) --name "$(RUN_NAME)" --out doc
 
 # Block benches once at the crossings that CI leaves out; doc/crossings.md is committed
 CROSSINGS := ss_cold_1v3,ff_hot_1v1,ff_wcs,ss_bcs

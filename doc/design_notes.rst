@@ -218,6 +218,17 @@ clock buffer now runs from VDDD, whose current belongs to the controller, and
 its last inverter is 4 µm by 8 µm in 1 µm fingers (0.41 ns edges at ss_hot,
 clock_buffer, schematic).
 
+The routed controller then showed the estimate to be twelve times too heavy.
+The flow's clock tree puts one root buffer on clk_ctrl, and the net up to it is
+24 fF (flow, clock_pin_ff), so the top level and the clock benches now carry
+that figure. The edges fell to 0.10 ns at ss_hot and the driver's current to
+3.4 µA at tt (clock_buffer, schematic). We kept the driver's size, since the
+capture edge moved by only 0.1 to 0.2 ns (10.06 to 10.13 ns after the
+comparator clock at the four corners) and the current is small. In the next
+sign-off run rail rejection at 1 MHz read 3.3 dB at ss_cold, now the worst
+corner, and 3.9 dB at ss_hot as before (psrr, extracted cells), while the
+other regulator rows moved by less than 5 %.
+
 Timestep failure in the threshold bench
 ---------------------------------------
 
@@ -336,3 +347,30 @@ change of the law, which needs its own review, and is not shipped here. The
 loop model's rejection is therefore not good enough to choose between laws
 within about 3 dB, and a law change must be judged by the transistor psrr run
 at every corner.
+
+The model's threshold fit failed on a divider off its ratio
+-----------------------------------------------------------
+
+The model bench's first threshold deck ramped VOUT by ±12 mV about 1.000 V, as
+the comparator_threshold bench does. With the planted divider fault (one
+segment 104 µm long instead of 154 µm) the threshold moved to 1.048 V, outside
+the ramp, and the bench stopped with "q does not fall" instead of carrying the
+shifted threshold into the model. The node deck now also reads the divider's
+DC ratio r, and the ramp is centred on 0.6 / r. Under the fault the fit gives
+1.0483 V and the model's mean VOUT error reads 48.2 mV (model bench, ss_hot),
+so the own row model_vout_error fails as it should. Without the fault the
+centre moves by well under a millivolt and the fitted threshold is unchanged.
+
+The model in Icarus
+-------------------
+
+The first cut of the model ran in Verilator, where the loop model is built, but
+gave 18 failures in the controller bench under Icarus, with VOUT stuck at 0 V.
+Icarus 13 neither compares strings in a ``case`` inside a task called across
+the hierarchy (it reported operand width mismatches) nor initialises automatic
+variables declared with a value inside a task. The corner table is now an
+``if`` chain, and the comparator's and drivers' tasks declare their variables
+first and assign them after. Both simulators then give the same start-up, and
+the controller bench is back to 0 failures of 62 checks. The loop-model table
+moved by 0.01 mV in one held-reference case, from the order of events at
+coinciding time steps.

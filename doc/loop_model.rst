@@ -42,6 +42,14 @@ ss_cold  1.1     2.39           0.608     220     220          2.7
 ff_cold  1.3     2.41           0.575     180     180          1.5
 ======== ======= ============== ========= ======= ============ =============
 
+These values are the ``corner_defaults`` of the real-number model
+(``model/pavdo_analog.sv``). The model bench replaces them with values fitted
+at its corner, along with the clock-buffer and driver delays and a decision
+time that grows as the overdrive shrinks (see the real-number model's
+document). The loop model keeps the typed-in set so that its table compares
+one control law with the next. At tt and VOUT = 1.00 V the two sets give the
+same unit current within 1 % (211 µA typed in, 210 µA fitted).
+
 The cases
 ---------
 

@@ -21,7 +21,7 @@ from fft import largest_spur, spectrum, tone, whole_periods  # noqa: E402
 from waveform import WaveError  # noqa: E402
 
 STEP_US = 2.5             # load step, late enough for fine mode at every corner
-STEP_STOP_US = 4.0
+STEP_STOP_US = 3.6
 BEFORE_US = 0.8           # pre-step mean
 BAND_V = 0.015
 RIPPLE_WINDOW_US = 200.0
@@ -105,8 +105,10 @@ def rejection_db(data, frequency):
     return 20 * math.log10(vin / vout)
 
 
-def transistor_load_step(folder):
-    """The regulator on transistors through the same step, short, from the corner's own netlist."""
+def start_transistor_load_step(folder):
+    """Start the regulator on transistors through the same step, short, from the corner's own netlist.
+
+    It runs beside the block fits and the model, as one more single-threaded ngspice process."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set for the transistor load step")
@@ -139,25 +141,32 @@ wrdata {folder / 'transistor_step.dat'} vout
 """
     path = folder / "transistor_step.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "transistor_step.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+    log = open(folder / "transistor_step.log", "w")
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_transistor_load_step(folder, process):
+    process.wait()
+    text = (folder / "transistor_step.log").read_text(errors="replace")
+    if process.returncode != 0 or "error" in text.lower():
         raise BenchError(f"transistor load step failed, see {folder / 'transistor_step.log'}")
-    return load_step_figures(waveform.read(folder / "transistor_step.dat"), step * 1e-6)
+    return load_step_figures(waveform.read(folder / "transistor_step.dat"), STEP_US * 1e-6)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--no-transistors", action="store_true", help="skip the transistor load step")
     options = parser.parse_args(argv)
     if options.out is None or options.corner is None:
         parser.error("give --out and --corner, or run under signoff")
     folder = options.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
+    transistors = None
     try:
+        if options.corner == "tt":
+            transistors = start_transistor_load_step(folder)
         parameter_file, parameters = characterise(folder / "blocks")
         binary = sweep.build({}, folder / "build")
         figures = {}
@@ -179,8 +188,8 @@ def main(argv=None):
             label = f"{tone_hz / 1e6:g}mhz" if tone_hz >= 1e6 else f"{tone_hz / 1e3:g}khz"
             figures[f"rejection_{label}_db"] = rejection_db(rail, tone_hz)
 
-        if options.corner == "tt" and not options.no_transistors:
-            transistors = transistor_load_step(folder)
+        if transistors is not None:
+            transistors = finish_transistor_load_step(folder, transistors)
             figures["transistor_undershoot_mv"] = transistors["undershoot_mv"]
             figures["transistor_recovery_us"] = transistors["recovery_us"]
             # a magnitude, since the specification bounds the error either way
@@ -189,6 +198,9 @@ def main(argv=None):
     except (BenchError, WaveError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
+    finally:
+        if isinstance(transistors, subprocess.Popen) and transistors.poll() is None:
+            transistors.kill()
 
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

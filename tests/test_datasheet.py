@@ -166,3 +166,40 @@ def test_partial_run_writes_every_file(tmp_path):
     assert "The load_range bench at tt, netlist not recorded. Not run at ss_hot, ss_cold and ff_cold." in figures
     assert "Squares, the psrr bench at tt, schematic netlist." in figures
     assert "undershoot" in (out / "datasheet_table.rst").read_text()
+
+
+# Model table
+
+def model_cells(run):
+    lines = datasheet.model_table(run).splitlines()
+    rows, current = {}, None
+    for line in lines:
+        if line.startswith("   * - "):
+            current = line[len("   * - "):]
+            rows[current] = []
+        elif line.startswith("     -") and current is not None:
+            rows[current].append(line[len("     -"):].strip())
+    return rows
+
+
+def test_model_table_scales_each_corner(tmp_path):
+    run = make_run(tmp_path / "run", [])
+    for corner, beta in (("tt", 1.8e-3), ("ff_cold", 2.2e-3)):
+        folder = run / f"spec/model/{corner}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"unit_beta = {beta}\nnode_capacitance_f = 2.1e-10\n")
+    cells = model_cells(datasheet.Run(run, CONFIG, partial=True))
+    assert cells["unit β"] == ["mA/V²", "1.800", "not run", "not run", "2.200"]
+    assert cells["VOUT node C"] == ["pF", "210.0", "not run", "not run", "210.0"]
+    assert cells["undershoot error against transistors"] == ["%", "not run", "", "", ""]
+
+
+@pytest.mark.parametrize("text", ["unit_beta = fast\n", "unit_beta = nan\n", "beta = 1e-3\n"])
+def test_model_table_refuses_a_garbled_log(tmp_path, text):
+    run = make_run(tmp_path / "run", [])
+    for corner in datasheet.CORNERS:
+        folder = run / f"spec/model/{corner}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.model_table(datasheet.Run(run, CONFIG))

@@ -1,0 +1,129 @@
+PAVDO datasheet
+===============
+
+PAVDO is a digital LDO hard macro for IHP SG13G2 that holds 1.00 V from a noisy
+1.1 to 1.3 V rail for loads of 0.1 to 2 mA. A StrongARM comparator compares the
+divided output with a 0.6 V reference at 50 MHz, and a SystemVerilog controller
+steps 32 PMOS unit switches. Once the array has settled, each decision steps an
+8-bit fraction of a unit instead: its top three bits turn on eighth-size dither
+cells and a first-order sigma-delta on its lower five bits toggles one more.
+The loop stays clocked in steady state, so it keeps tracking the rail, and its
+limit cycle is a fraction of a unit.
+
+Operating conditions
+--------------------
+
+======================== ==================================================
+rail VIN                 1.1 to 1.3 V, also the supply of the controller
+output VOUT              1.00 V, on the internal 200 pF decoupling bank
+load                     0.1 to 2 mA
+temperature              −40 to 105 °C
+reference                0.6 V, through 1 kΩ or less
+clock                    50 MHz, 0 to VIN, through 1 kΩ with 200 ps edges
+======================== ==================================================
+
+The four sign-off corners are tt (1.2 V, 27 °C), ss_hot (1.1 V, 105 °C),
+ss_cold (1.1 V, −40 °C) and ff_cold (1.3 V, −40 °C), with the resistors and MIM
+capacitors at the matching extreme.
+
+Pins
+----
+
+======= ====== ================================================================
+pin     dir    function and level
+======= ====== ================================================================
+vin     power  pass devices' source, 1.1 to 1.3 V
+vdda    power  comparator, latch and comparator clock, tied to the rail
+vddd    power  switch drivers, controller and controller clock, tied to the rail
+vss     ground
+vout    out    regulated 1.00 V, 0.1 to 2 mA
+vref    in     0.6 V reference, filtered inside by 10 pF
+clk     in     50 MHz clock, VIN swing, the comparator fires on its rising edge
+en      in     enable, active high at VIN level; low clears the controller and
+               opens every switch
+fine    out    high while the loop runs in fine mode (status only)
+======= ====== ================================================================
+
+The three supplies are separate pins so that the analog current can be
+measured alone. The benches tie them together behind 1 Ω of rail resistance.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and the project's own rows, at each corner, as
+the sign-off run named in the table's first line gave them. The source column
+says whether a figure comes from transistors or from the real-number model.
+signoff calls a transistor run "schematic" when any block in it is a
+schematic. The drawn comparator, latch and dither cell always enter as
+extracted, and the other blocks are schematics with estimated wire loads. Rows
+at one corner are logic or flow figures on which no transistor corner bears,
+or the model's comparison at typical.
+
+.. include:: datasheet_table.rst
+
+Rail rejection at 1 MHz (3.3 to 6.9 dB against 15 dB) and the peak deviation under the rail sine are not met. The
+loop's latency of about 30 ns limits even an ideal tracker to 11 to 13 dB at
+1 MHz, and the design notes (Rail rejection) record the attempts. The open items
+are listed with their figures in ``signoff/pending``.
+
+Typical curves
+--------------
+
+.. include:: datasheet_figures.rst
+
+Drawn cells
+-----------
+
+The comparator, the SR latch and the dither cell are drawn, each with zero DRC
+errors and an LVS match in its own sign-off configuration.
+
+=============== ============= ===========
+cell            size (µm)     area (µm²)
+=============== ============= ===========
+comparator      12.32 × 15.25 187.9
+sr_latch        4.22 × 4.62   19.5
+dither_cell     7.52 × 2.44   18.3
+=============== ============= ===========
+
+.. figure:: layout_comparator.png
+   :alt: Comparator layout
+
+   Comparator (``make pictures``).
+
+.. figure:: layout_sr_latch.png
+   :alt: SR latch layout
+
+   SR latch.
+
+.. figure:: layout_dither_cell.png
+   :alt: Dither cell layout
+
+   Dither cell.
+
+Area
+----
+
+The macro is not yet drawn as a whole. Its area is set by the decoupling bank,
+25 MIM units of 72.97 µm square (133,100 µm² of capacitor), under which the
+switch array, the drawn cells and the controller can sit. The routed controller
+is 1405 cells and 15,885 µm² of cell area (flow, typical library).
+
+Using the model
+---------------
+
+``model/pavdo_model.sv`` is the regulator for a top-level SystemVerilog bench:
+the controller RTL inside the real-number model of the analog part, with the
+rail and the load as real inputs and VOUT as a real output. Its equations, its
+ports and the parameters fitted at each corner are in the real-number model's
+document. A minimal use is
+
+.. code-block:: systemverilog
+
+   pavdo_model #(.CORNER("tt"), .PARAMETERS("parameters.txt"))
+       regulator (.clk, .en, .vin(rail_v), .load_current(load_a), .vout(vout_v), .fine);
+
+with ``model/pavdo_model.sv``, ``model/pavdo_analog.sv`` and ``rtl/controller.sv``
+compiled beside the bench (Icarus with ``-g2012`` or Verilator with
+``--timing``). Without ``PARAMETERS`` the corner's typed-in values are used.
+The model leaves out switching charge, kickback, noise and mismatch, so its
+ripple and spurs are those of the loop alone.
