@@ -75,7 +75,8 @@ Drawn cells
 -----------
 
 The comparator, the SR latch and the dither cell are drawn, each with zero DRC
-errors and an LVS match in its own sign-off configuration.
+errors and an LVS match in its own sign-off configuration. Their sizes are the
+bounding boxes of the GDS that ``make layout`` writes.
 
 =============== ============= ===========
 cell            size (µm)     area (µm²)
