@@ -155,9 +155,11 @@ Findings
        18 µA to the analog current.
      - hides a timing and a current budget
      - 300 fF on clk_ctrl in the top level until the flow gives its figure, the
-       controller-clock stage on VDDD with a 4 µm by 8 µm last inverter.
-     - Own rows clock_edge and capture_delay at every corner (exist), row
-       analog_iq (exists).
+       controller-clock stage on VDDD with a 4 µm by 8 µm last inverter. The
+       routed clock net is now 24 fF (flow, clock_pin_ff), and the top level
+       and the clock benches carry that figure.
+     - Own rows clock_edge and capture_delay at every corner (exist, 0.10 ns
+       and 10.06 to 10.13 ns into the routed load), row analog_iq (exists).
 
    * - R7
      - The fine step can stay above its per-unit cap. A run of exactly five

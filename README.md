@@ -157,8 +157,8 @@ beside them. With the real-number model's bench (2.5 minutes at tt, where its
 transistor load step runs beside the fits, and 1.5 minutes at the other corners) and its
 planted divider fault added, and the four configurations run side by side, `.ci/run` on a
 clean clone with an empty HOME took 37 minutes (1912 s for the regulator's rows, 303 s for its
-three faults), and 36 minutes (1878 s and 250 s) once the transistor step ran beside the fits,
-with the same figures. That is still over the aim: the 38 regulator runs of 6 to 7 minutes each fill
+three faults), and 36 and 37 minutes (1878 s and 1911 s for the rows, 250 s and 269 s for the
+faults) in two more runs once the transistor step ran beside the fits, with the same figures. That is still over the aim: the 38 regulator runs of 6 to 7 minutes each fill
 the eight cores for about 32 minutes, and shortening their windows would move the figures that
 the locked rows judge.
 
