@@ -322,6 +322,16 @@ echo "node_f = $&node_f"
 .end
 """
 
+    def clock_source(self, supply):
+        """The bench clock into clock_buffer on one supply, with the controller's clock load."""
+        return f"""* 50 MHz clock through 1 kohm with 200 ps edges
+Vck ck_src 0 pulse(0 {{vdd}} 5n 200p 200p 9.8n 20n)
+Rck ck_src clk_in 1k
+Ven en 0 {{vdd}}
+Xbuf clk_in en clk_cmp clk_ctrl {supply} {supply} 0 clock_buffer
+Cctrl clk_ctrl 0 {self.cclock:.6g}
+"""
+
     def threshold(self, centre=1.0, span=RAMP_SPAN, rise_time=RAMP_RISE, start=RAMP_START):
         low, high = centre - span, centre + span
         ramp = pwl([(0, low), (start, low), (start + rise_time, high), (start + 2 * rise_time, low)])
@@ -330,13 +340,7 @@ echo "node_f = $&node_f"
 * trtol at 1 as in the threshold bench, which stopped with "timestep too small" at the default.
 Vdda vdda 0 {{vdd}}
 
-* 50 MHz clock through 1 kohm with 200 ps edges
-Vck ck_src 0 pulse(0 {{vdd}} 5n 200p 200p 9.8n 20n)
-Rck ck_src clk_in 1k
-Ven en 0 {{vdd}}
-Xbuf clk_in en clk_cmp clk_ctrl vdda vdda 0 clock_buffer
-Cctrl clk_ctrl 0 {self.cclock:.6g}
-
+{self.clock_source('vdda')}
 * reference, 0.6 V through 1 kohm
 Vref ref_src 0 0.6
 Rref ref_src vref 1k
@@ -374,13 +378,7 @@ wrdata threshold.dat v(vout) v(q)
 Vcmp vdda 0 {{vdd}}
 Vclk vclk 0 {{vdd}}
 
-* 50 MHz clock through 1 kohm with 200 ps edges
-Vck ck_src 0 pulse(0 {{vdd}} 5n 200p 200p 9.8n 20n)
-Rck ck_src clk_in 1k
-Ven en 0 {{vdd}}
-Xbuf clk_in en clk_cmp clk_ctrl vclk vclk 0 clock_buffer
-Cctrl clk_ctrl 0 {self.cclock:.6g}
-
+{self.clock_source('vclk')}
 * inputs about 0.6 V through 1 kohm
 Vp p_src 0 {pwl(positive)}
 Vn n_src 0 {pwl(negative)}
@@ -408,17 +406,11 @@ wrdata decision.dat v(clk_cmp) v(q)
         return self.start("clock buffer delays into the comparator and the controller clock load") + f"""
 Vdda vdda 0 {{vdd}}
 
-* 50 MHz clock through 1 kohm with 200 ps edges
-Vck ck_src 0 pulse(0 {{vdd}} 5n 200p 200p 9.8n 20n)
-Rck ck_src clk_in 1k
-Ven en 0 {{vdd}}
-Xbuf clk_in en clk_cmp clk_ctrl vdda vdda 0 clock_buffer
-
-* loads, the comparator's clock pin and the controller's clock
+{self.clock_source('vdda')}
+* the comparator's clock pin as the other load
 Xcmp clk_cmp inp inn outp outn vdda 0 comparator
 Vinp inp 0 0.601
 Vinn inn 0 0.6
-Cctrl clk_ctrl 0 {self.cclock:.6g}
 
 .save v(ck_src) v(clk_cmp) v(clk_ctrl)
 .tran 10p 90n
@@ -597,6 +589,20 @@ def characterise(folder, environment):
     return parameters, runner.seconds
 
 
+def parameter_text(parameters):
+    return "\n".join(f"{name} = {parameters[name]:.6g}" for name in PARAMETERS)
+
+
+def write_parameters(folder, parameters):
+    (Path(folder) / "parameters.txt").write_text(parameter_text(parameters) + "\n")
+
+
+def timing_line(seconds):
+    timing = ", ".join(f"{name} {value:.1f} s" for name, value in seconds.items())
+    return (f"{os.environ.get('SIGNOFF_CORNER', 'corner not set')}: ngspice CPU {sum(seconds.values()):.1f} s "
+            f"({timing})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, help="folder for decks, logs and parameters.txt (default $SIGNOFF_DIR)")
@@ -613,12 +619,9 @@ def main(argv=None):
         print(f"characterise.py: {error}", file=sys.stderr)
         return 1
 
-    lines = [f"{name} = {parameters[name]:.6g}" for name in PARAMETERS]
-    (folder / "parameters.txt").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-    timing = ", ".join(f"{name} {value:.1f} s" for name, value in seconds.items())
-    print(f"characterise.py: {os.environ.get('SIGNOFF_CORNER', 'corner not set')}: ngspice CPU {sum(seconds.values()):.1f} s "
-          f"({timing})", file=sys.stderr)
+    write_parameters(folder, parameters)
+    print(parameter_text(parameters))
+    print(f"characterise.py: {timing_line(seconds)}", file=sys.stderr)
     return 0
 
 

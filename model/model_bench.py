@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -15,8 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import characterise  # noqa: E402
+import measure  # noqa: E402
 import sweep  # noqa: E402
 import waveform  # noqa: E402
+from characterise import CharacteriseError  # noqa: E402
 from fft import largest_spur, spectrum, tone, whole_periods  # noqa: E402
 from waveform import WaveError  # noqa: E402
 
@@ -34,53 +38,30 @@ class BenchError(Exception):
     pass
 
 
-def read_parameters(path):
-    parameters = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise BenchError(f"{path}: line {number} is not 'name = value': {line}")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise BenchError(f"{path}: {match.group(1)} is {value}")
-        parameters[match.group(1)] = value
-    if not parameters:
-        raise BenchError(f"{path}: no parameters")
-    return parameters
-
-
-def characterise(folder):
+def fit_blocks(folder):
+    """Block simulations of this corner and the parameter file that the model reads."""
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run([sys.executable, str(ROOT / "model/characterise.py"), "--out", str(folder)],
-                            cwd=ROOT, capture_output=True, text=True)
-    (folder / "characterise.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"block characterisation failed:\n{result.stdout}{result.stderr}")
-    return folder / "parameters.txt", read_parameters(folder / "parameters.txt")
+    parameters, seconds = characterise.characterise(folder, os.environ)
+    characterise.write_parameters(folder, parameters)
+    (folder / "characterise.log").write_text(characterise.timing_line(seconds) + "\n")
+    return folder / "parameters.txt", parameters
 
 
 def run_model(binary, corner, parameters, wave, **case):
-    arguments = {"corner": corner, "parameters": parameters, "rail_ohm": RAIL_OHM, "wave": wave, **case}
-    result = subprocess.run([str(binary), *(f"+{key}={value}" for key, value in arguments.items())],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or "vout_v = " not in result.stdout:
-        raise BenchError(f"model run {case} failed:\n{result.stdout}{result.stderr}")
+    figures = sweep.run_case(binary, {"corner": corner, "parameters": parameters, "rail_ohm": RAIL_OHM,
+                                      "wave": wave, **case})
+    if "vout_v" not in figures:
+        raise BenchError(f"model run {case} printed no result")
     return waveform.read(wave)
 
 
 def load_step_figures(data, step):
-    time, vout = data["time"], data["vout"]
-    before = waveform.mean(time, vout, step - BEFORE_US * 1e-6, step)
-    values = waveform.window(time, vout, step, time[-1])[1]
-    lowest = int(np.argmin(values))
-    settled = waveform.settle_time(time, vout, before, BAND_V, after=step)
-    if settled is None:
-        raise BenchError(f"VOUT still outside {before:.4f} V +- {BAND_V * 1e3:.0f} mV at the record's end")
-    return {"undershoot_mv": 1e3 * (before - values[lowest]),
-            "overshoot_mv": 1e3 * (np.max(values[lowest:]) - before),
-            "recovery_us": 1e6 * (settled - step)}
+    """The load_step bench's own measurement, so that model and transistors are read alike."""
+    figures = measure.Figures()
+    measure.load_step(data, SimpleNamespace(step=step, before=BEFORE_US * 1e-6, band=BAND_V), figures)
+    if figures.missing:
+        raise BenchError("; ".join(f"{name} not measured, {why}" for name, why in figures.missing.items()))
+    return figures.values
 
 
 def ripple_figures(data):
@@ -163,11 +144,11 @@ def main(argv=None):
     folder = options.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    transistors = None
+    transistor_run = None
     try:
         if options.corner == "tt":
-            transistors = start_transistor_load_step(folder)
-        parameter_file, parameters = characterise(folder / "blocks")
+            transistor_run = start_transistor_load_step(folder)
+        parameter_file, parameters = fit_blocks(folder / "blocks")
         binary = sweep.build({}, folder / "build")
         figures = {}
 
@@ -188,22 +169,21 @@ def main(argv=None):
             label = f"{tone_hz / 1e6:g}mhz" if tone_hz >= 1e6 else f"{tone_hz / 1e3:g}khz"
             figures[f"rejection_{label}_db"] = rejection_db(rail, tone_hz)
 
-        if transistors is not None:
-            transistors = finish_transistor_load_step(folder, transistors)
+        if transistor_run is not None:
+            transistors = finish_transistor_load_step(folder, transistor_run)
             figures["transistor_undershoot_mv"] = transistors["undershoot_mv"]
             figures["transistor_recovery_us"] = transistors["recovery_us"]
             # a magnitude, since the specification bounds the error either way
             figures["undershoot_error_pct"] = (100 * abs(figures["undershoot_mv"] - transistors["undershoot_mv"])
                                                / transistors["undershoot_mv"])
-    except (BenchError, WaveError) as error:
+    except (BenchError, CharacteriseError, WaveError, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
     finally:
-        if isinstance(transistors, subprocess.Popen) and transistors.poll() is None:
-            transistors.kill()
+        if transistor_run is not None and transistor_run.poll() is None:
+            transistor_run.kill()
 
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
+    print(characterise.parameter_text(parameters))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

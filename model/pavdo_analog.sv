@@ -132,29 +132,21 @@ module pavdo_analog #(
 
     // Switch drivers
     // Each gate follows its control bit after the driver's delay, so one bit's edges keep their order.
-    logic [31:0] main_applied = '0;
-    logic [7:0]  dither_applied = '0;
+    // The 32 units come first, then the 8 dither cells.
+    logic [39:0] switch_on;
+    logic [39:0] switch_applied = '0;
 
-    task automatic drive_main(input int index, input logic level);
+    assign switch_on = {dither_on, main_on};
+
+    task automatic drive(input int index, input logic level);
         real delay;
         delay = level ? switch_on_ns : switch_off_ns;
-        if (delay > 0.0) fork #(delay) main_applied[index] = level; join_none
-        else main_applied[index] = level;
+        if (delay > 0.0) fork #(delay) switch_applied[index] = level; join_none
+        else switch_applied[index] = level;
     endtask
 
-    task automatic drive_dither(input int index, input logic level);
-        real delay;
-        delay = level ? switch_on_ns : switch_off_ns;
-        if (delay > 0.0) fork #(delay) dither_applied[index] = level; join_none
-        else dither_applied[index] = level;
-    endtask
-
-    for (genvar i = 0; i < 32; i++) begin : main_driver
-        always @(main_on[i]) drive_main(i, main_on[i]);
-    end
-
-    for (genvar i = 0; i < 8; i++) begin : dither_driver
-        always @(dither_on[i]) drive_dither(i, dither_on[i]);
+    for (genvar i = 0; i < 40; i++) begin : driver
+        always @(switch_on[i]) drive(i, switch_on[i]);
     end
 
     function automatic int count_ones(logic [31:0] bits);
@@ -167,7 +159,7 @@ module pavdo_analog #(
     initial begin
         forever begin
             #(TIME_STEP_NS);
-            units_on = real'(count_ones(main_applied)) + real'(count_ones({24'd0, dither_applied})) / cell_ratio;
+            units_on = real'(count_ones(switch_applied[31:0])) + real'(count_ones({24'd0, switch_applied[39:32]})) / cell_ratio;
             array_current = units_on * unit_current(vin, vout);
             vout += (array_current - load_current - vout / divider_res)
                     * TIME_STEP_NS * 1e-9 / capacitance;

@@ -423,16 +423,22 @@ def plot_vout_load(run, axes):
             + shown(run, "load_range", run.config.corners, missing))
 
 
-def plot_load_step(run, axes):
-    start, stop = (bound * 1e-6 for bound in STEP_PLOT_US)
+def plot_corners(run, axes, bench, start, stop):
+    """VOUT of a bench at each corner between start and stop; returns the corners with no record."""
     missing = []
     for corner in run.config.corners:
-        path = run.file("load_step", corner, "wave.dat")
+        path = run.file(bench, corner, "wave.dat")
         if path is None:
             missing.append(corner)
             continue
         time, vout = clipped(read_wave(path, ["vout"]), "vout", start, stop)
         axes.plot(time * 1e6, vout, color=colours(run)[corner], linewidth=1, label=corner)
+    return missing
+
+
+def plot_load_step(run, axes):
+    start, stop = (bound * 1e-6 for bound in STEP_PLOT_US)
+    missing = plot_corners(run, axes, "load_step", start, stop)
 
     typical = run.config.typical
     model = run.file(MODEL, typical, "model_step.dat")
@@ -457,14 +463,7 @@ def plot_load_step(run, axes):
 
 def plot_startup(run, axes):
     start, stop = (bound * 1e-6 for bound in STARTUP_PLOT_US)
-    missing = []
-    for corner in run.config.corners:
-        path = run.file("startup", corner, "wave.dat")
-        if path is None:
-            missing.append(corner)
-            continue
-        time, vout = clipped(read_wave(path, ["vout"]), "vout", start, stop)
-        axes.plot(time * 1e6, vout, color=colours(run)[corner], linewidth=1, label=corner)
+    missing = plot_corners(run, axes, "startup", start, stop)
 
     axes.axvline(ENABLE_US, color="grey", linestyle=":", linewidth=1, label="EN")
     axes.axhline(1.0, color="grey", linestyle=":", linewidth=1)
