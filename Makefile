@@ -6,7 +6,7 @@ CONFIG   := signoff/pavdo.toml
 BUILD    := build
 COSIM    := $(BUILD)/controller_cosim.so
 RTL      := rtl/controller.sv
-REGULATOR_BENCHES := steady load_range load_step psrr startup quiescent
+REGULATOR_BENCHES := steady load_range load_step psrr startup quiescent late_reference
 LAYOUT_CELLS := comparator sr_latch dither_cell
 LAYOUTS  := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -39,14 +39,44 @@ doc/layout_%.png: $(BUILD)/layout/%.gds layout/picture.py
 
 pictures: $(LAYOUT_CELLS:%=doc/layout_%.png)
 
-sim: $(COSIM)
-	@for bench in $(REGULATOR_BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/sim.$$bench.log 2>&1 & \
-	done; wait; \
-	status=0; for bench in $(REGULATOR_BENCHES); do \
-		grep -q "^$$bench tt:" $(BUILD)/sim.$$bench.log || status=1; \
-		grep "^$$bench tt:" $(BUILD)/sim.$$bench.log || { echo "$$bench failed:"; tail -5 $(BUILD)/sim.$$bench.log; }; \
-	done; exit $$status
+# Regulator at typical, nominal runs only (no mismatch samples, psrr at 1 MHz alone). Each bench
+# is its own signoff sim on one core, all side by side, and its screen output is kept as
+# SIM_FOLDER/BENCH.log. SIM_AT_BENCH holds a bench's own --at.
+SIM_FOLDER := $(BUILD)/sim
+SIM_AT_psrr := --at fin=1e6
+
+sim: $(COSIM) $(LAYOUTS)
+	@rm -rf $(SIM_FOLDER) && mkdir -p $(SIM_FOLDER)
+	@echo "sim: $(REGULATOR_BENCHES) at tt, into $(SIM_FOLDER)"
+	@$(foreach bench,$(REGULATOR_BENCHES),{ $(SIGNOFF) sim $(CONFIG) $(bench) --corner tt --samples 0 $(SIM_AT_$(bench)) -j 1 \
+		--out $(SIM_FOLDER)/$(bench) > $(SIM_FOLDER)/$(bench).log 2>&1; echo $$? > $(SIM_FOLDER)/$(bench).status; } & ) wait
+	@$(MAKE) --no-print-directory sim-figures
+
+# A bench has run when signoff printed its figures and gave each of its rows a value, met or
+# not. signoff's spec/values.csv and table.md hold the rows' values only, so the figures are read
+# from the screen output, and a line of any other form (a failed run, a figure with no value)
+# fails. signoff sim exits 1 for a missed row as well as for a failed run, so 1 is accepted here.
+SIM_FIGURE := [a-z_][a-z0-9_]*=[-+]?[0-9.]+(e[-+]?[0-9]+)?
+
+.PHONY: sim-figures
+sim-figures:
+	@status=0; for bench in $(REGULATOR_BENCHES); do \
+		log=$(SIM_FOLDER)/$$bench.log; table=$(SIM_FOLDER)/$$bench/spec/table.md; \
+		exit_code=$$(cat $(SIM_FOLDER)/$$bench.status 2>/dev/null); \
+		label="^$$bench tt( [^:]*)?: "; \
+		if [ -z "$$exit_code" ]; then problem="signoff sim left no exit status"; \
+		elif [ "$$exit_code" != 0 ] && [ "$$exit_code" != 1 ]; then problem="signoff sim exited with $$exit_code"; \
+		elif ! grep -Eqs "$$label" $$log; then problem="no figures were printed"; \
+		elif grep -E "$$label" $$log | grep -Evq "$$label$(SIM_FIGURE)(, $(SIM_FIGURE))*( and [0-9]+ more)?\$$"; then \
+			problem="a run failed or a figure has no value"; \
+		elif [ ! -f $$table ]; then problem="signoff wrote no $$table"; \
+		elif grep -q "| not measured" $$table; then problem="a row of the bench got no value"; \
+		else problem=""; fi; \
+		if [ -z "$$problem" ]; then grep -E "$$label" $$log; \
+		else echo "$$bench did not run: $$problem"; tail -20 $$log 2>/dev/null; status=1; fi; \
+	done; \
+	[ $$status = 0 ] && echo "sim: every bench ran; rows are judged by make check, runs in $(SIM_FOLDER)"; \
+	exit $$status
 
 # matplotlib for the datasheet's plots, kept in build/ rather than in the system
 PLOTTING := $(BUILD)/python/matplotlib

@@ -20,7 +20,7 @@ Xbuf clk_in en clk_cmp clk_ctrl vbuf vclock 0 clock_buffer
 Xcmp clk_cmp inp inn outp outn vdda 0 comparator
 Vinp inp 0 0.601
 Vinn inn 0 0.6
-Cctrl clk_ctrl 0 24f
+Cctrl clk_ctrl 0 28f
 
 .save v(clk_in) v(clk_cmp) v(clk_ctrl) v(en) i(Vbuf) i(Vclock)
 .tran 10p 245n

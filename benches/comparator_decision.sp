@@ -11,7 +11,7 @@ Vck ck_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ck_src clk_in 1k
 Ven en 0 {vdd}
 Xbuf clk_in en clk_cmp clk_ctrl vclk vclk 0 clock_buffer
-Cctrl clk_ctrl 0 24f
+Cctrl clk_ctrl 0 28f
 
 * 1 mV differential about 0.6 V, sign flipped at every falling clock edge
 Vp p_src 0 pulse({0.6-0.5m} {0.6+0.5m} 15n 200p 200p 19.8n 40n)

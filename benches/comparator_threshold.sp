@@ -19,7 +19,7 @@ Vck ck_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 Rck ck_src clk_in 1k
 Ven en 0 {vdd}
 Xbuf clk_in en clk_cmp clk_ctrl vdda vdda 0 clock_buffer
-Cctrl clk_ctrl 0 24f
+Cctrl clk_ctrl 0 28f
 
 * reference, 0.6 V through 1 kohm onto the filter
 Vref ref_src 0 0.6

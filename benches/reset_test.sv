@@ -1,10 +1,16 @@
-// Reset test of the controller: output bits left X or Z once EN has been asserted low
+// Reset test of the controller: outputs and variables left X or Z once EN has been asserted low
 `timescale 1ns / 1ps
+
+// tools/reset_test.py names a file in its own folder
+`ifndef RESET_TEST_VCD
+`define RESET_TEST_VCD "reset_test.vcd"
+`endif
 
 module reset_test;
 
     localparam real PERIOD_NS = 20.0;
     localparam int  RESET_CYCLES = 16;
+    localparam int  SETTLE_CYCLES = 4;
     localparam int  RUN_CYCLES = 4000;
 
     logic        clk = 1'b0;
@@ -38,7 +44,7 @@ module reset_test;
         end
     end
 
-    // Samples 1 ns after every edge, from the first edge after EN goes low
+    // Samples 1 ns after every edge, once the reset has acted
     bit sampling = 1'b0;
     int samples = 0;
     int unknown_bits = 0;
@@ -53,12 +59,17 @@ module reset_test;
         end
     end
 
-    // EN starts unknown so that its fall to 0 is an edge the reset sees
+    // EN falls from unknown, as at power-up
+    // The synchroniser samples EN low at 10 and 30 ns, running falls at 50 ns and the registers
+    // clear at 60 ns. The outputs are sampled and every variable of the controller is dumped from
+    // 90 ns on, and any X or Z bit in the dump counts, whether or not it reaches an output.
     initial begin
         #5 en = 1'b0;
-        @(clk);
+        repeat (SETTLE_CYCLES + 1) @(posedge clk);
         sampling = 1'b1;
-        repeat (RESET_CYCLES) @(posedge clk);
+        $dumpfile(`RESET_TEST_VCD);
+        $dumpvars(0, dut);
+        repeat (RESET_CYCLES - SETTLE_CYCLES) @(posedge clk);
         #7 en = 1'b1;
         repeat (RUN_CYCLES) @(posedge clk);
         #2;

@@ -38,14 +38,63 @@ vddd    power  switch drivers, controller and controller clock, tied to the rail
 vss     ground
 vout    out    regulated 1.00 V, 0.1 to 2 mA
 vref    in     0.6 V reference, filtered inside by 10 pF
-clk     in     50 MHz clock, VIN swing, the comparator fires on its rising edge
-en      in     enable, active high at VIN level; low clears the controller and
-               opens every switch
+clk     in     50 MHz clock, VIN swing, the comparator fires on its rising edge;
+               must run whenever EN is high, and for four periods after EN
+               falls
+en      in     enable, active high at VIN level, sampled on the falling edge of
+               CLK; low for two samples in a row clears the controller and
+               opens every switch, and low at once stops the comparator clock
+               and clears the decision latch to down
 fine    out    high while the loop runs in fine mode (status only)
 ======= ====== ================================================================
 
 The three supplies are separate pins so that the analog current can be
 measured alone. The benches tie them together behind 1 Ω of rail resistance.
+
+Power-up and sequencing
+-----------------------
+
+The intended order is VIN first, then CLK and VREF in either order, and EN
+last. The controller's flops power up in any state and clear only through the
+clock, so until CLK has run four periods with EN low the switches keep that
+state, and VOUT can sit anywhere up to VIN. The macro tolerates other orders as
+follows.
+
+========================= ====================================================
+event                     behaviour
+========================= ====================================================
+EN rises                  the loop starts two falling CLK edges later, from
+                          an empty array, and ramps one unit a cycle
+EN falls                  the comparator clock stops and the decision latch
+                          clears at once; once two falling CLK edges in a row
+                          have seen EN low, the controller clears and every
+                          switch opens, 50 to 70 ns after EN fell at 50 MHz
+EN low shorter than one   never clears the controller; the loop loses at most
+CLK period                two decisions, which are taken as down
+EN low for one to two     may or may not clear the controller
+periods
+EN low for longer than    always clears the controller, so this is the
+two periods               shortest reset
+EN high at power-up       the registers start in any state; once CLK runs, the
+                          loop recovers to within 8 mV of 1.00 V (window mean)
+                          within 5 µs, and VOUT may reach VIN on the way; at
+                          0.1 mA a few states end in R13's cycle of 29 mV
+                          (design review, R20)
+CLK stopped with EN low   the switches keep the state they had; VOUT is
+                          defined only after CLK has run four periods with
+                          EN low
+VREF after EN             the latch stays cleared and the array empty, so VOUT
+                          stays near 0 V until VREF arrives and then starts as
+                          it does from EN; this needs EN to have been low
+                          while CLK ran
+EN high at power-up and   a latch that powers up at up raises VOUT until FB
+no VREF                   passes about 0.35 V, where the comparator can
+                          decide again (VOUT about 0.58 V)
+========================= ====================================================
+
+The figures behind these rules come from the controller bench (random power-up
+states, EN pulses) and from the ``late_reference`` deck on transistors, and are
+listed with their runs in the design review (R15 to R24).
 
 Electrical characteristics
 --------------------------

@@ -374,3 +374,73 @@ first and assign them after. Both simulators then give the same start-up, and
 the controller bench is back to 0 failures of 62 checks. The loop-model table
 moved by 0.01 mV in one held-reference case, from the order of events at
 coinciding time steps.
+
+The model's forked delays in Icarus
+-----------------------------------
+
+Once the plant took the fitted switch delays (0.09 to 0.24 ns) in place of zero,
+the controller bench under Icarus stopped regulating. VOUT sat at 1.06 V with
+the code falling, because the array the plant saw was not the one the
+controller drove: ``switch_applied`` held ones at bits above 32 and lost bit 0.
+Each driver and each comparator decision was a task with a forked delay, and
+Icarus loses the task's automatic variables (the bit index, the level) once the
+task returns, before the forked thread reads them. The drivers are now one
+``always`` block a bit with a nonblocking transport delay, and the comparator
+waits out its decision time inside its own ``always`` block, which is safe
+because the longest decision (6.3 ns at ss_hot for 1 µV) is shorter than half a
+period. Verilator gave the right answer both ways.
+
+An output gate on EN turned a glitch into a dip
+-----------------------------------------------
+
+The first cut of the EN filter kept the switches' fast turn-off by gating every
+switch control with EN after the registers. A 2 ns EN pulse at tt and 2 mA
+then opened the whole array for 2 ns, and the 200 pF fell at 10 mV/ns, 20.9 mV
+in all (controller bench, enable_glitch). The gate was dropped. The switches
+now open through the synchronous clear, 50 to 70 ns after EN falls, and the
+datasheet says that CLK must run until then.
+
+The plant missed its power-up array
+-----------------------------------
+
+In the first power-up runs from random register states, two seeds at ss_hot and
+2 mA settled 8 and 21 mV low with the code at its maximum and every decision up.
+The plant's switch drivers copied a control bit only on a change, so a bit that
+powered up at one and stayed there never turned its switch on in the model. The
+drivers now copy the power-up value once before they wait for changes.
+
+Two-state counts hid an unreset register
+----------------------------------------
+
+The first rewrite of the main array computed the next unit count in ``int``
+variables. An ``int`` holds no X, so a unit count left out of the reset came out
+as 0 in Icarus before the reset acted, and the new unknown-state count of the
+reset test missed it. The count's logic is now four-state, and the test applies
+that slip.
+
+The decoded thermometer missed timing and the synchronous reset loaded up
+------------------------------------------------------------------------
+
+Decoding the main array from the next unit count put a comparator chain after
+the applied code, and the flow's global router stopped on congestion after its
+repair found 37 setup violations of up to 1.32 ns at the slow corner. The
+array now shifts the thermometer of the registered count, as the old shift
+register did, and the bounds on the code, the step and the count act on the
+registers, so the path from the decision is as long as before. The next route
+met timing with 0.96 ns of setup slack, but the routed netlist showed a gate
+on ``up``: the synchronous reset of the decision flop had become an AND in
+front of it, which breaks the rule that the latch output reaches one flop and
+nothing else. The decision flop now has no reset, because the state ignores it
+until the synchroniser releases.
+
+``make sim`` ran more than it printed
+-------------------------------------
+
+``make sim`` took 19 minutes and exited 2 on a clean clone: it ran the ten
+mismatch samples of load_range and both psrr frequencies, its ``grep`` missed
+psrr's figure line (``psrr tt fin=1000000.0: ...``), and every parallel
+``signoff sim`` emptied the same default run folder, the one ``make datasheet``
+reads. It now runs each regulator bench once at tt with no samples and psrr at
+1 MHz alone, each in a folder of its own, and a bench counts as run only when
+it printed its figures and gave each of its rows a value. tests/test_make_sim.py
+runs the target on one real bench and reads a captured run.

@@ -260,9 +260,160 @@ Findings
        on, and a cap from the units on plus one. Each either left fine mode at
        the slow corners or raised the light-load step's overshoot to 212 mV.
      - Open, listed. Loop-model rail cases at 0.14 and 0.38 mA (exist).
+   * - R15
+     - Power-up with EN held high. The flops start in any state, and reset came
+       only from a falling EN, so the unit count (shown_units) and the main
+       array's shift register could disagree, and at a clamp nothing shifted.
+       A loop-model copy with random flop states, 40 seeds a case, was still
+       wrong at 64 µs: 6 of 40 stuck at 1.24 to 1.29 V with the code at 0
+       (ff_cold, 0.1 mA), 6 of 40 stuck at ss_hot and 2 mA (4 of them at 0 V
+       with the code full), and 4 of 40 off by 50 to 104 mV at tt and 1 mA.
+     - breaks every row after a power-up with EN high
+     - The main array shifts the thermometer of the unit count instead of its
+       own bits, so the two agree after one update. The code, the step and
+       the count are brought into range where they leave the registers. The
+       datasheet states the power-up rule (Power-up and sequencing).
+     - Controller bench, power-up from random register states in Verilator,
+       four corners at 0.1, 1 and 2 mA, 40 seeds each: 478 of 480 within 8 mV
+       (window mean, worst 1.48 mV) and 15 mV of ripple from 5 µs. The two
+       misses (tt, 0.1 mA, seeds 31 and 35) land in R13's cycle with a 16 LSB
+       step and no unit on (29.4 mV) and stay listed (random_start).
+   * - R16
+     - A reference later than EN. EN gated only the comparator clock and never
+       cleared the SR latch, so the controller acted on whatever decision the
+       latch held, and the NMOS pair cannot decide with both inputs below about
+       0.35 V. At 0.1 mA with VREF at 0 V until 1.2 µs and the latch holding
+       up, VOUT reached 1.144 V at tt and 1.245 V at ff_cold with no reference
+       at all, and the loop then started in fine mode.
+     - breaks sequencing, VOUT up to VIN
+     - latch_clear pulls the latch's q (up) to down while EN is low. The
+       datasheet states the order of VIN, VREF, CLK and EN.
+     - late_reference deck and the latch_clear block bench, on transistors at
+       four corners (rows late_reference_off, late_reference_settle and
+       latch_clear_delay, held and current).
+   * - R17
+     - A glitch on EN. EN low reset every register asynchronously with no
+       filter. In the loop model a 2 ns low pulse at 2 mA dropped VOUT to
+       0.025 to 0.054 V (back within 15 mV 0.5 to 0.69 µs later), and a 20 ns
+       pulse at ff_cold and 0.1 mA gave a 1.240 V peak.
+     - breaks the output on any EN disturbance
+     - EN now passes through the synchroniser, and the registers clear
+       synchronously only once two samples in a row were low. The comparator
+       clock gate and the latch clear stay direct. A first cut also opened the
+       switches at once through a gate on EN, which turned a 2 ns glitch into
+       a 20.9 mV dip at 2 mA (design notes), so that gate was dropped.
+     - Controller bench: a 2 ns pulse at tt and 2 mA and a 19 ns pulse at
+       ff_cold and 0.1 mA keep the code and VOUT within 15 mV; a 41 ns pulse
+       clears the registers.
+   * - R18
+     - The controller bench could not see a limit cycle. Its regulation check
+       bounded only the mean and fine mode, around a plant with no threshold
+       offset, no decision time and no clock or switch delays. A copy whose
+       lead sticks at 128 LSB passed all 62 checks with 30.9 mV of ripple at
+       tt and 1 mA, and a step that never halves passed 58 of 62 with 62 to
+       81 mV.
+     - the logic bench passes faults it exists to catch
+     - Every regulation window also bounds the ripple (15 mV, the recovery
+       band) and the applied code's swing (below one unit), and the plant
+       carries the fitted delays, threshold and decision time of each corner.
+       The stuck lead is a second logic fault.
+     - Fault controller_lead_stuck: 15 failed checks of 103. A step that never
+       halves, run once by hand: 23 failed checks. The shipped RTL: 0.
+   * - R19
+     - The reset test could not see unknown state. It counted unknown outputs
+       only, and Icarus takes an unknown ``if`` as false, so shown_units,
+       reversals, last_decision, step or run_length left out of reset gave
+       unknown_outputs = 0.
+     - the reset test passes faults it exists to catch
+     - The test dumps every variable of the controller after the reset has
+       acted and counts those that hold an X or Z bit (unknown_state, row
+       reset_state). The unit-count logic is four-state, so an unreset count
+       shows.
+     - tests/test_reset_test.py applies the shown_units slip (unknown_state
+       above 0, shown_units listed) and the delta-sigma slip. The shipped RTL:
+       0 of 39 variables.
+   * - R20
+     - A power-up from random states can end in a permanent lock with a
+       16 LSB step and no unit on, lead 48 LSB and runs of six each way, which
+       neither halve the step (HALVE_RUN 4) nor grow it (EMPTY_GROW_RUN 12).
+       At tt and 0.1 mA, 29.4 mV of ripple and 224 LSB of code swing (seeds
+       31 and 35 of 40, and 16 of 200 seeds in the reviewer's longer run).
+       Normal operation reaches it too: 0.1 mA arriving from 0.15 mA at tt
+       gives 29.4 mV in the loop model. With the plant's earlier corner values
+       the same case gave 5 mV, so the fitted values expose it.
+     - ripple at 0.1 mA, outside the ripple row's load; the window mean
+       holds (worst 1.71 mV over 3,040 runs)
+     - None yet. It is R13's mechanism outside R13's listed range, and its fix
+       belongs to the repair of R13. The misses are a row of their own
+       (random_start), listed, and the arrival case is in the loop-model
+       sweep.
+     - Open, listed. Controller bench (random_start, 2 of 480) and the
+       loop-model case at tt, 0.1 mA arriving from 0.15 mA.
+   * - R21
+     - The fitted corner values changed the loop model as well as the
+       controller bench, since both call ``corner_defaults``, while the loop
+       model's document still described the earlier typed set (for example
+       tt, 0.1 mA ripple 5.06 mV against 2.77 mV, and the tt load step's
+       undershoot 87.0 against 97.5 mV).
+     - the loop model's record no longer matched its tree
+     - The loop-model table was run again on this tree, and the loop-model and
+       model documents describe the fitted values. The loop-model figures of
+       R7 to R14 above were made with the earlier values.
+     - Fixed. ``make loop-model`` (25 misses, listed in the loop-model
+       document).
+   * - R22
+     - The datasheet said that an EN pulse shorter than a period loses at most
+       one decision. A 19 ns pulse starting 0.7 ns before CLK falls loses two:
+       the first capture reads the cleared latch although the comparator had
+       decided up, and the next comparator edge is gated, so the second
+       capture reads the cleared latch again (tt, 2 mA, down captured at
+       5220.85 and 5240.85 ns). The widths of exactly one and two periods
+       depend on the EN flop's aperture.
+     - a wrong documented rule; VOUT stayed within the 15 mV band for 19 ns
+       pulses at every corner, at 0.1 and 2 mA, over 16 phases
+     - The datasheet now says at most two decisions, taken as down, and gives
+       the widths as under one period and over two.
+     - Controller bench, enable_glitch and enable_period.
+   * - R23
+     - The benches could not see an enable filter built on the synchroniser's
+       first flop. The mutant ``running = en_meta | en_sync`` passed all 103
+       checks of the controller bench, and R2's structural check covered
+       ``up`` alone.
+     - hides a metastability slip of the kind R2 exists for
+     - The structural check now also requires EN to load exactly one flop and
+       that flop to load exactly one flop and no logic (rows enable_capture,
+       enable_logic_loads, enable_sample, enable_sample_logic_loads).
+     - Fault enable_unsynchronised (the mutant), caught by
+       enable_sample_logic_loads, and tests/test_decision_path.py.
+   * - R24
+     - In the intended order (VIN, then CLK) the array keeps its power-up
+       state until CLK has run four periods with EN low, so VOUT can sit at
+       VIN (1.3 V at ff_cold), which the old asynchronous clear prevented. The
+       late-reference rule assumed that EN was low while CLK ran, and with EN
+       high at power-up and no VREF, a latch that powers up at up raises VOUT
+       until FB passes about 0.35 V (VOUT near 0.58 V). The datasheet also
+       cited review rows that did not exist yet.
+     - documentation, low; VOUT stays at or below VIN
+     - The datasheet's sequencing section states each case and cites these
+       rows.
+     - None needed.
 
 Where the fixes stand
 ---------------------
+
+R15 to R19 are the cases of a review of the landed macro: its start from any
+state and in any order, and logic benches that saw less than they claimed.
+Their fixes (the enable filter, the unit count's thermometer, the latch clear,
+and the new bounds of the controller bench and the reset test) were then
+reviewed before any transistor run by a reviewer who had only the
+specification, the documents and the changed files, and who ran the controller
+bench, 2,560 more random power-ups and three RTL mutants in Icarus and
+Verilator. Its findings are R20 to R24. It confirmed the enable filter's
+timing (a 41 ns pulse is sampled low at least twice at any phase, and the
+clear time of 50 to 70 ns), the recovery of every state it tried (code above
+its maximum, 62 units shown, a zero step, runs above R, and every state of the
+three enable flops), and that ``up`` still reaches the state through its one
+capture flop.
 
 R3 to R12 were found by a reviewer who had only the specification, the design
 documents and the changed RTL and model. Its first report came after the

@@ -172,25 +172,36 @@ and dropped. Blocking growth in the run after a short one kept the step from
 following the rail, and the rail cases left fine mode at every corner (62
 misses). A larger ``PROPORTIONAL`` (8 or 16) raised the ripple at ff_cold.
 
-On the sweep without the review cases of R13 and R14 the previous law has 24
+On the sweep without the review cases of R13 and R14 the previous law had 24
 misses, with whole-unit cycles of up to 152 mV in the dense steady cases at
 every corner and the rail at 0.1 mA taking the loop out of fine mode at tt and
-ff_cold. The shipped set has 21 there, and 33 with those review cases. They are:
+ff_cold, and the shipped set had 21 there, both with the plant's earlier corner
+values (no switch, clock or decision delays, and no threshold offset). The
+plant now carries the values that the model bench fits to the block benches at
+each corner, the same as the controller bench's. With them the shipped set has
+25 misses in all. They are:
 
 - rejection at 1 mA, at every corner, which is out of reach within this
   architecture (design notes, Rail rejection);
-- the start-up peak, at 152 mV into 0.5 mA at tt and 104 to 285 mV at ff_cold
-  (design notes, Start-up overshoot at light load);
-- the 0.1 to 0.35 mA load step at tt and ff_cold, at 221 and 250 mV of
-  undershoot (design review, R10);
-- ripple at 0.1 to 0.25 mA at ff_cold, at most 10.8 mV, where one sigma-delta
+- the start-up peak, at 143 mV into 0.5 mA at tt and 102 to 284 mV at ff_cold
+  from 2 to 0.1 mA (design notes, Start-up overshoot at light load);
+- the 0.1 to 0.35 mA load step at tt and ff_cold, in undershoot and overshoot
+  (design review, R10);
+- ripple at 0.1 to 0.25 mA at ff_cold, up to 10.7 mV, where one sigma-delta
   pulse of one dither cell is about 6 mV (DR8) and no ripple row applies;
-- the rail deviation at 0.1 mA at tt and ff_cold and at 0.5 mA at ff_cold,
-  where the tracked figure is 3 to 5 mV above the untracked one;
-- the six steady cases of R13 at ff_cold, 11.5 to 17.9 mV, where a step of
-  4 LSB is held between halving and growth;
-- the four rail cases of R14, two at ss_hot that leave fine mode and two at
+- R13's lock at tt and 0.1 mA arriving from 0.15 mA (design review, R20);
+- the rail deviation at 0.1 mA at tt and ff_cold, where the tracked figure is
+  a few millivolts above the untracked one;
+- three rail cases of R14, one at ss_hot that leaves fine mode and two at
   ff_cold whose deviation is about twice the held figure.
+
+R13's six steady cases at ff_cold (0.54 to 1.04 mA) stay below 10 mV with the
+fitted values, while review_r13 on transistors still gives 16.8 mV at 0.93 mA,
+so R13 stays listed. Small changes of the plant or of the controller's first
+cycles move some light-load cases in and out of these locks. One run of the
+sweep on an intermediate revision of this tree gave 29.4 mV instead of 13.4 mV
+in the tt case from 0.15 mA, and 17.7 mV at ff_cold and 0.15 mA arriving from
+0.4 mA, so a single light-load case is no proof that a lock is gone.
 
 Results
 -------

@@ -50,7 +50,8 @@ takes the sign of Δ after
 with :math:`|\Delta|` held between 1 µV and 100 mV. A decision that has not
 resolved when the comparator clock falls leaves the latch holding the last
 one, as the NOR latch does when the StrongARM resets. The controller captures
-the latch output on the rising edge of its clock.
+the latch output on the rising edge of its clock. EN low stops the comparator
+clock and clears the latch to down at once, as the latch clear does.
 
 What the model leaves out: the switches' gate charge kicked onto VOUT, the
 comparator's kickback and hysteresis (0.14 to 0.20 mV, printed but not used),
@@ -75,15 +76,17 @@ output node           C at 1.00 V (decap, divider, 32 units and 8 cells off, by
 threshold             V\ :sub:`th` from a ±12 mV ramp about 0.6 / r, as the
                       comparator_threshold bench measures it
 decision              t\ :sub:`0` and τ from ±0.1, 1, 10 and 100 mV at FB
-clock                 the four clock-buffer delays, into the routed 24 fF
+clock                 the four clock-buffer delays, into the routed clock net
 ===================== ==========================================================
 
 The threshold ramp is centred on the divider's own ratio so that a divider off
 its ratio moves V\ :sub:`th` instead of leaving it outside the ramp.
 
-When no parameter file is given, ``corner_defaults`` supplies the values that
-the loop model has used since the plan, with zero clock and driver delays and a
-fixed decision time. The loop model and the controller bench use these.
+When no parameter file is given, ``corner_defaults`` supplies typed-in values
+of each corner, the fits of a ``make model`` run at all four corners
+(schematic, with the comparator, latch and dither cell extracted), rounded.
+They equal the table below to its last digit. The loop model and the
+controller bench use these.
 
 .. include:: model_table.rst
 

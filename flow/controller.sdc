@@ -17,9 +17,8 @@ set_input_delay -clock clk -clock_fall -max 5.0 [get_ports up]
 set_input_delay -clock clk -clock_fall -min 1.0 [get_ports up]
 
 # Enable
-# EN is asynchronous to clk. It clears every register without the clock, and its release
-# reaches the logic through the two-flop synchroniser, so the path keeps only a bound of one
-# period to the synchroniser and no hold or removal check.
+# EN is asynchronous to clk and enters only the first flop of its synchroniser, which clears the
+# registers synchronously. The path keeps only a bound of one period and no hold check.
 set_input_delay -clock clk 0.0 [get_ports en]
 set_max_delay -ignore_clock_latency $period -from [get_ports en]
 set_false_path -hold -from [get_ports en]

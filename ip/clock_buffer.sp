@@ -21,7 +21,7 @@ XM8 clk_cmp clkb cmp1 vdda sg13_lv_pmos w=2u l=0.13u ng=1
 * clock net (tt, measured), would otherwise add to the analog quiescent current.
 XM9 clk_sq clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; fan-out of 8 into the last stage
 XM10 clk_sq clkb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
-XM11 clk_ctrl clk_sq vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; 0.10 ns edges into the routed 24 fF at ss_hot, measured
+XM11 clk_ctrl clk_sq vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ; about 0.1 ns edges into the routed clock net at ss_hot
 XM12 clk_ctrl clk_sq vddd vddd sg13_lv_pmos w=8u l=0.13u ng=8
 
 * wire estimate

@@ -6,9 +6,13 @@
 Xclock clk en clk_cmp clk_ctrl vdda vddd vss clock_buffer
 * controller clock load, the routed clock net up to the controller's root buffer as the flow
 * reports it (clock_pin_ff)
-Cclock clk_ctrl vss 24f
+Cclock clk_ctrl vss 28f
 Xcomparator clk_cmp vref fb set reset vdda vss comparator
 Xlatch set reset up up_b vdda vss sr_latch
+* EN low clears the decision to down. The comparator cannot decide with both inputs below
+* about 0.35 V, so a reference that arrives after EN would leave the controller acting on
+* whatever the latch held.
+Xclear en up vdda vss latch_clear
 * wire to the controller and its capture flop input
 Cup up vss 3f
 Xdivider vout fb vss divider

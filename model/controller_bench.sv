@@ -8,6 +8,8 @@ module controller_bench;
     localparam real TARGET_V   = 1.0;
     localparam real BAND_V     = 0.015;
     localparam real MEAN_V     = 0.008;
+    localparam real RIPPLE_V   = 0.015;   // the recovery band; a stuck lead or step cycles at 30 to 80 mV
+    localparam int  SWING_LSB  = 256;     // one unit, the cycle that fine mode exists to avoid
     localparam real SETTLE_NS  = 3000.0;
     localparam int  WINDOW_START = 200;   // cycles from the event, 4 us
     localparam int  WINDOW_CYCLES = 100;  // 2 us
@@ -61,11 +63,16 @@ module controller_bench;
     endfunction
 
     // Load, band and window, every model step
+    real pulse_low_v, pulse_high_v;
+    bit  pulse_watch = 1'b0;
     real load_ma = 0.0;
     real leak_ohm = 0.0;
     real last_outside_ns = 0.0;
     real window_sum = 0.0;
     real window_samples = 0.0;
+    real window_low = 10.0;
+    real window_high = -10.0;
+    int  applied_low, applied_high;
     bit  window_fine = 1'b1;
     bit  measuring = 1'b0;
 
@@ -77,21 +84,37 @@ module controller_bench;
             plant.load_current -= (plant.vin - plant.vout) / leak_ohm;
 
         if (magnitude(plant.vout - TARGET_V) > BAND_V) last_outside_ns = $realtime;
+        if (pulse_watch) begin
+            if (plant.vout < pulse_low_v) pulse_low_v = plant.vout;
+            if (plant.vout > pulse_high_v) pulse_high_v = plant.vout;
+        end
         if (measuring) begin
             window_sum += plant.vout;
             window_samples += 1.0;
+            if (plant.vout < window_low) window_low = plant.vout;
+            if (plant.vout > window_high) window_high = plant.vout;
             if (fine !== 1'b1) window_fine = 1'b0;
         end
     end
 
+    // Applied code at every update of the window
+    always @(negedge clk_ctrl) begin
+        #0.5;
+        if (measuring) begin
+            if (int'(dut.applied) < applied_low) applied_low = int'(dut.applied);
+            if (int'(dut.applied) > applied_high) applied_high = int'(dut.applied);
+        end
+    end
+
     // Output invariants, 1 ns after every edge of the controller clock
-    // Sampling starts after the first edge, which clears the controller while EN is low.
+    // Sampling starts at the fourth update. Before it a power-up state can still show, since
+    // the registers clear once the synchroniser has seen EN low at three edges.
     bit    sampling = 1'b0;
     int    unknown_edges, main_gaps, dither_gaps;
     string unknown_note, main_note, dither_note;
 
     initial begin
-        @(clk_ctrl);
+        repeat (4) @(negedge clk_ctrl);
         sampling = 1'b1;
     end
 
@@ -121,14 +144,22 @@ module controller_bench;
     int    sigma_updates = 0, sigma_ones = 0, sigma_sum = 0, sigma_windows, sigma_misses;
     string sigma_note;
 
+    // The fraction is read while it is stable, between the capture and the update.
+    int next_fraction;
+
+    always @(posedge clk_ctrl) begin
+        #1;
+        next_fraction = int'(dut.applied_fraction[4:0]);
+    end
+
     always @(negedge clk_ctrl) begin
         int fraction;
-        if (dut.running !== 1'b1) begin
+        if (!sampling || dut.running !== 1'b1) begin
             sigma_updates = 0;
             sigma_ones = 0;
             sigma_sum = 0;
         end else begin
-            fraction = int'(dut.applied_fraction[4:0]);
+            fraction = next_fraction;
             #0.5;
             sigma_sum += fraction;
             sigma_ones += int'(dither_on[7]);
@@ -199,12 +230,16 @@ module controller_bench;
               $sformatf("%0d of %0d windows missed, first %s", sigma_misses, sigma_windows, sigma_note));
     endtask
 
-    // Mean VOUT and fine mode over a window that opens some cycles from now
+    // Mean, ripple, fine mode and applied code swing over a window that opens some cycles from now
     task automatic check_regulation(input int start_cycles);
         real mean_v;
         repeat (start_cycles) @(posedge clk);
         window_sum = 0.0;
         window_samples = 0.0;
+        window_low = 10.0;
+        window_high = -10.0;
+        applied_low = dut.CODE_MAX;
+        applied_high = 0;
         window_fine = 1'b1;
         measuring = 1'b1;
         repeat (WINDOW_CYCLES) @(posedge clk);
@@ -212,7 +247,13 @@ module controller_bench;
         mean_v = window_sum / window_samples;
         check("mean", magnitude(mean_v - TARGET_V) <= MEAN_V,
               $sformatf("mean VOUT %.2f mV from 1.00 V, limit %.0f mV", (mean_v - TARGET_V) * 1e3, MEAN_V * 1e3));
+        check("ripple", window_high - window_low <= RIPPLE_V,
+              $sformatf("VOUT %.2f mV peak to peak, limit %.0f mV", (window_high - window_low) * 1e3, RIPPLE_V * 1e3));
         check("fine", window_fine, "fine mode left in the window");
+        check("code_swing", applied_high - applied_low < SWING_LSB,
+              $sformatf("applied code swings %0d LSB, limit below %0d", applied_high - applied_low, SWING_LSB));
+        $display("window %s: mean %.2f mV, ripple %.2f mV, code swing %0d LSB", case_name, (mean_v - TARGET_V) * 1e3,
+                 (window_high - window_low) * 1e3, applied_high - applied_low);
     endtask
 
     // Code driven to a clamp and held there
@@ -236,6 +277,59 @@ module controller_bench;
             end
         end
         check("holds", reached > 0 && moved == 0, $sformatf("%0d of %0d cycles off the clamp, first %s", moved, CLAMP_HOLD, note));
+    endtask
+
+    // EN pulses
+    // A pulse is placed across the controller clock's rising edge, where the synchroniser
+    // samples EN, so that one sample sees it low. The code must survive a pulse shorter than a
+    // period and clear after two periods, and VOUT must stay in the 15 mV band through a short one.
+    int resets_seen;
+
+    always @(negedge clk_ctrl) if (pulse_watch && dut.running === 1'b0) resets_seen++;
+
+    task automatic run_enable_pulse(input string name, input string corner, input real load, input real width_ns,
+                                    input bit clears);
+        begin_case(name, corner, load);
+        repeat (250) @(posedge clk);
+        resets_seen = 0;
+        pulse_low_v = 10.0;
+        pulse_high_v = -10.0;
+        pulse_watch = 1'b1;
+        @(posedge clk);
+        #(PERIOD_NS / 2.0 - 0.7) en = 1'b0;
+        #(width_ns) en = 1'b1;
+        repeat (50) @(posedge clk);
+        pulse_watch = 1'b0;
+        if (clears) begin
+            check("clears", resets_seen > 0, $sformatf("a %.0f ns pulse left the registers running", width_ns));
+        end else begin
+            check("holds", resets_seen == 0, $sformatf("a %.0f ns pulse cleared the registers", width_ns));
+            check("band", magnitude(pulse_low_v - TARGET_V) <= BAND_V && magnitude(pulse_high_v - TARGET_V) <= BAND_V,
+                  $sformatf("VOUT %.1f to %.1f mV from 1.00 V within 1 us of a %.0f ns pulse, band 15 mV",
+                            (pulse_low_v - TARGET_V) * 1e3, (pulse_high_v - TARGET_V) * 1e3, width_ns));
+        end
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
+    // Power-up with EN high and every register of the controller and the latch at a seeded
+    // random value. Verilator randomises the registers (+verilator+rand+reset+2), and the corner
+    // and load come as plusargs, one run a seed.
+    localparam int RANDOM_START_CYCLES = 250;  // 5 us
+
+    task automatic run_random_start();
+        string corner = "tt";
+        real   load = 1.0;
+        void'($value$plusargs("corner=%s", corner));
+        void'($value$plusargs("load_ma=%f", load));
+        case_name = "random_start";
+        en = 1'b1;
+        load_ma = load;
+        plant.corner_defaults(corner, supply);
+        plant.vin = supply;
+        plant.up = 1'($urandom);
+        check_regulation(RANDOM_START_CYCLES);
+        end_case();
     endtask
 
     // Cases
@@ -283,17 +377,22 @@ module controller_bench;
         begin_case("enable_drop", "tt", 1.0);
         repeat (150) @(posedge clk);
         #3 en = 1'b0;
+
+        // The synchroniser sees EN low at three rising edges, and the next update clears
+        repeat (3) @(posedge clk_ctrl);
+        @(negedge clk_ctrl);
         #1;
         for (int sample = 0; sample <= 50; sample++) begin
-            if (main_on !== 32'd0 || dither_on !== 8'd0 || fine !== 1'b0) begin
+            if (main_on !== 32'd0 || dither_on !== 8'd0 || fine !== 1'b0 || up !== 1'b0) begin
                 if (high == 0)
-                    note = $sformatf("main_on %h dither_on %b fine %b at %.1f ns", main_on, dither_on, fine, $realtime);
+                    note = $sformatf("main_on %h dither_on %b fine %b up %b at %.1f ns", main_on, dither_on, fine,
+                                     up, $realtime);
                 high++;
             end
             @(clk_ctrl);
             #1;
         end
-        check("outputs_low", high == 0, $sformatf("%0d samples with an output high, first %s", high, note));
+        check("outputs_low", high == 0, $sformatf("%0d samples with an output or the latch high, first %s", high, note));
         #7 en = 1'b1;
         check_regulation(WINDOW_START);
         end_case();
@@ -380,6 +479,13 @@ module controller_bench;
     endtask
 
     initial begin
+        if ($test$plusargs("random_start")) begin
+            run_random_start();
+            $display("failures = %0d", failures);
+            $display("checks = %0d", checks);
+            $finish;
+        end
+
         run_startup();
         run_code_end("low_end", "ff_cold", 0.1);
         run_code_end("high_end", "ss_hot", 2.0);
@@ -388,6 +494,9 @@ module controller_bench;
         run_enable_drop();
         run_fine_exit();
         run_sigma_delta();
+        run_enable_pulse("enable_glitch", "tt", 2.0, 2.0, 1'b0);
+        run_enable_pulse("enable_period", "ff_cold", 0.1, 19.0, 1'b0);
+        run_enable_pulse("enable_reset", "tt", 1.0, 41.0, 1'b1);
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

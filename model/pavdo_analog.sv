@@ -44,23 +44,33 @@ module pavdo_analog #(
     real array_current = 0.0;
     real units_on = 0.0;
 
-    // Corner values of the loop model
-    // Unit switch fitted to the switch_iv bench (triode, VOUT 0.90 to 1.05 V), decap bench
-    // capacitance, the divider's rppd corner and the comparator_decision bench's delay at 1 mV.
+    // Corner values of the loop model and the controller bench
+    // Fitted by the model bench (make model) to the block benches at each corner, on the
+    // schematic with the comparator, latch and dither cell extracted.
     task automatic corner_defaults(input string name, output real supply);
+        cell_ratio = 8.0;
+        feedback_ratio = 0.6;
         // if rather than case, since Icarus cannot compare strings in a case
         if (name == "tt") begin
-            supply = 1.2; beta = 2.00e-3; threshold = 0.572; capacitance = 200e-12;
-            divider_res = 200e3; decision_ns = 2.2;
+            supply = 1.2; beta = 1.824e-3; threshold = 0.525; capacitance = 202.5e-12; divider_res = 198.2e3;
+            trip_v = 0.9996; decision_ns = 2.367; decision_tau_ns = 0.188;
+            switch_on_ns = 0.165; switch_off_ns = 0.116;
+            cmp_rise_ns = 0.166; cmp_fall_ns = 0.188; ctrl_fall_ns = 0.254; ctrl_rise_ns = 0.253;
         end else if (name == "ss_hot") begin
-            supply = 1.1; beta = 1.63e-3; threshold = 0.549; capacitance = 220e-12;
-            divider_res = 220e3; decision_ns = 3.6;
+            supply = 1.1; beta = 1.508e-3; threshold = 0.511; capacitance = 222.7e-12; divider_res = 221.3e3;
+            trip_v = 0.9998; decision_ns = 3.879; decision_tau_ns = 0.343;
+            switch_on_ns = 0.241; switch_off_ns = 0.164;
+            cmp_rise_ns = 0.231; cmp_fall_ns = 0.259; ctrl_fall_ns = 0.361; ctrl_rise_ns = 0.359;
         end else if (name == "ss_cold") begin
-            supply = 1.1; beta = 2.39e-3; threshold = 0.608; capacitance = 220e-12;
-            divider_res = 220e3; decision_ns = 2.7;
+            supply = 1.1; beta = 2.215e-3; threshold = 0.575; capacitance = 222.6e-12; divider_res = 215.9e3;
+            trip_v = 0.9998; decision_ns = 2.879; decision_tau_ns = 0.275;
+            switch_on_ns = 0.235; switch_off_ns = 0.149;
+            cmp_rise_ns = 0.234; cmp_fall_ns = 0.263; ctrl_fall_ns = 0.367; ctrl_rise_ns = 0.368;
         end else if (name == "ff_cold") begin
-            supply = 1.3; beta = 2.41e-3; threshold = 0.575; capacitance = 180e-12;
-            divider_res = 180e3; decision_ns = 1.5;
+            supply = 1.3; beta = 2.176e-3; threshold = 0.516; capacitance = 182.2e-12; divider_res = 176.7e3;
+            trip_v = 0.9992; decision_ns = 1.571; decision_tau_ns = 0.112;
+            switch_on_ns = 0.126; switch_off_ns = 0.089;
+            cmp_rise_ns = 0.126; cmp_fall_ns = 0.140; ctrl_fall_ns = 0.188; ctrl_rise_ns = 0.185;
         end else
             $fatal(1, "unknown corner %s", name);
     endtask
@@ -114,39 +124,37 @@ module pavdo_analog #(
     endfunction
 
     // Clock buffer
+    // EN gates the comparator clock.
     logic clk_cmp = 1'b0;
     initial clk_ctrl = 1'b1;
 
-    // A zero delay assigns at once, as a plain wire would.
     always @(posedge clk) begin
-        if (cmp_rise_ns > 0.0) fork #(cmp_rise_ns) clk_cmp = 1'b1; join_none
-        else clk_cmp = 1'b1;
-        fork #(ctrl_fall_ns) clk_ctrl = 1'b0; join_none
+        clk_cmp <= #(cmp_rise_ns) en;
+        clk_ctrl <= #(ctrl_fall_ns) 1'b0;
     end
 
     always @(negedge clk) begin
-        if (cmp_fall_ns > 0.0) fork #(cmp_fall_ns) clk_cmp = 1'b0; join_none
-        else clk_cmp = 1'b0;
-        fork #(ctrl_rise_ns) clk_ctrl = 1'b1; join_none
+        clk_cmp <= #(cmp_fall_ns) 1'b0;
+        clk_ctrl <= #(ctrl_rise_ns) 1'b1;
     end
 
+    always @(negedge en) clk_cmp = 1'b0;
+
     // Switch drivers
-    // Each gate follows its control bit after the driver's delay, so one bit's edges keep their order.
-    // The 32 units come first, then the 8 dither cells.
+    // Each gate follows its control bit after the driver's delay, as a transport delay, so one
+    // bit's edges keep their order. The 32 units come first, then the 8 dither cells. A task with
+    // a forked delay would be shorter, but Icarus loses its automatic variables once it returns.
     logic [39:0] switch_on;
     logic [39:0] switch_applied = '0;
 
     assign switch_on = {dither_on, main_on};
 
-    task automatic drive(input int index, input logic level);
-        real delay;
-        delay = level ? switch_on_ns : switch_off_ns;
-        if (delay > 0.0) fork #(delay) switch_applied[index] = level; join_none
-        else switch_applied[index] = level;
-    endtask
-
+    // The first pass copies the power-up value, which raises no event.
     for (genvar i = 0; i < 40; i++) begin : driver
-        always @(switch_on[i]) drive(i, switch_on[i]);
+        always begin
+            switch_applied[i] <= #(switch_on[i] ? switch_on_ns : switch_off_ns) switch_on[i];
+            @(switch_on[i]);
+        end
     end
 
     function automatic int count_ones(logic [31:0] bits);
@@ -168,9 +176,9 @@ module pavdo_analog #(
     end
 
     // Comparator and NOR latch
-    // The decision takes longer the smaller the overdrive on FB. One that has not resolved when
-    // the comparator resets leaves the latch holding the last decision.
-    int decision_count = 0;
+    // The decision takes longer the smaller the overdrive on FB, and always less than half a
+    // period. One that has not resolved when the comparator resets leaves the latch holding the
+    // last decision. EN low clears the latch.
     initial up = 1'b0;
 
     function automatic real decision_delay(real overdrive);
@@ -181,24 +189,16 @@ module pavdo_analog #(
         return decision_ns + decision_tau_ns * $ln(1e-3 / magnitude_v);
     endfunction
 
-    task automatic decide();
-        real  overdrive, delay;
-        logic decision;
-        int   this_decision;
-        overdrive = feedback_ratio * (trip_v - offset - vout);
-        delay = decision_delay(overdrive);
-        decision = overdrive > 0.0;
-        decision_count++;
-        this_decision = decision_count;
-        fork
-            begin
-                #(delay);
-                if (clk_cmp && decision_count == this_decision) up = decision;
-            end
-        join_none
-    endtask
+    real  overdrive;
+    logic decision;
 
-    always @(posedge clk_cmp)
-        if (en) decide();
+    always @(posedge clk_cmp) begin
+        overdrive = feedback_ratio * (trip_v - offset - vout);
+        decision = overdrive > 0.0;
+        #(decision_delay(overdrive));
+        if (clk_cmp && en) up = decision;
+    end
+
+    always @(en) if (!en) up = 1'b0;
 
 endmodule

@@ -2,7 +2,6 @@
 """Loop-model sweep: the controller RTL around the real-number plant, over corners, loads and benches."""
 import argparse
 import itertools
-import os
 import re
 import subprocess
 import sys
@@ -10,6 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import verilator  # noqa: E402
+from icarus import SimulationError  # noqa: E402
+
 SOURCES = ["rtl/controller.sv", "model/pavdo_analog.sv", "model/loop_bench.sv"]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 LOADS = [0.1, 0.5, 1.0, 2.0]
@@ -39,20 +42,15 @@ def controller_defaults():
 
 
 def build(parameters, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "loop_bench"
     defaults = controller_defaults()
     unknown = set(parameters) - set(defaults)
     if unknown:
         sys.exit(f"not controller parameters: {', '.join(sorted(unknown))}")
     overrides = [f"-G{name}={value}" for name, value in sorted({**defaults, **parameters}.items())]
-    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-WIDTH",
-               "-Wno-TIMESCALEMOD", "-Werror-USERFATAL", "--Mdir", str(folder / "obj"), "--top-module", "loop_bench",
-               "-o", str(binary.resolve()), *overrides, *SOURCES]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not binary.exists():
-        sys.exit(f"verilator failed:\n{result.stdout}\n{result.stderr}")
-    return binary
+    try:
+        return verilator.build("loop_bench", [ROOT / source for source in SOURCES], folder, overrides)
+    except SimulationError as error:
+        sys.exit(str(error))
 
 
 def run_case(binary, case):
@@ -91,6 +89,8 @@ def cases():
         yield {"corner": "ff_cold", "bench": "steady", "load_ma": load}
     for load, arrival in ((0.54, 1.54), (0.62, 1.62), (1.04, 1.29)):
         yield {"corner": "ff_cold", "bench": "steady", "load_ma": load, "arrive_from_ma": arrival}
+    # The same lock with a 16 LSB step and no unit on, which a random power-up also reaches
+    yield {"corner": "tt", "bench": "steady", "load_ma": 0.1, "arrive_from_ma": 0.15}
     for corner, load in (("ss_hot", 0.14), ("ss_hot", 0.16), ("ff_cold", 0.14), ("ff_cold", 0.38)):
         yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6}
         yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6, "hold": None}

@@ -6,6 +6,8 @@
 // The applied code adds a proportional term of three steps, at most MAX_LEAD, and a run of EXIT_RUN
 // equal decisions returns to main mode. n drives a thermometer of unit switches, f[7:5] selects
 // dither cells and a first-order sigma-delta on f[4:0] toggles the eighth.
+// Every register recovers from any power-up state, and EN low clears them synchronously once the
+// clock has seen it low at two edges in a row, so a short glitch on EN never clears the code.
 module controller #(
     parameter int SETTLE_REVERSALS = 1,    // reversals in main mode before fine mode
     parameter int ENTRY_STEP       = 64,   // fine step on entry, two dither cells
@@ -55,26 +57,29 @@ module controller #(
         $fatal(1, "runs must hold HALVE_RUN < each growth run <= EXIT_RUN");
     end
 
-    // Reset synchroniser
-    // EN low clears everything at once; its release waits two clock edges.
-    logic [1:0] enable_sync;
-    logic       running;
+    // Enable synchroniser and filter
+    // EN is sampled on the rising edge, and the registers clear synchronously once two samples in
+    // a row were low. A low pulse shorter than a period therefore never clears the code. The cost
+    // is that the switches open three edges after EN falls, and only while the clock runs.
+    logic en_meta, en_sync, en_last;
+    logic running;
 
-    always_ff @(posedge clk or negedge en)
-        if (!en) enable_sync <= 2'b00;
-        else     enable_sync <= {enable_sync[0], 1'b1};
+    always_ff @(posedge clk) begin
+        en_meta <= en;
+        en_sync <= en_meta;
+        en_last <= en_sync;
+    end
 
-    assign running = enable_sync[1];
+    assign running = en_sync | en_last;
 
     // Decision register
     // The latch output is captured by this one flop only, half a cycle after the comparator
     // fires, and the state follows on the falling edge. A late decision then reaches every
-    // state flop with one value.
+    // state flop with one value. The flop has no reset, since a synchronous one would put a
+    // gate on up, and the state ignores it until running.
     logic decision;
 
-    always_ff @(posedge clk or negedge running)
-        if (!running) decision <= 1'b0;
-        else          decision <= up;
+    always_ff @(posedge clk) decision <= up;
 
     // State
     logic [13:0] code;
@@ -85,6 +90,21 @@ module controller #(
     logic [7:0]  step;
     logic [4:0]  run_length;
     logic [4:0]  delta_sigma;
+
+    // Registers brought into range
+    // Only an unreset power-up leaves a code above its maximum, a zero step or more than 32
+    // units. The bounds act on the registers, off the path from the decision.
+    logic [13:0] code_now;
+    logic [7:0]  step_now;
+    logic [5:0]  units_now;
+    logic [31:0] units_thermometer;
+
+    always_comb begin
+        code_now  = (code > 14'(CODE_MAX)) ? 14'(CODE_MAX) : code;
+        step_now  = (step == 8'd0) ? 8'd1 : step;
+        units_now = (shown_units > 6'd32) ? 6'd32 : shown_units;
+        for (int index = 0; index < 32; index++) units_thermometer[index] = units_now > 6'(index);
+    end
 
     // Mode and step
     logic       reversal, clamped;
@@ -102,21 +122,21 @@ module controller #(
     int step_cap, grow_run;
 
     always_comb begin
-        if (code[13:8] == 6'd0) begin
+        if (code_now[13:8] == 6'd0) begin
             step_cap = EMPTY_STEP;
             grow_run = EMPTY_GROW_RUN;
         end else begin
-            step_cap = (STEP_PER_UNIT * int'(code[13:8]) < MAX_FINE_STEP) ? STEP_PER_UNIT * int'(code[13:8])
-                                                                        : MAX_FINE_STEP;
-            grow_run = (code[13:8] == 6'd1) ? SINGLE_GROW_RUN : GROW_RUN;
+            step_cap = (STEP_PER_UNIT * int'(code_now[13:8]) < MAX_FINE_STEP) ? STEP_PER_UNIT * int'(code_now[13:8])
+                                                                            : MAX_FINE_STEP;
+            grow_run = (code_now[13:8] == 6'd1) ? SINGLE_GROW_RUN : GROW_RUN;
         end
     end
 
     // Decisions against a clamp count neither as reversals nor toward a run
-    assign clamped = decision ? (code == 14'(CODE_MAX)) : (code == 14'd0);
+    assign clamped = decision ? (code_now == 14'(CODE_MAX)) : (code_now == 14'd0);
 
     always_comb begin
-        next_step      = step;
+        next_step      = step_now;
         next_run       = run_length;
         next_fine      = fine_mode;
         next_reversals = reversals;
@@ -128,8 +148,8 @@ module controller #(
             if (fine_mode) begin
                 // A trend has long runs one way, so only a short run halves the step. A step
                 // grown with more units on is cut back once they have turned off.
-                if ((run_length <= 5'(HALVE_RUN) || int'(step) > step_cap) && step > 8'd1)
-                    next_step = step >> 1;
+                if ((run_length <= 5'(HALVE_RUN) || int'(step_now) > step_cap) && step_now > 8'd1)
+                    next_step = step_now >> 1;
             end else if (int'(reversals) + 1 >= SETTLE_REVERSALS) begin
                 next_fine      = 1'b1;
                 next_step      = 8'(ENTRY_STEP);
@@ -139,8 +159,8 @@ module controller #(
             end
         end else begin
             next_run = (run_length < 5'(EXIT_RUN)) ? run_length + 5'd1 : run_length;
-            if (fine_mode && int'(next_run) >= grow_run && int'(step) < step_cap)
-                next_step = (int'(step) * 2 > step_cap) ? 8'(step_cap) : step << 1;
+            if (fine_mode && int'(next_run) >= grow_run && int'(step_now) < step_cap)
+                next_step = (int'(step_now) * 2 > step_cap) ? 8'(step_cap) : step_now << 1;
             if (fine_mode && next_run >= 5'(EXIT_RUN)) begin
                 // Back to main mode; this decision already steps a whole unit
                 next_fine      = 1'b0;
@@ -157,9 +177,9 @@ module controller #(
 
     always_comb
         if (decision)
-            next_code = (int'(code) + int'(step_size) > CODE_MAX) ? 14'(CODE_MAX) : code + 14'(step_size);
+            next_code = (int'(code_now) + int'(step_size) > CODE_MAX) ? 14'(CODE_MAX) : code_now + 14'(step_size);
         else
-            next_code = (code < 14'(step_size)) ? 14'd0 : code - 14'(step_size);
+            next_code = (code_now < 14'(step_size)) ? 14'd0 : code_now - 14'(step_size);
 
     // Applied code with the proportional term
     logic [9:0]  lead;
@@ -189,7 +209,7 @@ module controller #(
     end
 
     // Registers, on the falling edge
-    always_ff @(negedge clk or negedge running) begin
+    always_ff @(negedge clk) begin
         if (!running) begin
             code          <= '0;
             shown_units   <= '0;
@@ -209,20 +229,24 @@ module controller #(
             step        <= next_step;
             run_length  <= next_run;
             delta_sigma <= sigma_sum[4:0];
-
-            // Thermometer shift register of the main array, up to two places a cycle
-            if (applied_units >= shown_units + 6'd2) begin
-                main_on <= {main_on[29:0], 2'b11};
-                shown_units <= shown_units + 6'd2;
-            end else if (applied_units > shown_units) begin
-                main_on <= {main_on[30:0], 1'b1};
-                shown_units <= shown_units + 6'd1;
-            end else if (applied_units + 6'd2 <= shown_units) begin
-                main_on <= {2'b00, main_on[31:2]};
-                shown_units <= shown_units - 6'd2;
-            end else if (applied_units < shown_units) begin
-                main_on <= {1'b0, main_on[31:1]};
-                shown_units <= shown_units - 6'd1;
+            // Thermometer of the main array, up to two places a cycle
+            // It shifts the thermometer of the unit count rather than its own bits, so a
+            // power-up state in which the two disagree lasts one update.
+            if (applied_units >= units_now + 6'd2) begin
+                main_on <= {units_thermometer[29:0], 2'b11};
+                shown_units <= units_now + 6'd2;
+            end else if (applied_units > units_now) begin
+                main_on <= {units_thermometer[30:0], 1'b1};
+                shown_units <= units_now + 6'd1;
+            end else if (applied_units + 6'd2 <= units_now) begin
+                main_on <= {2'b00, units_thermometer[31:2]};
+                shown_units <= units_now - 6'd2;
+            end else if (applied_units < units_now) begin
+                main_on <= {1'b0, units_thermometer[31:1]};
+                shown_units <= units_now - 6'd1;
+            end else begin
+                main_on <= units_thermometer;
+                shown_units <= units_now;
             end
 
             dither_on[6:0] <= 7'((8'd1 << applied_fraction[7:5]) - 8'd1);

@@ -17,15 +17,32 @@ def test_up_drives_one_flop():
 
 
 def test_planted_second_path_is_caught(tmp_path, capsys):
+    figures = figures_of(tmp_path, capsys, "late_decision.patch")
+    assert figures["up_loads"] > 1
+    assert figures["up_logic_loads"] >= 1
+
+
+def figures_of(tmp_path, capsys, patch_name):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    patch = ROOT / "tests" / "cases" / "late_decision.patch"
+    patch = ROOT / "tests" / "cases" / patch_name
     result = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-
     assert decision_path.main([str(tmp_path / "rtl" / "controller.sv")]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert int(figures["up_loads"]) > 1
-    assert int(figures["up_logic_loads"]) >= 1
+    return {name: int(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_enable_reaches_two_flops_in_turn(capsys):
+    assert decision_path.main([str(ROOT / "rtl" / "controller.sv")]) == 0
+    figures = {name: int(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures == {"up_loads": 1, "up_logic_loads": 0, "en_loads": 1, "en_logic_loads": 0,
+                       "en_sample_loads": 1, "en_sample_logic_loads": 0}
+
+
+def test_planted_unsynchronised_enable_is_caught(tmp_path, capsys):
+    figures = figures_of(tmp_path, capsys, "enable_unsynchronised.patch")
+    assert figures["en_loads"] == 1
+    assert figures["en_sample_loads"] > 1
+    assert figures["en_sample_logic_loads"] >= 1
 
 
 def test_missing_source_fails(tmp_path, capsys):

@@ -211,6 +211,91 @@ def test_startup_not_settled(tmp_path, capsys):
     assert "settled_error_mv" in figures
 
 
+# late_reference
+
+def late_reference_wave(path, vref_points=None, en_rise=0.5e-6):
+    """A 30 mV drift before the reference, which arrives at 1.505 us, a 80 mV peak and one late
+    20 mV excursion at 3 us. A 200 mV spike before EN must not count."""
+    time, vout = steps((0, 0.0), (0.2e-6, 0.0), (0.21e-6, 0.2), (0.22e-6, 0.0), (1e-6, 0.03),
+                       (1.4e-6, 0.0), (1.5e-6, 0.0), (1.9e-6, 1.08), (2.3e-6, 1.0), (3e-6, 1.0),
+                       (3.025e-6, 1.02), (3.05e-6, 1.0), (5e-6, 1.0))
+    corners, values = zip(*(vref_points or [(0, 0.0), (1.5e-6, 0.0), (1.51e-6, 0.6), (5e-6, 0.6)]))
+    vref = np.interp(time, corners, values)
+    en = np.where(time >= en_rise, 1.2, 0.0)
+    return write_wave(path, time, vout=vout, en=en, vref=vref)
+
+
+def test_late_reference(tmp_path, capsys):
+    path = late_reference_wave(tmp_path / "wave.dat")
+
+    code, figures, _ = run(capsys, path, "late_reference", "--level", "0.3", "--target", "1.0", "--band", "15m")
+    assert code == 0
+    assert figures["off_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(3.03125 - 1.505, abs=1e-5)
+    assert figures["peak_mv"] == pytest.approx(80.0, abs=1e-6)
+
+
+def test_late_reference_arrival_level(tmp_path, capsys):
+    # a slower reference edge, 0 to 0.6 V in 100 ns, crosses 0.3 V at 1.55 us and 0.45 V at 1.575 us
+    path = late_reference_wave(tmp_path / "wave.dat", [(0, 0.0), (1.5e-6, 0.0), (1.6e-6, 0.6), (5e-6, 0.6)])
+
+    assert run(capsys, path, "late_reference")[1]["settle_us"] == pytest.approx(3.03125 - 1.55, abs=1e-5)
+    assert run(capsys, path, "late_reference", "--level", "0.45")[1]["settle_us"] == pytest.approx(3.03125 - 1.575, abs=1e-5)
+
+
+def test_late_reference_not_settled(tmp_path, capsys):
+    time, vout = steps((0, 0.0), (1.5e-6, 0.0), (2e-6, 1.0), (4e-6, 1.0), (5e-6, 1.03))
+    vref = np.where(time >= 1.5e-6, 0.6, 0.0)
+    en = np.where(time >= 0.5e-6, 1.2, 0.0)
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en, vref=vref)
+
+    code, figures, errors = run(capsys, path, "late_reference")
+    assert code == 0
+    assert "settle_us" not in figures and "settle_us not measured" in errors
+    assert figures["peak_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, vref_points, en_rise", [
+    ("reference from the start", [(0, 0.6), (5e-6, 0.6)], 0.5e-6),
+    ("reference never arrives", [(0, 0.0), (5e-6, 0.2)], 0.5e-6),
+    ("reference before EN", None, 2e-6),
+])
+def test_late_reference_bad_order(tmp_path, capsys, case, vref_points, en_rise):
+    path = late_reference_wave(tmp_path / "wave.dat", vref_points, en_rise)
+
+    code, figures, errors = run(capsys, path, "late_reference")
+    assert code != 0
+    assert figures == {}
+    assert "vref" in errors
+
+
+def test_late_reference_needs_vref(tmp_path, capsys):
+    time, vout = steps((0, 0.0), (5e-6, 1.0))
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=np.full_like(time, 1.2))
+
+    code, figures, errors = run(capsys, path, "late_reference")
+    assert code != 0
+    assert figures == {}
+    assert "missing column vref" in errors
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "time vout en vref\n0 0 0 0\n1e-6 1.0x 1.2 0.6\n2e-6 1 1.2 0.6\n",
+    "time vout en vref\n0 0 0 0\n1e-6 nan 1.2 0.6\n2e-6 1 1.2 0.6\n",
+    "time vout en vref\n0 0 0 0\n1e-6 1 1.2\n2e-6 1 1.2 0.6\n",
+], ids=["missing file", "empty", "not a number", "nan", "short row"])
+def test_late_reference_garbled(tmp_path, capsys, text):
+    if text is not None:
+        (tmp_path / "wave.dat").write_text(text)
+
+    code, figures, errors = run(capsys, tmp_path / "wave.dat", "late_reference")
+    assert code != 0
+    assert figures == {}
+    assert "wave.dat" in errors
+
+
 # quiescent
 
 @pytest.mark.parametrize("static", [0.0, 12e-6])

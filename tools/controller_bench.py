@@ -1,47 +1,105 @@
 #!/usr/bin/env python3
-"""Self-checking controller bench around the real-number analog model, run in Icarus."""
+"""Self-checking controller bench around the real-number analog model.
+
+The cases run in Icarus, where unknown values show. The power-up case runs in Verilator, which
+randomises every register from a seed, once for each corner, load and seed."""
 
 import argparse
+import subprocess
 import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import icarus
+import verilator
 from icarus import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "pavdo_analog.sv", ROOT / "model" / "controller_bench.sv"]
 FIGURES = ("failures", "checks")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+LOADS_MA = (0.1, 1.0, 2.0)
+SEEDS = 40
 
 
-def simulate(source):
-    """Failed-check lines and figures of one run; raises SimulationError unless it reaches its end."""
-    stdout = icarus.run("controller_bench", [source, *SOURCES])
-
-    failed, figures = [], {}
+def read_run(stdout):
+    """Failed-check lines, window lines and figures of one run; raises SimulationError if incomplete."""
+    failed, windows, figures = [], [], {}
     for line in stdout.splitlines():
         name, _, value = line.partition(" = ")
         if name in FIGURES:
             figures[name] = int(value)
         elif line.startswith("FAILED "):
             failed.append(line)
+        elif line.startswith("window "):
+            windows.append(line)
     if set(figures) != set(FIGURES) or figures["checks"] <= 0 or figures["failures"] != len(failed):
         raise SimulationError(f"the bench printed no complete result:\n{stdout}")
-    return failed, figures
+    return failed, windows, figures
+
+
+def window_figures(line):
+    """Mean error and ripple in mV from a line 'window NAME: mean M mV, ripple R mV, ...'."""
+    try:
+        fields = line.split(": ", 1)[1].split(", ")
+        return float(fields[0].split()[1]), float(fields[1].split()[1])
+    except (IndexError, ValueError):
+        raise SimulationError(f"unreadable window line: {line}") from None
+
+
+def simulate(source):
+    """Failed-check lines, window lines and figures of the Icarus cases."""
+    return read_run(icarus.run("controller_bench", [source, *SOURCES]))
+
+
+def random_starts(source, jobs, seeds=SEEDS):
+    """One record (corner, load, seed, failed lines, mean, ripple) for each power-up from a random state."""
+    with tempfile.TemporaryDirectory() as folder:
+        binary = verilator.build("controller_bench", [source, *SOURCES], folder)
+
+        def run(case):
+            corner, load, seed = case
+            result = subprocess.run([str(binary), "+random_start", f"+corner={corner}", f"+load_ma={load}",
+                                     "+verilator+rand+reset+2", f"+verilator+seed+{seed}"],
+                                    capture_output=True, text=True)
+            if result.returncode != 0:
+                raise SimulationError(f"random start {corner} {load} mA seed {seed} stopped:\n"
+                                      f"{result.stdout}{result.stderr}")
+            failed, windows, _ = read_run(result.stdout)
+            if len(windows) != 1:
+                raise SimulationError(f"random start {corner} {load} mA seed {seed} printed no window:\n{result.stdout}")
+            return (corner, load, seed, failed, *window_figures(windows[0]))
+
+        cases = [(corner, load, seed) for corner in CORNERS for load in LOADS_MA for seed in range(1, seeds + 1)]
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return list(pool.map(run, cases))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", nargs="?", default=str(ROOT / "rtl" / "controller.sv"))
+    parser.add_argument("--jobs", type=int, default=2, help="Verilator runs at once (default 2)")
     options = parser.parse_args(argv)
     try:
-        failed, figures = simulate(options.source)
+        failed, windows, figures = simulate(options.source)
+        starts = random_starts(options.source, options.jobs)
     except SimulationError as error:
         print(f"controller_bench.py: {error}", file=sys.stderr)
         return 1
-    for line in failed:
+
+    for line in windows + failed:
         print(line)
+    missed = [start for start in starts if start[3]]
+    for corner, load, seed, lines, mean, ripple in missed:
+        for line in lines:
+            print(f"MISSED random start {corner} {load:g} mA seed {seed}: {line}")
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
+    print(f"random_start_runs = {len(starts)}")
+    print(f"random_start_misses = {len(missed)}")
+    print(f"random_start_worst_mean_mv = {max(abs(start[4]) for start in starts):.2f}")
+    print(f"random_start_worst_ripple_mv = {max(start[5] for start in starts):.2f}")
     return 0
 
 

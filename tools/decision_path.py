@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Loads of the controller's latch input after synthesis: it must drive its one capture flop only."""
+"""Loads of the controller's asynchronous inputs after synthesis.
+
+The latch output up must drive its one capture flop only. EN must drive the first flop of its
+synchroniser only, and that flop's output the second flop only."""
 
 import argparse
 import json
@@ -16,8 +19,8 @@ class SynthesisError(Exception):
     pass
 
 
-def loads_of(source, port="up", top="controller"):
-    """(name, type) of every synthesised cell with the port on one of its inputs."""
+def synthesise(source, top="controller"):
+    """The flattened netlist of top as a yosys JSON module."""
     source = Path(source).resolve()
     if not source.is_file():
         raise SynthesisError(f"{source} does not exist")
@@ -27,17 +30,34 @@ def loads_of(source, port="up", top="controller"):
         result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, cwd=folder)
         if result.returncode != 0 or not netlist.is_file():
             raise SynthesisError(f"yosys failed on {source}:\n{result.stdout}{result.stderr}")
-        module = json.loads(netlist.read_text())["modules"][top]
+        return json.loads(netlist.read_text())["modules"][top]
 
+
+def port_bits(module, port):
     if port not in module["ports"]:
-        raise SynthesisError(f"{top} has no port {port}")
-    bits = set(module["ports"][port]["bits"])
-    loads = []
+        raise SynthesisError(f"the module has no port {port}")
+    return set(module["ports"][port]["bits"])
+
+
+def loads(module, bits):
+    """(name, type) of every cell with one of the bits on one of its inputs."""
+    found = []
     for name, cell in module["cells"].items():
         for pin, connected in cell["connections"].items():
             if cell["port_directions"].get(pin) == "input" and bits & set(connected):
-                loads.append((name, cell["type"]))
-    return loads
+                found.append((name, cell["type"]))
+    return found
+
+
+def flop_output(module, name):
+    cell = module["cells"][name]
+    return set(cell["connections"]["Q"])
+
+
+def loads_of(source, port="up", top="controller"):
+    """(name, type) of every synthesised cell with the port on one of its inputs."""
+    module = synthesise(source, top)
+    return loads(module, port_bits(module, port))
 
 
 def is_flop(cell_type):
@@ -49,12 +69,19 @@ def main(argv=None):
     parser.add_argument("source", nargs="?", default="rtl/controller.sv")
     options = parser.parse_args(argv)
     try:
-        loads = loads_of(options.source)
+        module = synthesise(options.source)
+        up = loads(module, port_bits(module, "up"))
+        enable = loads(module, port_bits(module, "en"))
+        # The second stage is read only behind a single first stage
+        sample = []
+        if len(enable) == 1 and is_flop(enable[0][1]):
+            sample = loads(module, flop_output(module, enable[0][0]))
     except SynthesisError as error:
         print(f"decision_path.py: {error}", file=sys.stderr)
         return 1
-    print(f"up_loads = {len(loads)}")
-    print(f"up_logic_loads = {sum(not is_flop(kind) for _, kind in loads)}")
+    for name, found in (("up", up), ("en", enable), ("en_sample", sample)):
+        print(f"{name}_loads = {len(found)}")
+        print(f"{name}_logic_loads = {sum(not is_flop(kind) for _, kind in found)}")
     return 0
 
 

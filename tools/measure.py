@@ -137,6 +137,23 @@ def startup(data, options, figures):
     figures.add("settled_error_mv", 1e3 * (last - options.target))
 
 
+def late_reference(data, options, figures):
+    time, vout = data["time"], data["vout"]
+    enable = enable_time(data)
+    arrival = waveform.first_rise(time, data["vref"], options.level)
+    if arrival is None:
+        raise WaveError(f"vref never rises through {options.level:.6g} V")
+    if not arrival > enable:
+        raise WaveError(f"vref rises through {options.level:.6g} V at {arrival:.6g} s, "
+                        f"not after en at {enable:.6g} s")
+
+    figures.add("off_mv", 1e3 * waveform.maximum(time, vout, enable, arrival))
+    settled = waveform.settle_time(time, vout, options.target, options.band, after=arrival)
+    figures.add("settle_us", None if settled is None else 1e6 * (settled - arrival),
+                f"vout is still outside {options.target:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
+    figures.add("peak_mv", 1e3 * (waveform.maximum(time, vout, arrival, time[-1]) - options.target))
+
+
 def quiescent(data, options, figures):
     time, vout = data["time"], data["vout"]
     enable = enable_time(data)
@@ -168,6 +185,10 @@ BENCHES = {
         ("--target", spice_number, "1.0", "target output voltage"),
         ("--band", spice_number, "15m", "settling band around the target"),
         ("--last", spice_number, "1u", "length of the final window")]),
+    "late_reference": (late_reference, ("vout", "en", "vref"), [
+        ("--level", spice_number, "0.3", "vref level that marks the reference's arrival"),
+        ("--target", spice_number, "1.0", "target output voltage"),
+        ("--band", spice_number, "15m", "settling band around the target")]),
     "quiescent": (quiescent, ("vout", "en", "ivin", "ivdda", "iload"), [
         ("--window", span, "4u:6u", "window relative to t_en"),
         ("--cout", spice_number, "200p", "output capacitance")]),

@@ -17,7 +17,7 @@ of a unit, and the loop keeps tracking the rail.
                          │
                  divider 0.6 (rppd, MIM compensated)
                          │ FB
-  VREF ── ref_filter ── comparator (StrongARM) ── SR latch ── up
+  VREF ── ref_filter ── comparator (StrongARM) ── SR latch ── up ── latch_clear ── EN
            10 pF             ▲ clk_cmp                      │
                              │                              ▼
   CLK, EN ───────────── clock_buffer ── clk_ctrl ──► controller (SystemVerilog)
@@ -126,6 +126,12 @@ Two commands do the whole set-up on a fresh machine:
 make sim      # builds the controller and runs the regulator at typical, printing its figures
 make check    # what CI runs: tests, the pending list and signoff run on each configuration
 ```
+
+`make sim` runs each regulator bench once at tt, with no mismatch samples and the rail
+sine at 1 MHz alone, one ngspice thread each and all side by side, into build/sim. It
+prints every bench's figures and exits 0 when every bench ran, whether or not its rows are
+met, since `make check` judges the rows. tests/test_make_sim.py runs the target on one real
+bench and reads a captured run, so CI sees a broken target.
 
 Other targets are `make loop-model` (the controller RTL around a real-valued plant, over
 corners and loads, writing the table of the loop-model document), `make layout` (the
