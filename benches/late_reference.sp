@@ -10,7 +10,7 @@ Bload vout 0 I={0.1m * tanh(max(v(vout), 0) / 0.02)}
 * run does not hang on how the operating point resolves the latch.
 .ic v(xdut.up)={vdd} v(xdut.up_b)=0
 
-.tran 1n 4.5u 0 2n
+.tran 1n 3.5u 0 2n
 .save v(vout) v(en) v(vref)
 
 .control

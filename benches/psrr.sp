@@ -6,7 +6,7 @@ Vrail rail 0 sin({vdd} 30m {fin})
 
 Bload vout 0 I={1m * tanh(max(v(vout), 0) / 0.02)}
 
-.tran 1n 8u 0 2n
+.tran 1n 6.5u 0 2n
 .save v(vout) v(vin_pin) v(fine) v(en)
 
 .control

@@ -6,7 +6,7 @@ Vrail rail 0 {vdd}
 Vprobe_load vout load 0
 Bload load 0 I={0.1m * tanh(max(v(vout), 0) / 0.02)}
 
-.tran 1n 6.3u 0 2n
+.tran 1n 4.3u 0 2n
 .save v(vout) v(en) i(vprobe_vin) i(vprobe_vdda) i(vprobe_load)
 
 .control

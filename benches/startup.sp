@@ -5,7 +5,7 @@ Vrail rail 0 {vdd}
 
 Rload vout 0 500
 
-.tran 1n 5.2u 0 2n
+.tran 1n 3.5u 0 2n
 .save v(vout) v(en)
 
 .control

@@ -6,7 +6,7 @@ Vrail rail 0 {vdd}
 * load, a current sink that fades below 0.1 V so that the start from EN low stays physical
 Bload vout 0 I={1m * tanh(max(v(vout), 0) / 0.02)}
 
-.tran 1n 6.3u 0 2n
+.tran 1n 4.3u 0 2n
 .save v(vout) v(en) v(fine)
 
 .control

@@ -444,3 +444,27 @@ reads. It now runs each regulator bench once at tt with no samples and psrr at
 1 MHz alone, each in a folder of its own, and a bench counts as run only when
 it printed its figures and gave each of its rows a value. tests/test_make_sim.py
 runs the target on one real bench and reads a captured run.
+
+CI grew to 48 minutes
+---------------------
+
+The first ``.ci/run`` of the start-up changes, on a clean clone with an empty
+HOME, passed but took 48 minutes and 324 CPU-minutes, against 33 minutes for the
+revision before: 2387 s for the regulator's rows and 446 s for its five faults.
+The rows' runs add up to 18,305 s, so the eight cores were full, and three
+things made it worse. The four late_reference runs started last, because
+signoff starts runs in the order of the rows and their rows stood near the end.
+The controller bench ran its Icarus cases one after another (about 3 minutes)
+with its 480 random power-ups behind them, and both logic faults ran all of it
+again. And every regulator bench spent more than half its record settling
+before a window that opened 4 µs after EN, where the slowest start (0.1 mA at
+ff_cold) settles within 1.7 µs.
+
+The windows now open 2 µs after EN (steady, quiescent), the load step comes at
+3 µs and the rail window at 2.5 µs, start-up records to 3.5 µs and load_range
+steps at 3.2 and 5.8 µs with windows of 0.8 µs. Each bench prints how long the
+loop had been within 15 mV of its window's mean before the window opened
+(``settled_margin_us``, and ``fine_margin_us`` for the time in fine mode before
+the rail window). The Icarus cases run side by side, the power-ups are a bench
+of their own that the faults do not repeat, and the late reference's rows come
+first among the project's own rows.

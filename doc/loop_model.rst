@@ -57,7 +57,7 @@ Every corner is run in steady state at 0.1, 0.5, 1 and 2 mA, with the
 0.5 to 0.75 mA load step and a 0.1 to 0.35 mA step, with a 30 mV rail sine at
 1 MHz at each of those four loads, and with start-ups into 500 Ω and into
 0.5 mA. A start-up into 0.1 mA at ff_cold is added for DR2. The steady figures
-are taken from 4 to 6 µs after EN, like the transistor bench.
+are taken from 4 to 6 µs after EN (the transistor bench takes 2 to 4 µs).
 
 A steady state can depend on how the loop got there, so each corner is also run
 at every load from 0.1 to 2 mA in steps of 0.05 mA, once from EN and twice more

@@ -478,25 +478,36 @@ module controller_bench;
         end_case();
     endtask
 
+    // Case list
+    // +list prints the names, +case=NAME runs one case alone, and no plusarg runs them all.
+    string case_names [11] = '{"startup", "low_end", "high_end", "zero_clamp", "full_clamp", "enable_drop",
+                                "fine_exit", "sigma_delta", "enable_glitch", "enable_period", "enable_reset"};
+
+    task automatic run_case(input string name);
+        if (name == "startup")            run_startup();
+        else if (name == "low_end")       run_code_end("low_end", "ff_cold", 0.1);
+        else if (name == "high_end")      run_code_end("high_end", "ss_hot", 2.0);
+        else if (name == "zero_clamp")    run_zero_clamp();
+        else if (name == "full_clamp")    run_full_clamp();
+        else if (name == "enable_drop")   run_enable_drop();
+        else if (name == "fine_exit")     run_fine_exit();
+        else if (name == "sigma_delta")   run_sigma_delta();
+        else if (name == "enable_glitch") run_enable_pulse("enable_glitch", "tt", 2.0, 2.0, 1'b0);
+        else if (name == "enable_period") run_enable_pulse("enable_period", "ff_cold", 0.1, 19.0, 1'b0);
+        else if (name == "enable_reset")  run_enable_pulse("enable_reset", "tt", 1.0, 41.0, 1'b1);
+        else $fatal(1, "no case %s", name);
+    endtask
+
     initial begin
-        if ($test$plusargs("random_start")) begin
-            run_random_start();
-            $display("failures = %0d", failures);
-            $display("checks = %0d", checks);
+        string only;
+        if ($test$plusargs("list")) begin
+            foreach (case_names[index]) $display("case %s", case_names[index]);
             $finish;
         end
 
-        run_startup();
-        run_code_end("low_end", "ff_cold", 0.1);
-        run_code_end("high_end", "ss_hot", 2.0);
-        run_zero_clamp();
-        run_full_clamp();
-        run_enable_drop();
-        run_fine_exit();
-        run_sigma_delta();
-        run_enable_pulse("enable_glitch", "tt", 2.0, 2.0, 1'b0);
-        run_enable_pulse("enable_period", "ff_cold", 0.1, 19.0, 1'b0);
-        run_enable_pulse("enable_reset", "tt", 1.0, 41.0, 1'b1);
+        if ($test$plusargs("random_start")) run_random_start();
+        else if ($value$plusargs("case=%s", only)) run_case(only);
+        else foreach (case_names[index]) run_case(case_names[index]);
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

@@ -91,6 +91,36 @@ def test_load_range_takes_the_worst_window(tmp_path, capsys, levels):
     assert [figures[f"vout_mean_v_{number}"] for number in (1, 2, 3)] == pytest.approx(levels)
 
 
+# Settling before a window
+
+@pytest.mark.parametrize("settle, margin", [(2.0e-6, 1.0e-6), (2.5e-6, 0.5e-6)])
+def test_settled_margin(settle, margin):
+    time, vout = steps((0, 0.9), (settle, 0.9), (settle + 1e-9, 1.0), (5e-6, 1.0))
+    assert measure.settled_margin(time, vout, 3e-6, 4e-6, 15e-3) == pytest.approx(margin, abs=1e-12)
+
+
+def test_settled_margin_is_zero_for_a_window_that_opens_unsettled():
+    time, vout = steps((0, 0.9), (3.5e-6, 0.9), (3.501e-6, 1.0), (5e-6, 1.0))
+    assert measure.settled_margin(time, vout, 3e-6, 4.5e-6, 15e-3) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settled_margin_of_a_signal_that_never_left_the_band():
+    time, vout = steps((0, 1.0), (5e-6, 1.001))
+    assert measure.settled_margin(time, vout, 3e-6, 4e-6, 15e-3) is None
+
+
+@pytest.mark.parametrize("settles", [(2.0e-6, 4.8e-6), (2.8e-6, 4.0e-6)])
+def test_load_range_margin_is_the_worst_window(tmp_path, capsys, settles):
+    first, second = settles
+    time, vout = steps((0, 0.9), (first, 0.9), (first + 1e-9, 1.0), (3.5e-6, 1.0), (3.501e-6, 0.9),
+                       (second, 0.9), (second + 1e-9, 1.0), (7e-6, 1.0))
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout)
+
+    code, figures, _ = run(capsys, path, "load_range", "--windows", "3u:3.5u,5u:6u", "--target", "1.0")
+    assert code == 0
+    assert figures["settled_margin_us"] == pytest.approx(min(3e-6 - first, 5e-6 - second) * 1e6, abs=1e-6)
+
+
 # load_step
 
 def test_load_step(tmp_path, capsys):
@@ -161,6 +191,7 @@ def test_psrr(tmp_path, capsys):
     assert figures["deviation_mv"] == pytest.approx(3.5, rel=0.02)
     assert figures["fine_pct"] == 100.0
     assert figures["main_ns"] == 0.0
+    assert figures["fine_margin_us"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_psrr_time_out_of_fine_mode(tmp_path, capsys):

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Self-checking controller bench around the real-number analog model.
 
-The cases run in Icarus, where unknown values show. The power-up case runs in Verilator, which
-randomises every register from a seed, once for each corner, load and seed."""
+The cases run in Icarus, where unknown values show, one process a case. With --random-start the
+bench powers up from random register states instead, in Verilator, which randomises every
+register from a seed, once for each corner, load and seed."""
 
 import argparse
 import subprocess
@@ -48,9 +49,25 @@ def window_figures(line):
         raise SimulationError(f"unreadable window line: {line}") from None
 
 
-def simulate(source):
-    """Failed-check lines, window lines and figures of the Icarus cases."""
-    return read_run(icarus.run("controller_bench", [source, *SOURCES]))
+def case_names(source):
+    names = [line.split()[1] for line in icarus.run("controller_bench", [source, *SOURCES], ["+list"]).splitlines()
+             if line.startswith("case ")]
+    if not names:
+        raise SimulationError("the bench lists no case")
+    return names
+
+
+def simulate(source, jobs=4):
+    """Failed-check lines, window lines and summed figures of every Icarus case."""
+    def run(name):
+        return read_run(icarus.run("controller_bench", [source, *SOURCES], [f"+case={name}"]))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run, case_names(source)))
+    failed = [line for lines, _, _ in results for line in lines]
+    windows = [line for _, lines, _ in results for line in lines]
+    figures = {name: sum(result[2][name] for result in results) for name in FIGURES}
+    return failed, windows, figures
 
 
 def random_starts(source, jobs, seeds=SEEDS):
@@ -79,27 +96,33 @@ def random_starts(source, jobs, seeds=SEEDS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", nargs="?", default=str(ROOT / "rtl" / "controller.sv"))
-    parser.add_argument("--jobs", type=int, default=2, help="Verilator runs at once (default 2)")
+    parser.add_argument("--random-start", action="store_true", help="power up from random states instead")
+    parser.add_argument("--jobs", type=int, default=4, help="simulations at once (default 4)")
     options = parser.parse_args(argv)
     try:
-        failed, windows, figures = simulate(options.source)
-        starts = random_starts(options.source, options.jobs)
+        if options.random_start:
+            starts = random_starts(options.source, options.jobs)
+        else:
+            failed, windows, figures = simulate(options.source, options.jobs)
     except SimulationError as error:
         print(f"controller_bench.py: {error}", file=sys.stderr)
         return 1
 
+    if options.random_start:
+        missed = [start for start in starts if start[3]]
+        for corner, load, seed, lines, mean, ripple in missed:
+            for line in lines:
+                print(f"MISSED random start {corner} {load:g} mA seed {seed}: {line}")
+        print(f"runs = {len(starts)}")
+        print(f"misses = {len(missed)}")
+        print(f"worst_mean_mv = {max(abs(start[4]) for start in starts):.2f}")
+        print(f"worst_ripple_mv = {max(start[5] for start in starts):.2f}")
+        return 0
+
     for line in windows + failed:
         print(line)
-    missed = [start for start in starts if start[3]]
-    for corner, load, seed, lines, mean, ripple in missed:
-        for line in lines:
-            print(f"MISSED random start {corner} {load:g} mA seed {seed}: {line}")
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
-    print(f"random_start_runs = {len(starts)}")
-    print(f"random_start_misses = {len(missed)}")
-    print(f"random_start_worst_mean_mv = {max(abs(start[4]) for start in starts):.2f}")
-    print(f"random_start_worst_ripple_mv = {max(start[5] for start in starts):.2f}")
     return 0
 
 

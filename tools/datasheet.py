@@ -22,10 +22,10 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 MODEL = "model"
 
-LOAD_WINDOWS_US = [(0.1, 3.0, 4.0), (1.0, 5.5, 6.5), (2.0, 8.0, 9.0)]
-STEP_US = 5.0
+LOAD_WINDOWS_US = [(0.1, 2.4, 3.2), (1.0, 5.0, 5.8), (2.0, 7.4, 8.2)]
+STEP_US = 3.0
 MODEL_STEP_US = 2.5
-STEP_PLOT_US = (4.5, 7.0)
+STEP_PLOT_US = (2.5, 5.0)
 ENABLE_US = 0.2
 STARTUP_PLOT_US = (0.0, 3.0)
 MODEL_REJECTION = {1e5: "rejection_100khz_db", 1e6: "rejection_1mhz_db", 1e7: "rejection_10mhz_db"}
@@ -453,7 +453,7 @@ def plot_load_step(run, axes):
     axes.set_xlim(*STEP_PLOT_US)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VOUT (V)")
-    text = ("VOUT through the 0.5 to 0.75 mA load step at 5 us. "
+    text = ("VOUT through the 0.5 to 0.75 mA load step at 3 us. "
             + shown(run, "load_step", run.config.corners, missing))
     if model is None:
         return text + f" The model's step at {typical} is missing."

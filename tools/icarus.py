@@ -9,7 +9,7 @@ class SimulationError(Exception):
     pass
 
 
-def run(top, sources):
+def run(top, sources, plusargs=()):
     """Standard output of one run of top; raises SimulationError unless it compiles and reaches $finish."""
     sources = [Path(source).resolve() for source in sources]
     for source in sources:
@@ -22,7 +22,7 @@ def run(top, sources):
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0 or not image.is_file():
             raise SimulationError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+        result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=folder)
 
     # vvp exits 0 after runtime errors, so its output is searched as well
     output = result.stdout + result.stderr

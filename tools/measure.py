@@ -14,6 +14,9 @@ import waveform
 from fft import tone, whole_periods
 from waveform import WaveError
 
+# A window opens on a settled loop once VOUT has stayed within this of the window's mean
+SETTLED_V = 15e-3
+
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*")
@@ -67,6 +70,20 @@ def enable_time(data):
     return rise
 
 
+def settled_margin(time, value, start, stop, band):
+    """Time from the last sample outside the window's mean +/- band, before the window, to its
+    start: positive when the loop had settled before the window opened."""
+    centre = waveform.mean(time, value, start, stop)
+    before = (time <= start) & (np.abs(value - centre) > band)
+    if not before.any():
+        return None
+    return start - time[before][-1]
+
+
+def add_margin(figures, name, margin):
+    figures.add(name, None if margin is None else 1e6 * margin, "the signal never leaves the band before the window")
+
+
 def steady(data, options, figures):
     time, vout = data["time"], data["vout"]
     enable = enable_time(data)
@@ -76,6 +93,7 @@ def steady(data, options, figures):
     figures.add("ripple_mv", 1e3 * waveform.peak_to_peak(time, vout, start, stop))
     high = waveform.time_above(time, data["fine"], data["en"][-1] / 2, start, stop)
     figures.add("fine_pct", 100 * high / (stop - start))
+    add_margin(figures, "settled_margin_us", settled_margin(time, vout, start, stop, SETTLED_V))
 
 
 def load_range(data, options, figures):
@@ -85,12 +103,15 @@ def load_range(data, options, figures):
     figures.add("vout_error_mv", 1e3 * max(abs(mean - options.target) for mean in means))
     for number, mean in enumerate(means, 1):
         figures.add(f"vout_mean_v_{number}", mean)
+    margins = [settled_margin(time, vout, start, stop, SETTLED_V) for start, stop in options.windows]
+    add_margin(figures, "settled_margin_us", None if None in margins else min(margins))
 
 
 def load_step(data, options, figures):
     time, vout = data["time"], data["vout"]
     step, end = options.step, time[-1]
     before = waveform.mean(time, vout, step - options.before, step)
+    add_margin(figures, "settled_margin_us", settled_margin(time, vout, step - options.before, step, SETTLED_V))
 
     # overshoot counts only after the lowest point, so a spike at the step itself is not one
     values = waveform.window(time, vout, step, end)[1]
@@ -124,6 +145,9 @@ def psrr(data, options, figures):
     level = data["en"][-1] / 2
     figures.add("fine_pct", 100 * waveform.time_above(time, data["fine"], level, start, stop) / (stop - start))
     figures.add("main_ns", 1e9 * waveform.time_above(time, -data["fine"], -level, start, stop))
+    low = (time <= start) & (data["fine"] < level)
+    figures.add("fine_margin_us", 1e6 * (start - time[low][-1]) if low.any() else None,
+                "fine is never low before the window")
 
 
 def startup(data, options, figures):
@@ -165,6 +189,7 @@ def quiescent(data, options, figures):
     # so take that charge out to leave the static current alone.
     charge = options.cout * (waveform.value_at(time, vout, stop) - waveform.value_at(time, vout, start))
     figures.add("analog_iq_ua", 1e6 * (supply - load - charge / (stop - start)))
+    add_margin(figures, "settled_margin_us", settled_margin(time, vout, start, stop, SETTLED_V))
 
 
 # bench: (function, columns, options as (flag, type, default, help))
