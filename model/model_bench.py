@@ -55,13 +55,19 @@ def run_model(binary, corner, parameters, wave, **case):
     return waveform.read(wave)
 
 
+# Figures of the step that the model bench reads. The load_step bench's settled margin is not one:
+# the model writes its record from the window before the step on, so it has no sample before it.
+STEP_FIGURES = ("undershoot_mv", "overshoot_mv", "recovery_us")
+
+
 def load_step_figures(data, step):
     """The load_step bench's own measurement, so that model and transistors are read alike."""
     figures = measure.Figures()
     measure.load_step(data, SimpleNamespace(step=step, before=BEFORE_US * 1e-6, band=BAND_V), figures)
-    if figures.missing:
-        raise BenchError("; ".join(f"{name} not measured, {why}" for name, why in figures.missing.items()))
-    return figures.values
+    missing = {name: why for name, why in figures.missing.items() if name in STEP_FIGURES}
+    if missing:
+        raise BenchError("; ".join(f"{name} not measured, {why}" for name, why in missing.items()))
+    return {name: figures.values[name] for name in STEP_FIGURES}
 
 
 def ripple_figures(data):
