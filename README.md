@@ -47,23 +47,24 @@ samples at tt.
 |---|---|---|---|---|---|
 | function_typical | steady.vout_v | 0.97 to 1.03 V | 0.9994 V | tt | met |
 | function | steady.vout_v | 0.97 to 1.03 V | 0.9993 V | ff_cold | met |
-| accuracy | load_range.vout_error_mv | ≤ 30 mV | 1.4 mV | ff_cold | met |
-| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 6.2 mV | tt, sample 5 | met |
+| accuracy | load_range.vout_error_mv | ≤ 30 mV | 1.6 mV | ff_cold | met |
+| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 5.0 mV | tt, sample 5 | met |
 | ripple | steady.ripple_mv | ≤ 10 mV | 4.8 mV | ff_cold | met |
 | ripple_stretch | steady.ripple_mv | ≤ 5 mV | 4.8 mV | ff_cold | met (stretch) |
-| undershoot | load_step.undershoot_mv | ≤ 200 mV | 149 mV | ff_cold | met |
-| recovery | load_step.recovery_us | ≤ 2 µs | 0.65 µs | ff_cold | met |
+| undershoot | load_step.undershoot_mv | ≤ 200 mV | 162 mV | ff_cold | met |
+| recovery | load_step.recovery_us | ≤ 2 µs | 0.57 µs | ff_cold | met |
 | rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 3.3 dB | ss_cold | unmet, out of reach by analysis |
 | rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.2 dB | ss_hot | unmet (stretch) |
-| startup | startup.settle_us | ≤ 3 µs | 0.51 µs | ff_cold | met |
+| startup | startup.settle_us | ≤ 3 µs | 0.49 µs | ff_cold | met |
 | analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 11.0 µA | tt | met |
-| controller_bench | controller_bench.failures (Icarus, 62 checks) | 0 | 0 | | met |
+| controller_bench | controller_bench.failures (Icarus, 103 checks) | 0 | 0 | | met |
 | reset_test | reset_test.unknown_outputs (Icarus) | 0 | 0 | | met |
+| reset_state | reset_test.unknown_state (Icarus, every variable after reset) | 0 | 0 | | met |
 | route_violations | flow.route_violations (OpenROAD, 50 MHz) | 0 | 0 | | met |
-| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.91 ns | slow | met |
+| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.94 ns | slow | met |
 | hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.12 ns | fast | met |
-| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 434 µA | typical | stretch, printed |
-| model_agreement | model.undershoot_error_pct (model 104.5 mV, transistors 96.4 mV) | ≤ 20 % | 8.5 % | tt | met |
+| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 437 µA | typical | stretch, printed |
+| model_agreement | model.undershoot_error_pct | ≤ 20 % | 4.1 % | tt | met |
 
 The project's own rows hold the budgets of the plan and the review cases:
 
@@ -81,12 +82,16 @@ The project's own rows hold the budgets of the plan and the review cases:
 | divider_ratio | divider.ratio_error_pct | ±0.2 % | 0.0001 % | all | met |
 | divider_current | divider.current_ua | ≤ 6 µA | 5.7 µA | ff_cold | met |
 | clock_duty | clock_buffer.duty_cmp_pct | 45 to 55 % | 50.1 % | ss_cold | met |
-| clock_edge | clock_buffer.ctrl_edge_ns, into the routed 24 fF | ≤ 0.5 ns | 0.10 ns | ss_hot | met |
+| clock_edge | clock_buffer.ctrl_edge_ns, into the routed 28 fF | ≤ 0.5 ns | 0.11 ns | ss_hot | met |
 | capture_delay | clock_buffer.capture_delay_ns | 6 to 14 ns | 10.1 ns | ss_cold | met |
 | settled_error | startup.settled_error_mv | ±8 mV | −1.2 mV | ff_cold | met |
 | psrr_fine | psrr.main_ns at 1 MHz | 0 ns | 0 ns | all | met |
-| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 41.1 mV | ff_cold | open |
-| overshoot | load_step.overshoot_mv | ≤ 25 mV | 21.1 mV | ff_cold | met |
+| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 37.9 mV | ff_cold | open |
+| overshoot | load_step.overshoot_mv | ≤ 25 mV | 19.0 mV | ff_cold | met |
+| late_reference_off, late_reference_settle | late_reference: VOUT before a reference 1 µs late, settling after it | ≤ 50 mV, ≤ 3 µs | 0.006 mV, 1.58 µs | ss_hot, ff_cold | met |
+| latch_clear_delay, _held, _current | latch_clear: EN low to the latch at down, held, its current | ≤ 5 ns, held, ≤ 1 µA | 0.18 ns, held, 0.0002 µA | ss_cold, all, ff_cold | met |
+| enable_capture, enable_sample (and their logic loads) | decision_capture on EN's synchroniser | 1 flop, 0 gates | 1, 0 | | met |
+| random_start | controller bench (Verilator), 480 power-ups from random register states at 4 corners and 0.1, 1 and 2 mA | 0 misses | 2 | tt, 0.1 mA | open, listed |
 | model_vout_error | model.vout_error_mv, 200 µs at 1 mA | ±8 mV | −0.37 mV | tt | met |
 | model_ripple | model.ripple_mv, 200 µs at 1 mA | ≤ 10 mV | 7.4 mV | ff_cold | met |
 | model_rejection_100khz | model.rejection_100khz_db | ≥ 15 dB | 21.9 dB | ff_cold | met |
@@ -167,6 +172,13 @@ three faults), and 36 and 37 minutes (1878 s and 1911 s for the rows, 250 s and 
 faults) in two more runs once the transistor step ran beside the fits, with the same figures. That is still over the aim: the 38 regulator runs of 6 to 7 minutes each fill
 the eight cores for about 32 minutes, and shortening their windows would move the figures that
 the locked rows judge.
+With the start from any state (EN filter, latch clear, late reference, random power-ups) the
+first clean-clone run took 48 minutes and 324 CPU-minutes. With the regulator windows opened once
+the loop has settled, the controller bench's cases side by side and the random power-ups a bench
+of their own, `.ci/run` on a clean clone with an empty HOME took 25 minutes (1241 s for the
+regulator's rows), and 32 minutes (1573 s for the rows, 331 s for the five faults) for the
+revision after it, which fixed only the model bench, on a machine that ran a controller flow and
+loop-model sweeps beside it.
 
 ## Layout of the repository
 
