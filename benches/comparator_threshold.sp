@@ -28,7 +28,7 @@ Xref vref 0 ref_filter
 
 * output ramp, 0.2 mV a clock up and then down
 Vout vout 0 pwl(0 {1-span} {start} {1-span} {start+rise_time} {1+span} {start+2*rise_time} {1-span})
-Xdiv vout fb 0 divider
+Xdiv vout fb tap_low tap_high 0 divider
 
 Xcmp clk_cmp vref fb outp outn vdda 0 comparator
 Xlat outp outn q qb vdda 0 sr_latch

@@ -4,7 +4,7 @@ divider ratio, current and step response
 
 * VOUT at 1.00 V, then a 10 mV step with 1 ns edges
 Vout vout 0 pwl(0 1 100n 1 101n 1.01)
-Xdiv vout fb 0 divider
+Xdiv vout fb tap_low tap_high 0 divider
 
 * comparator input as the load, held in reset
 Vdda vdda 0 {vdd}

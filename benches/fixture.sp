@@ -2,6 +2,7 @@
 * Each deck adds the rail source (rail to 0), the load and the analysis.
 .include ip/switch_array.sp
 .include ip/dither_array.sp
+.include ip/coarse_array.sp
 .include ip/pavdo.sp
 
 * rail through 1 ohm, then separate current probes for the three supplies

@@ -16,13 +16,15 @@ module reset_test;
     logic        clk = 1'b0;
     logic        en;
     logic        up = 1'b0;
+    logic        low = 1'b0, high = 1'b0;
     logic [31:0] main_on;
+    logic [2:0]  coarse_on;
     logic [7:0]  dither_on;
     logic        fine;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    controller dut (.clk, .en, .up, .main_on, .dither_on, .fine);
+    controller dut (.clk, .en, .up, .low, .high, .low_now(low), .high_now(high), .main_on, .coarse_on, .dither_on, .fine);
 
     // Up pattern
     // Runs of 1 to 4 and of 1 to 64 equal decisions alternate at random, so the code
@@ -42,6 +44,9 @@ module reset_test;
             run_left = pattern[8] ? 1 + int'(pattern[1:0]) : 1 + int'(pattern[5:0]);
             up = ~up;
         end
+        // Window decisions now and then, one way at a time
+        low = pattern[8] & pattern[3] & ~pattern[12];
+        high = pattern[8] & pattern[4] & pattern[12];
     end
 
     // Samples 1 ns after every edge, once the reset has acted
@@ -55,6 +60,7 @@ module reset_test;
             samples++;
             for (int index = 0; index < 32; index++) unknown_bits += int'($isunknown(main_on[index]));
             for (int index = 0; index < 8; index++) unknown_bits += int'($isunknown(dither_on[index]));
+            for (int index = 0; index < 3; index++) unknown_bits += int'($isunknown(coarse_on[index]));
             unknown_bits += int'($isunknown(fine));
         end
     end

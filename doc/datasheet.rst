@@ -10,6 +10,24 @@ cells and a first-order sigma-delta on its lower five bits toggles one more.
 The loop stays clocked in steady state, so it keeps tracking the rail, and its
 limit cycle is a fraction of a unit.
 
+Two more comparators of the same cell watch a window from 0.800 to 1.091 V on
+taps of the feedback divider. When VOUT leaves it, a coarse array of 2, 4 and 8
+units is switched on at once, or half the units on are switched off, and the
+next update of the controller takes those units over. The windows act only
+after the loop has settled once after EN.
+
+Large load steps
+----------------
+
+A 0.1 to 2 mA step with a 1 ns edge undershoots by about 350 to 390 mV at the
+worst phase of the clock, and the release back to 0.1 mA overshoots by up to
+about 260 mV at ff_cold (loop model, fitted corner values; the transistor
+figures are rows full_undershoot and full_overshoot below). VOUT is back within
+15 mV within 1 µs. Both figures are above the project's own 200 mV limits,
+since the windows sit where the specification's 0.25 mA step cannot reach them.
+Loads that step by more than about 0.5 mA in a few nanoseconds need their own
+decoupling, or should ramp over a microsecond.
+
 Operating conditions
 --------------------
 
@@ -154,9 +172,9 @@ Area
 ----
 
 The macro is not yet drawn as a whole. Its area is set by the decoupling bank,
-25 MIM units of 72.97 µm square (133,100 µm² of capacitor), under which the
-switch array, the drawn cells and the controller can sit. The routed controller
-is 1405 cells and 15,885 µm² of cell area (flow, typical library).
+25 MIM units of 72.97 µm square (133,100 µm² of capacitor). The routed
+controller, with the window logic, is 2358 cells and 24,282 µm² of cell area
+(flow, typical library).
 
 Using the model
 ---------------

@@ -468,3 +468,129 @@ loop had been within 15 mV of its window's mean before the window opened
 the rail window). The Icarus cases run side by side, the power-ups are a bench
 of their own that the faults do not repeat, and the late reference's rows come
 first among the project's own rows.
+
+
+Window detection and a coarse array
+-----------------------------------
+
+The one-bit decision gives the sign of the error and not its size, so a
+collapse and a 2 mV dip look alike to the law. Before this change a 0.1 to
+1 mA step over 100 ns took VOUT down to 6 to 22 mV at every corner (design
+review, R25), and a 0.1 to 2 mA step in 1 ns takes it to 0 V in the loop model.
+Two more comparators of the same drawn StrongARM cell now watch a window around
+1.00 V, and a coarse array answers a large error at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - what it is
+   * - divider
+     - 40 equal rppd segments of about 5 kΩ. FB is 24 segments up (0.6 of
+       VOUT), the low tap 30 (0.75) and the high tap 22 (0.55). Each tap has
+       4 pF of MIM in its own ratio to VOUT and ground.
+   * - low window
+     - comparator with the reference against the low tap, firing below
+       VOUT = 0.6 V / 0.75 = 0.800 V
+   * - high window
+     - comparator with the high tap against the reference, firing above
+       0.6 V / 0.55 = 1.091 V
+   * - latches
+     - an SR latch for each, as for the main comparator
+   * - coarse array
+     - cells of 2, 4 and 8 units, each the unit switch's fingers and driver
+       repeated
+   * - controller inputs
+     - ``low`` and ``high`` (latched), ``low_now`` and ``high_now`` (the
+       comparator outputs, high from the decision until the comparator resets)
+
+The window comparators decide on the main comparator's clock edge. The
+controller captures each latched decision in one flop on its rising edge, as it
+captures the main decision, and the state takes it on the falling edge. The
+first of a run of low decisions adds 8 units to the code and the thermometer,
+the next one 14, and a high decision turns off half the units on. After an
+event one way, an event the other way moves half as far, but never less than
+two units up or one down. A low event leaves the loop in main mode, a high
+event in fine mode at its entry step. Each window may act twice until the loop
+has settled again (fine step down to 16 LSB), and neither acts before the loop
+has first settled after EN, so start-up is unchanged.
+
+The state acts a cycle after the comparator decides, which is too late for a
+collapse, so the decision also reaches the switch drivers directly: first the
+comparator's output against the previous captured decision, then the capture
+flop against a falling-edge copy of the decision before it. Both end at the
+falling edge that loads the state, which moves the same units into the main
+array or out of it, so the coarse cells hand over to the main array at one
+edge. The direct path drops for up to 0.1 ns at the capture edge (design
+review, R32) and reaches drivers only. In the flow its paths from the capture
+flops to the outputs have one more cycle, since the comparator outputs already
+hold the decision on the drivers when those flops take over.
+
+The first run of the window bench showed every comparison coming out low: the
+comparators kick their bare taps (17 kΩ and 9 kΩ) by about 60 mV when they
+fire. The 4 pF at each tap holds it, and the window bench then gives thresholds
+of 0.799 and 1.089 V, 2.0 ns decisions 20 mV past them, and σ of 1.8 and
+4.0 mV over 20 mismatch samples (tt, schematic).
+
+The thresholds were chosen in the loop model (model/sweep.py, fitted corner
+values) and against the review's cases (R27 to R29). The low window must stay
+clear of the 0.5 to 0.75 mA step, whose undershoot reaches 163 mV at ff_cold
+over 200 step instants. Any action of a unit or more there (0.41 mA a unit at
+ff_cold) would overshoot that step by far more than the 25 mV of its own row.
+The high window must stay clear of the rail sine's deviation (up to 50 mV at
+ff_cold and 2 mA) with the main and window offsets together. No window fired in
+steady state, under the rail sine without offsets, or on the row's step in the
+cases of the review.
+
+Loop-model figures of the full-range steps (0.1 to 2 mA and back, 1 ns edges,
+worst of five clock phases): undershoot 359 mV at tt, 351 at ss_hot, 347 at
+ss_cold and 394 at ff_cold; overshoot after the release 174, 95, 95 and 256 mV;
+recovery within 1.0 µs. The undershoot is the threshold's 200 mV plus the wait
+for a decision, up to 20 ns at 9 to 10 mV/ns. A threshold near 1.00 V would
+need a first action that suits both 0.25 mA at ff_cold and 1.9 mA at ss_hot,
+and one bit cannot tell those apart at its first decision while the unit
+current differs by five between the two corners. A second low threshold, or a
+coarse cell whose current does not follow the corner, would; so would the
+window comparators on both clock phases, paid for by a divider of half the
+current, since a third and fourth comparator at 5 µA each would take the analog
+current past the specification's 25 µA (11.0 µA before, 21 µA with two). The
+release overshoot at ff_cold is set by the gentle high event that R28 needs.
+The same sizes overshoot a 0.1 to 0.35 mA step by up to 235 mV at ff_cold
+(80 mV before), since 8 units there carry 3.3 mA. These are listed in
+signoff/pending.
+
+Three attempts were made at the full-range undershoot in the loop model. Windows
+at −40 and +43 mV on the main comparator's edge with a fixed 12-unit cell gave
+211 to 240 mV at the worst phase, limit-cycled at tt and ff_cold, and fired on
+the 0.5 to 0.75 mA step, which then overshot by 90 mV at tt and 144 mV at
+ff_cold. A second low comparator on the other clock phase brought the worst
+undershoot under 200 mV (130 to 155 mV) with the same cost on the row's step,
+and it would need a divider of half the current to keep the analog current
+under 25 µA. The shipped window at 0.800 V leaves every earlier row as it was
+and gives 347 to 394 mV.
+
+
+Switches stuck on in the real-number plant
+------------------------------------------
+
+With the direct path, main_on can carry pulses shorter than the gap between a
+driver's on and off delays. The plant applied each edge as a transport delay,
+so such a pulse ended with the later-scheduled edge winning, and a switch stayed
+on with its control bit low. In the controller bench a unit stuck on held VOUT
+at 1.113 V with the code at zero (enable_drop). Each driver now takes its
+control bit's value once its delay has passed after a change, so a pulse
+shorter than the delay leaves the gate where it was, as the driver's gate
+charge does. The review of the window change found the same effect at random
+power-ups under Verilator.
+
+
+The direct path broke the controller's setup time
+-------------------------------------------------
+
+The first flow run with the window logic gave −2.39 ns of setup slack at the
+slow corner: the outputs were timed to the falling edge only, and the capture
+flops and EN's synchroniser reached them through the direct path from the
+rising edge, half a period earlier. The capture flops' paths to the outputs now
+have one more cycle in controller.sdc, since the comparator outputs already hold
+the decision there when the flops take over, and the direct path no longer uses
+``running``. The flow then gives 0.83 ns at slow and 0.12 ns of hold at fast.

@@ -397,9 +397,119 @@ Findings
      - The datasheet's sequencing section states each case and cites these
        rows.
      - None needed.
+   * - R25
+     - The one-bit decision cannot see the size of an error. In load_range of
+       the landed macro a 0.1 to 1 mA step over 100 ns took VOUT to 6 to 22 mV
+       at every corner and mismatch sample, back within 15 mV only after 0.92
+       to 1.33 µs, and a 1 to 2 mA step to 0.54 V at ff_cold. The loop waits
+       28 cycles in fine mode before it adds a unit, and then adds two a cycle.
+     - breaks any large load step; no row read it, since accuracy reads only
+       the window means
+     - Two window comparators of the same cell on new divider taps, a coarse
+       array of 2, 4 and 8 units with a direct path to its drivers, and window
+       events in the law (design notes, Window detection and a coarse array).
+       The 0.1 to 2 mA step now falls 347 to 394 mV at the worst of five clock
+       phases in the loop model, instead of to 0 V, and recovers within 1 µs.
+     - Loop-model full_step cases (``make loop-model``). Rows full_undershoot,
+       full_overshoot and full_recovery on load_range at four corners and ten
+       mismatch samples. full_undershoot, and full_overshoot at ff_cold, stay
+       open (signoff/pending).
+   * - R26
+     - Start-up into 0.1 mA peaks at 1.284 V at ff_cold, 1.185 V at tt and
+       1.09 V at the slow corners (load_range of the landed macro), for the
+       same missing size information the other way round.
+     - unrated by the specification's rows; the peak stays below VIN
+     - None. The windows act only once the loop has settled after EN, since
+       the high window's events at the start-up peak made new dips of up to
+       230 mV at 2 mA (R33). The analysis of the design notes (Start-up
+       overshoot at light load) stands.
+     - Rows start_peak_light (load_range) and start_peak_heavy (startup), open
+       in signoff/pending.
+   * - R27
+     - A high event that shed two units left the next low event at half of
+       two rounded down to even, zero, which disarmed the low window until the
+       loop settled. ff_cold, settled at 1 mA, to 0.25 mA and then to 2 mA
+       300 ns later: VOUT at 0 V from 5430 to 5690 ns.
+     - breaks the case the windows exist for
+     - A halved event never goes below two units for a low event or one unit
+       for a high event, and no size disarms a window. Only the budget of two
+       events a way bounds them.
+     - Loop model, the reviewer's sequences 1 or 2 mA to 0.25 or 0.1 mA and
+       back to 2 mA after 200 ns to 2.5 µs: no collapse at the four corners
+       once the loop had settled (216 to 453 mV below 1.00 V).
+   * - R28
+     - A high event kept one eighth of the units, so with seven or fewer on it
+       shed every unit, and main mode then went on stepping down. ff_cold, 2 to
+       1 mA: VOUT fell to 0.703 V, against 56 mV below 1.00 V without windows.
+       With a combined threshold shift of about 43 mV the high window also
+       fired at each crest of the rail sine at ff_cold and 2 mA (353 mV).
+     - breaks partial releases
+     - A high event keeps half the units and leaves the loop in fine mode at
+       its entry step.
+     - Loop model, releases from 2, 1.5 and 1 mA to 1.5 to 0.1 mA at 25
+       instants, four corners: at most 115 mV below 1.00 V. Rail sine at 20
+       loads with main offset −15.5 mV and high offset −28 mV at VOUT: fires
+       only at ff_cold and 1.7 to 1.9 mA, 105 mV of deviation there.
+   * - R29
+     - The low tap at 29 of 40 (0.828 V) left 8.5 mV between the row's 0.5 to
+       0.75 mA step at ff_cold and the window over 200 step instants, and with
+       3σ of main offset the window fired at 36 of them, breaking the 25 mV
+       overshoot row.
+     - breaks the overshoot row on parts with offset
+     - The low tap moved to 30 of 40 (0.800 V), at about 28 mV of the
+       full-range undershoot.
+     - Loop model, 200 step instants at ff_cold with offsets of 3σ main,
+       2σ low window and both, and at tt: no window event, overshoot at most
+       24.7 mV.
+   * - R30
+     - The model's benches read less than the windows do: load_step's
+       overshoot counts only after the lowest point, and full_step read neither
+       the peak during the step up nor the dip after the release.
+     - hides failures like R29
+     - The review's sequences, instants and true extremes were run from a
+       bench copy for R27 to R29. The transistor load_range reads its extremes
+       over the whole interval after each step.
+     - Partly: the loop model's own benches still carry the old readings.
+   * - R31
+     - The full-step table had five clock phases only; at 1 ns spacing the
+       undershoot spans 196 to 386 mV, and at tt three phases recovered from
+       the release in 2.9 µs by landing in R20's lock at 0.1 mA.
+     - low; R20 is listed
+     - The transistor step sits at the model's worst phase, 2 ns after a
+       rising clock edge.
+     - load_range, four corners.
+   * - R32
+     - The direct path drops for 45 to 100 ps at the capture edge, where the
+       comparator resets before the capture flop takes over, and it takes an
+       unlatched comparator output to 14 drivers.
+     - low; the charge is negligible
+     - None. A metastable output gives a partial pulse on drivers only and
+       never reaches a register (rows window_capture and window_logic_loads).
+     - Reviewer's trace in the loop model.
+   * - R33
+     - Fine mode begins at the first reversal, at the start-up peak, so the
+       high window fired during start-up: new dips to 0.844 V (tt, 0.5 mA) and
+       0.768 V (ff_cold, 2 mA).
+     - medium
+     - The windows act only after the loop has first settled (fine step down
+       to 16 LSB), so start-up is the previous law's.
+     - Loop model start-up cases; rows startup and settled_error.
 
 Where the fixes stand
 ---------------------
+
+R25 and R26 are the waveform cases of the landed macro's load_range run. The
+window detection and coarse array that answer R25 were reviewed in the loop
+model, before any transistor run, by a reviewer who had only the
+specification, the documents and the changed files. Its findings are R27 to
+R33. It confirmed the thresholds against offset, the unit and coarse currents
+at each corner, the analog current with two more comparators (21.0 µA at tt),
+that no window fired in steady state in 848 runs with offsets, that each window
+decision reaches the state only through its one capture flop, and that the
+direct path and the state use the same conditions. The fixes of R27 to R29 and
+R33 were then checked on the reviewer's own cases in the loop model. The first
+transistor run of the window bench found one more fault, the comparators'
+kickback on the bare taps (design notes, Window detection and a coarse array).
 
 R15 to R19 are the cases of a review of the landed macro: its start from any
 state and in any order, and logic benches that saw less than they claimed.

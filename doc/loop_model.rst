@@ -59,6 +59,16 @@ Every corner is run in steady state at 0.1, 0.5, 1 and 2 mA, with the
 0.5 mA. A start-up into 0.1 mA at ff_cold is added for DR2. The steady figures
 are taken from 4 to 6 µs after EN (the transistor bench takes 2 to 4 µs).
 
+The plant also carries the two window comparators, which decide with the main
+comparator on their taps of VOUT (below 0.800 V and above 1.091 V) after the
+same decision time, and the coarse cells of 2, 4 and 8 units behind the switch
+drivers' delays. Each corner runs the full-range steps, 0.1 to 2 mA and back
+with 1 ns edges, at five phases of the clock (``full_step +N ns``, the step N ns
+after 5 µs, where the clock's rising edge comes at 10 ns past each 20 ns). Their
+misses are an undershoot or an overshoot above 200 mV and a recovery beyond
+2 µs, and a steady case misses (``window``) if a window fires once its window
+has opened.
+
 A steady state can depend on how the loop got there, so each corner is also run
 at every load from 0.1 to 2 mA in steps of 0.05 mA, once from EN and twice more
 arriving from a load 0.25 mA above and below, which changes 1.5 µs after EN.

@@ -12,9 +12,16 @@ set_timing_derate -late 1.05
 # Comparator decision
 # The comparator fires on the falling edge of clk, and the latch output settles within 5 ns of
 # it. The decision flop alone samples it, on the next rising edge.
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {up en}]
-set_input_delay -clock clk -clock_fall -max 5.0 [get_ports up]
-set_input_delay -clock clk -clock_fall -min 1.0 [get_ports up]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {up low high low_now high_now en}]
+set_input_delay -clock clk -clock_fall -max 5.0 [get_ports {up low high}]
+set_input_delay -clock clk -clock_fall -min 1.0 [get_ports {up low high}]
+
+# Window comparators
+# They decide with the main comparator, and their latched decisions are captured like up. Their
+# outputs while they evaluate also reach the switch drivers through gates, within the outputs'
+# half period below.
+set_input_delay -clock clk -clock_fall -max 5.0 [get_ports {low_now high_now}]
+set_input_delay -clock clk -clock_fall -min 1.0 [get_ports {low_now high_now}]
 
 # Enable
 # EN is asynchronous to clk and enters only the first flop of its synchroniser, which clears the
@@ -29,3 +36,10 @@ set_false_path -hold -from [get_ports en]
 set_load 0.010 [all_outputs]
 set_output_delay -clock clk -clock_fall -max [expr {$period / 2}] [all_outputs]
 set_output_delay -clock clk -clock_fall -min 0.0 [all_outputs]
+
+# Direct path from the window capture flops
+# On the rising edge these flops take over the switch drivers from the comparators' own outputs,
+# which already hold the same decision there, until the falling edge that loads the state. Their
+# paths to the outputs are timed to the falling edge after next instead of the next one.
+set_multicycle_path -setup 2 -from [get_cells {low_decision* high_decision*}] -to [all_outputs]
+set_multicycle_path -hold 1 -from [get_cells {low_decision* high_decision*}] -to [all_outputs]

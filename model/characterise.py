@@ -241,7 +241,7 @@ class Decks:
     def start(self, title, arrays=False, options="reltol=1e-4"):
         lines = [title, f".options method=gear {options}", f".include {self.header}", f".include {self.netlist}"]
         if arrays:
-            lines += [f".include {ROOT / 'ip' / 'switch_array.sp'}", f".include {ROOT / 'ip' / 'dither_array.sp'}"]
+            lines += [f".include {ROOT / 'ip' / name}" for name in ("switch_array.sp", "dither_array.sp", "coarse_array.sp")]
         return "\n".join(lines) + "\n"
 
     def iv(self):
@@ -305,9 +305,10 @@ Voff off 0 0
 Vout vout 0 dc 1.0 ac 1
 Vdiv vout_div 0 dc 1.0 ac 1
 Xdecap vout 0 decap
-Xdivider vout_div fb 0 divider
+Xdivider vout_div fb tap_low tap_high 0 divider
 Xmain {off} vin vout vin 0 switch_array
 Xdither {cells_off} vin vout vin 0 dither_array
+Xcoarse off off off vin vout vin 0 coarse_array
 
 .control
 op
@@ -348,7 +349,7 @@ Xref vref 0 ref_filter
 
 * output ramp, 0.2 mV a clock up and then down
 Vout vout 0 {ramp}
-Xdiv vout fb 0 divider
+Xdiv vout fb tap_low tap_high 0 divider
 Xcmp clk_cmp vref fb outp outn vdda 0 comparator
 Xlat outp outn q qb vdda 0 sr_latch
 Cq q 0 3f

@@ -24,15 +24,22 @@ module controller_bench;
     logic        direct_up = 1'b0;
     logic [31:0] main_on;
     logic [7:0]  dither_on;
+    logic [2:0]  coarse_on;
     logic        fine;
+    logic        low, high, low_now, high_now;
+    logic        plant_low, plant_high, plant_low_now, plant_high_now;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    // With direct set the plant's latch is cut off and the bench drives up itself
+    // With direct set the plant's latches are cut off and the bench drives up itself
     assign up = direct ? direct_up : plant_up;
+    logic windows_cut = 1'b0;
+    assign {low, high, low_now, high_now} = (direct || windows_cut) ? 4'b0000
+                                          : {plant_low, plant_high, plant_low_now, plant_high_now};
 
-    controller dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
-    pavdo_analog plant (.clk, .en, .main_on, .dither_on, .clk_ctrl, .up(plant_up));
+    controller dut (.clk(clk_ctrl), .en, .up, .low, .high, .low_now, .high_now, .main_on, .coarse_on, .dither_on, .fine);
+    pavdo_analog plant (.clk, .en, .main_on, .dither_on, .coarse_on, .clk_ctrl, .up(plant_up), .low(plant_low),
+                        .high(plant_high), .low_now(plant_low_now), .high_now(plant_high_now));
 
     real supply;
 
@@ -403,6 +410,8 @@ module controller_bench;
         logic  was_fine;
         string note;
         begin_case("fine_exit", "tt", 0.5);
+        // The window decisions are cut off, so that the run alone ends fine mode
+        windows_cut = 1'b1;
         repeat (250) @(posedge clk);
         check("fine_before", fine === 1'b1, "not in fine mode before the step");
         load_ma = 2.0;
@@ -436,6 +445,57 @@ module controller_bench;
             units_before = units_after;
         end
         check("main_moves", moved_cycle >= 0, "main array did not grow within one cycle of the exit");
+        windows_cut = 1'b0;
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
+    // A step that takes VOUT below the low window. The coarse cells must come on ahead of the
+    // update that leaves fine mode, and that update must take their units into the main array
+    // and turn them off.
+    task automatic run_window_step(input string name, input string corner, input real from_ma, input real to_ma);
+        real   coarse_at = -1.0, update_at = -1.0, coarse_after = 0.0;
+        int    units_before = 0, units_after = 0, coarse_units = 0;
+        begin_case(name, corner, from_ma);
+        repeat (250) @(posedge clk);
+        check("fine_before", fine === 1'b1, "not in fine mode before the step");
+        load_ma = to_ma;
+
+        fork
+            begin
+                while (coarse_at < 0.0 && $realtime < enable_ns + 8000.0) begin
+                    #0.1;
+                    if (coarse_on !== 3'b000) begin
+                        coarse_at = $realtime;
+                        coarse_units = 2 * int'(coarse_on[0]) + 4 * int'(coarse_on[1]) + 8 * int'(coarse_on[2]);
+                    end
+                end
+            end
+            begin
+                @(negedge fine);
+                update_at = $realtime;
+            end
+            begin
+                #500;
+            end
+        join_any
+        disable fork;
+        check("coarse_first", coarse_at > 0.0 && (update_at < 0.0 || coarse_at < update_at),
+              $sformatf("coarse cells on at %.1f ns, fine mode left at %.1f ns", coarse_at, update_at));
+        check("size", coarse_units == dut.WINDOW_FIRST,
+              $sformatf("%0d coarse units on, WINDOW_FIRST %0d", coarse_units, dut.WINDOW_FIRST));
+
+        // The update at the next falling edge takes the units over
+        if (coarse_at > 0.0) begin
+            @(negedge clk_ctrl);
+            units_before = $countones(main_on);
+            #1;
+            units_after = $countones(main_on);
+            coarse_after = real'(coarse_on != 3'b000);
+        end
+        check("hand_over", units_after - units_before == coarse_units && coarse_after == 0.0,
+              $sformatf("main array %0d to %0d units at the update, coarse cells %s after it", units_before,
+                        units_after, coarse_after != 0.0 ? "still on" : "off"));
         check_regulation(WINDOW_START);
         end_case();
     endtask
@@ -480,8 +540,9 @@ module controller_bench;
 
     // Case list
     // +list prints the names, +case=NAME runs one case alone, and no plusarg runs them all.
-    string case_names [11] = '{"startup", "low_end", "high_end", "zero_clamp", "full_clamp", "enable_drop",
-                                "fine_exit", "sigma_delta", "enable_glitch", "enable_period", "enable_reset"};
+    string case_names [13] = '{"startup", "low_end", "high_end", "zero_clamp", "full_clamp", "enable_drop",
+                                "fine_exit", "sigma_delta", "enable_glitch", "enable_period", "enable_reset",
+                                "window_step", "window_step_ss"};
 
     task automatic run_case(input string name);
         if (name == "startup")            run_startup();
@@ -495,6 +556,8 @@ module controller_bench;
         else if (name == "enable_glitch") run_enable_pulse("enable_glitch", "tt", 2.0, 2.0, 1'b0);
         else if (name == "enable_period") run_enable_pulse("enable_period", "ff_cold", 0.1, 19.0, 1'b0);
         else if (name == "enable_reset")  run_enable_pulse("enable_reset", "tt", 1.0, 41.0, 1'b1);
+        else if (name == "window_step")   run_window_step("window_step", "tt", 0.1, 2.0);
+        else if (name == "window_step_ss") run_window_step("window_step_ss", "ss_hot", 0.1, 2.0);
         else $fatal(1, "no case %s", name);
     endtask
 

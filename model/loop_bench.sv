@@ -15,7 +15,13 @@ module loop_bench #(
     parameter int EMPTY_GROW_RUN   = 12,
     parameter int SINGLE_GROW_RUN  = 9,
     parameter int MAX_FINE_STEP    = 192,
-    parameter int EXIT_RUN         = 28
+    parameter int EXIT_RUN         = 28,
+    parameter int WINDOW_FIRST     = 8,
+    parameter int WINDOW_MAX       = 14,
+    parameter int WINDOW_SETTLED   = 16,
+    parameter int KEEP_SHIFT       = 1,
+    parameter int WINDOW_EVENTS    = 2,
+    parameter int WINDOW_HALVING   = 1
 );
 
     localparam real PERIOD_NS = 20.0;
@@ -29,14 +35,19 @@ module loop_bench #(
     logic [31:0] main_on, plant_main;
     logic [7:0]  dither_on, plant_dither;
     logic        fine;
+    logic [2:0]  coarse_on;
+    logic        low, high, low_now, high_now;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
     controller #(.SETTLE_REVERSALS(SETTLE_REVERSALS), .ENTRY_STEP(ENTRY_STEP), .PROPORTIONAL(PROPORTIONAL),
                  .LEAD_QUARTERS(LEAD_QUARTERS), .MAX_LEAD(MAX_LEAD), .MAIN_LEAD(MAIN_LEAD),
                  .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .STEP_PER_UNIT(STEP_PER_UNIT),
-                 .EMPTY_STEP(EMPTY_STEP), .EMPTY_GROW_RUN(EMPTY_GROW_RUN), .SINGLE_GROW_RUN(SINGLE_GROW_RUN), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN)) dut (.clk(clk_ctrl), .en, .up, .main_on, .dither_on, .fine);
-    pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .clk_ctrl, .up);
+                 .EMPTY_STEP(EMPTY_STEP), .EMPTY_GROW_RUN(EMPTY_GROW_RUN), .SINGLE_GROW_RUN(SINGLE_GROW_RUN), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN),
+                 .WINDOW_FIRST(WINDOW_FIRST), .WINDOW_MAX(WINDOW_MAX), .WINDOW_SETTLED(WINDOW_SETTLED), .KEEP_SHIFT(KEEP_SHIFT), .WINDOW_EVENTS(WINDOW_EVENTS), .WINDOW_HALVING(WINDOW_HALVING))
+        dut (.clk(clk_ctrl), .en, .up, .low, .high, .low_now, .high_now, .main_on, .coarse_on, .dither_on, .fine);
+    pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .coarse_on(holding ? 3'd0 : coarse_on),
+                        .clk_ctrl, .up, .low, .high, .low_now, .high_now);
 
     // Code held still from the window's start, for the untracked rail response
     // The rail stays quiet until the hold, and the held code carries neither the lead nor the
@@ -72,6 +83,12 @@ module loop_bench #(
     real   supply;
     real   rail_ohm = 0.0;
     real   step_us = 5.0, window_us = 2.0;
+    real   low_offset_v = 0.0, high_offset_v = 0.0, low_trip = 0.0, high_trip = 0.0;
+    // Full-range steps: up at step_ns + phase_ns, down 3 us later, each with a 1 ns edge
+    real   phase_ns = 0.0, up_ma = 2.0, down_ns;
+    real   full_min = 10.0, full_max = -10.0, up_last_outside = 0.0, down_last_outside = 0.0;
+    real   start_peak = 0.0;
+    int    low_fires_before = -1, high_fires_before = 0;
     real   stop_ns, window_start, window_stop, step_ns;
     int    wave_file = 0, wave_every = 20, wave_count = 0;
     string wave_name;
@@ -107,6 +124,12 @@ module loop_bench #(
         void'($value$plusargs("step_us=%f", step_us));
         void'($value$plusargs("window_us=%f", window_us));
         void'($value$plusargs("wave_every=%d", wave_every));
+        void'($value$plusargs("low_offset=%f", low_offset_v));
+        void'($value$plusargs("high_offset=%f", high_offset_v));
+        void'($value$plusargs("low_trip=%f", low_trip));
+        void'($value$plusargs("high_trip=%f", high_trip));
+        void'($value$plusargs("phase_ns=%f", phase_ns));
+        void'($value$plusargs("up_ma=%f", up_ma));
         if ($value$plusargs("wave=%s", wave_name)) begin
             wave_file = $fopen(wave_name, "w");
             if (wave_file == 0) $fatal(1, "cannot write %s", wave_name);
@@ -116,12 +139,21 @@ module loop_bench #(
         plant.corner_defaults(corner, supply);
         if ($value$plusargs("parameters=%s", parameter_file)) plant.read_parameters(parameter_file, supply);
         plant.vin = supply;
+        plant.low_offset = low_offset_v;
+        plant.high_offset = high_offset_v;
+        if (low_trip > 0.0) plant.low_trip_v = low_trip;
+        if (high_trip > 0.0) plant.high_trip_v = high_trip;
+        plant.low_ratio = 0.6 / plant.low_trip_v;
+        plant.high_ratio = 0.6 / plant.high_trip_v;
 
         step_ns = step_us * 1e3;
         case (bench)
             "steady":  begin window_start = ENABLE_NS + 4000.0; window_stop = window_start + window_us * 1e3; end
             "startup": begin window_start = ENABLE_NS + 4000.0; window_stop = ENABLE_NS + 5000.0; end
             "load_step": begin window_start = step_ns - 1000.0; window_stop = step_ns + 3000.0;
+                               load_ma = step_from_ma; end
+            "full_step": begin step_ns = step_ns + phase_ns; down_ns = step_ns + 3000.0;
+                               window_start = step_ns - 1000.0; window_stop = down_ns + 3000.0;
                                load_ma = step_from_ma; end
             "psrr":    begin window_start = 4000.0; window_stop = 4000.0 + 4.0 * 1e9 / fin *
                                                   $ceil(fin * 1e-6); end
@@ -154,6 +186,24 @@ module loop_bench #(
                 plant.load_current = 1e-3 * ((t >= step_ns + 1.0) ? step_to_ma
                                      : step_from_ma + (step_to_ma - step_from_ma) * (t - step_ns));
 
+            if (bench == "full_step") begin
+                if (t < step_ns) plant.load_current = 1e-3 * step_from_ma;
+                else if (t < step_ns + 1.0) plant.load_current = 1e-3 * (step_from_ma + (up_ma - step_from_ma) * (t - step_ns));
+                else if (t < down_ns) plant.load_current = 1e-3 * up_ma;
+                else if (t < down_ns + 1.0) plant.load_current = 1e-3 * (up_ma + (step_from_ma - up_ma) * (t - down_ns));
+                else plant.load_current = 1e-3 * step_from_ma;
+                if (t > ENABLE_NS && t < step_ns - 1000.0 && plant.vout > start_peak) start_peak = plant.vout;
+                if (t >= window_start && t < step_ns) begin pre_sum += plant.vout; pre_samples += 1.0; end
+                if (t >= step_ns && t < down_ns) begin
+                    if (plant.vout < full_min) full_min = plant.vout;
+                    if (magnitude(plant.vout - 1.0) > 0.015) up_last_outside = t;
+                end
+                if (t >= down_ns) begin
+                    if (plant.vout > full_max) full_max = plant.vout;
+                    if (magnitude(plant.vout - 1.0) > 0.015) down_last_outside = t;
+                end
+            end
+
             if (bench == "startup" || bench == "load_step") begin
                 if (bench == "load_step" && t < step_ns) begin
                     if (t >= window_start) begin pre_sum += plant.vout; pre_samples += 1.0; end
@@ -176,6 +226,10 @@ module loop_bench #(
                 holding = 1'b1;
             end
 
+            if (t >= window_start && low_fires_before < 0) begin
+                low_fires_before = plant.low_fires;
+                high_fires_before = plant.high_fires;
+            end
             if (t >= window_start && t < window_stop) begin
                 samples += 1.0;
                 sum_v += plant.vout;
@@ -211,8 +265,9 @@ module loop_bench #(
     always @(negedge clk_ctrl) begin
         #0.01;
         if (trace_file != 0)
-            $fdisplay(trace_file, "%.2f %.5f %0d %0d %0d %0d %0d %0d", $realtime, plant.vout, dut.decision,
-                      fine, int'(dut.code[13:8]), int'(dut.code[7:0]), int'(dut.step), int'(dut.run_length));
+            $fdisplay(trace_file, "%.2f %.5f %0d %0d %0d %0d %0d %0d %0d %0d%0d%0d %0d", $realtime, plant.vout, dut.decision,
+                      fine, int'(dut.code[13:8]), int'(dut.code[7:0]), int'(dut.step), int'(dut.run_length),
+                      int'(dut.low_budget), dut.low_decision, dut.high_budget[0], dut.high_decision, dut.started);
         if ($realtime >= window_start && $realtime < window_stop) begin
             if (dut.decision == last_up) run++;
             else run = 1;
@@ -241,6 +296,8 @@ module loop_bench #(
         $display("longest_run = %0d", longest_run);
         $display("max_fine_step = %0d", max_step);
         $display("main_moves = %0d", main_moves);
+        $display("low_fires = %0d", plant.low_fires - low_fires_before);
+        $display("high_fires = %0d", plant.high_fires - high_fires_before);
         case (bench)
             "startup": begin
                 $display("settle_us = %.3f", (last_outside_ns - ENABLE_NS) * 1e-3);
@@ -251,6 +308,13 @@ module loop_bench #(
                 $display("overshoot_mv = %.2f", (after_max - band_center) * 1e3);
                 $display("recovery_us = %.3f", (last_outside_ns - step_ns) * 1e-3);
                 $display("cycles_to_main = %0d", cycles_to_main);
+            end
+            "full_step": begin
+                $display("start_peak_mv = %.2f", (start_peak - 1.0) * 1e3);
+                $display("full_undershoot_mv = %.2f", (1.0 - full_min) * 1e3);
+                $display("full_overshoot_mv = %.2f", (full_max - 1.0) * 1e3);
+                $display("up_recovery_us = %.3f", (up_last_outside - step_ns) * 1e-3);
+                $display("down_recovery_us = %.3f", (down_last_outside - down_ns) * 1e-3);
             end
             "psrr": begin
                 vin_tone = 2.0 * $sqrt(sum_vin_cos ** 2 + sum_vin_sin ** 2) / samples;

@@ -8,8 +8,13 @@ module pavdo_analog #(
     input  logic        en,
     input  logic [31:0] main_on,
     input  logic [7:0]  dither_on,
+    input  logic [2:0]  coarse_on,  // coarse cells of 2, 4 and 8 units
     output logic        clk_ctrl,   // controller clock from the clock buffer
-    output logic        up
+    output logic        up,
+    output logic        low,        // latched window decisions
+    output logic        high,
+    output logic        low_now,    // window comparator outputs, from decision to reset
+    output logic        high_now
 );
 
     // Bench values
@@ -33,6 +38,16 @@ module pavdo_analog #(
     real feedback_ratio = 0.6;      // FB over VOUT
     real decision_ns  = 2.2;        // decision at 1 mV on FB
     real decision_tau_ns = 0.0;     // regeneration, per e-fold of FB overdrive
+
+    // Window comparators, the same cell on taps of the divider
+    real low_ratio    = 0.75;       // tap over VOUT, 30 of the divider's 40 segments
+    real high_ratio   = 0.55;       // 22 of 40
+    real low_trip_v   = 0.8;        // V at VOUT below which the low window fires, 0.6 / low_ratio
+    real high_trip_v  = 1.0909;     // V at VOUT above which the high window fires, 0.6 / high_ratio
+    real low_offset   = 0.0;        // V at VOUT, added to the low threshold
+
+    real high_offset  = 0.0;
+    int  low_fires = 0, high_fires = 0;
 
     // Clock buffer, from the bench clock's edges
     real cmp_rise_ns  = 0.0;
@@ -141,19 +156,21 @@ module pavdo_analog #(
     always @(negedge en) clk_cmp = 1'b0;
 
     // Switch drivers
-    // Each gate follows its control bit after the driver's delay, as a transport delay, so one
-    // bit's edges keep their order. The 32 units come first, then the 8 dither cells. A task with
-    // a forked delay would be shorter, but Icarus loses its automatic variables once it returns.
-    logic [39:0] switch_on;
-    logic [39:0] switch_applied = '0;
+    // Each gate takes its control bit's value once the driver's delay has passed after a change,
+    // so a pulse shorter than that delay leaves the gate where it was, as the driver's own gate
+    // charge would. The 32 units come first, then the 8 dither cells and the 3 coarse cells.
+    logic [42:0] switch_on;
+    logic [42:0] switch_applied = '0;
 
-    assign switch_on = {dither_on, main_on};
+    assign switch_on = {coarse_on, dither_on, main_on};
 
-    // The first pass copies the power-up value, which raises no event.
-    for (genvar i = 0; i < 40; i++) begin : driver
+    for (genvar i = 0; i < 43; i++) begin : driver
+        initial switch_applied[i] = switch_on[i];
+
         always begin
-            switch_applied[i] <= #(switch_on[i] ? switch_on_ns : switch_off_ns) switch_on[i];
             @(switch_on[i]);
+            #(switch_on[i] ? switch_on_ns : switch_off_ns);
+            switch_applied[i] = switch_on[i];
         end
     end
 
@@ -167,7 +184,9 @@ module pavdo_analog #(
     initial begin
         forever begin
             #(TIME_STEP_NS);
-            units_on = real'(count_ones(switch_applied[31:0])) + real'(count_ones({24'd0, switch_applied[39:32]})) / cell_ratio;
+            units_on = real'(count_ones(switch_applied[31:0])) + real'(count_ones({24'd0, switch_applied[39:32]})) / cell_ratio
+                       + 2.0 * real'(switch_applied[40] === 1'b1) + 4.0 * real'(switch_applied[41] === 1'b1)
+                       + 8.0 * real'(switch_applied[42] === 1'b1);
             array_current = units_on * unit_current(vin, vout);
             vout += (array_current - load_current - vout / divider_res)
                     * TIME_STEP_NS * 1e-9 / capacitance;
@@ -200,5 +219,39 @@ module pavdo_analog #(
     end
 
     always @(en) if (!en) up = 1'b0;
+
+    // Window comparators and their latches
+    // Each compares its tap of VOUT with the reference on the main comparator's clock. Its output
+    // is high from its decision until the clock falls, and the latch holds the decision.
+    initial begin low = 1'b0; high = 1'b0; low_now = 1'b0; high_now = 1'b0; end
+
+    always @(posedge clk_cmp) begin : low_window
+        real window_overdrive;
+        logic fired;
+        window_overdrive = low_ratio * (low_trip_v + low_offset - vout);
+        fired = window_overdrive > 0.0;
+        #(decision_delay(window_overdrive));
+        if (clk_cmp && en) begin
+            low = fired;
+            low_now = fired;
+            if (fired) low_fires++;
+        end
+    end
+
+    always @(posedge clk_cmp) begin : high_window
+        real window_overdrive;
+        logic fired;
+        window_overdrive = high_ratio * (vout - high_trip_v - high_offset);
+        fired = window_overdrive > 0.0;
+        #(decision_delay(window_overdrive));
+        if (clk_cmp && en) begin
+            high = fired;
+            high_now = fired;
+            if (fired) high_fires++;
+        end
+    end
+
+    always @(negedge clk_cmp) begin low_now = 1'b0; high_now = 1'b0; end
+    always @(en) if (!en) begin low = 1'b0; high = 1'b0; end
 
 endmodule

@@ -28,7 +28,12 @@ LIMITS = {
     "settle_us": 3.0,
     "overshoot_mv": 60.0,
     "peak_mv": 60.0,
+    "full_undershoot_mv": 200.0,
+    "full_overshoot_mv": 200.0,
+    "full_recovery_us": 2.0,
 }
+# Phases of the full-range steps against the clock, ns
+FULL_PHASES = [0, 4, 8, 12, 16]
 REJECTION_DB = 15.0
 
 
@@ -83,6 +88,10 @@ def cases():
         yield {"corner": corner, "bench": "startup", "load_ma": 0.5}
     # Start-up into the lightest load at the strongest corner
     yield {"corner": "ff_cold", "bench": "startup", "load_ma": 0.1}
+    # Full-range steps, 0.1 to 2 mA and back with 1 ns edges, at five phases of the clock
+    for corner in CORNERS:
+        for phase in FULL_PHASES:
+            yield {"corner": corner, "bench": "full_step", "step_from_ma": 0.1, "phase_ns": phase}
     # Review cases between the grid's loads: a fine step held between halving and growth
     # (R13), and the rail at light load (R14)
     for load in (0.77, 0.93, 0.96):
@@ -116,6 +125,16 @@ def misses(case, figures, untracked):
             found.append("error")
         if figures["ripple_mv"] > LIMITS["ripple_mv"]:
             found.append("ripple")
+        # The windows must never fire once the loop has settled
+        if figures["low_fires"] or figures["high_fires"]:
+            found.append("window")
+    elif bench == "full_step":
+        if figures["full_undershoot_mv"] > LIMITS["full_undershoot_mv"]:
+            found.append("undershoot")
+        if figures["full_overshoot_mv"] > LIMITS["full_overshoot_mv"]:
+            found.append("overshoot")
+        if max(figures["up_recovery_us"], figures["down_recovery_us"]) > LIMITS["full_recovery_us"]:
+            found.append("recovery")
     elif bench == "load_step":
         if figures["undershoot_mv"] > LIMITS["undershoot_mv"]:
             found.append("undershoot")
@@ -172,7 +191,7 @@ def describe(case, figures):
     if "arrive_from_ma" in case:
         load = f"{case['load_ma']:g}<{case['arrive_from_ma']:g}"
     if "step_from_ma" in case:
-        load = f"{case['step_from_ma']:g}-{case['step_to_ma']:g}"
+        load = f"{case['step_from_ma']:g}-{case.get('step_to_ma', 2.0):g}"
     if "load_ohm" in case:
         load = f"{1.0 / case['load_ohm'] * 1e3:.1f} (R)"
     keys = {
@@ -180,7 +199,10 @@ def describe(case, figures):
         "load_step": ["undershoot_mv", "overshoot_mv", "recovery_us", "cycles_to_main"],
         "psrr": ["rejection_db", "vout_tone_mv", "deviation_mv", "fine_pct", "max_fine_step", "longest_run"],
         "startup": ["settle_us", "peak_mv", "vout_error_mv"],
+        "full_step": ["full_undershoot_mv", "full_overshoot_mv", "up_recovery_us", "down_recovery_us", "start_peak_mv"],
     }[case["bench"]]
+    if "phase_ns" in case:
+        bench += f" +{case['phase_ns']:g} ns"
     text = ", ".join(f"{key} {figures[key]:g}" for key in keys if key in figures)
     return case["corner"], bench, str(load), text
 

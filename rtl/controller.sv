@@ -8,6 +8,10 @@
 // dither cells and a first-order sigma-delta on f[4:0] toggles the eighth.
 // Every register recovers from any power-up state, and EN low clears them synchronously once the
 // clock has seen it low at two edges in a row, so a short glitch on EN never clears the code.
+// Two window comparators tell the law when VOUT is far below or far above 1.00 V. A low window
+// decision turns coarse cells on at once and the next state update moves their units into the main
+// array; a high one turns off the top half of the main array's units at once and the update
+// removes them. Either returns the loop to main mode.
 module controller #(
     parameter int SETTLE_REVERSALS = 1,    // reversals in main mode before fine mode
     parameter int ENTRY_STEP       = 64,   // fine step on entry, two dither cells
@@ -22,12 +26,23 @@ module controller #(
     parameter int EMPTY_GROW_RUN   = 12,   // equal decisions before growth with no unit on
     parameter int SINGLE_GROW_RUN  = 9,    // equal decisions before growth with one unit on
     parameter int MAX_FINE_STEP    = 192,  // growth cap, below one unit
-    parameter int EXIT_RUN         = 28    // R, equal decisions that return to main mode
+    parameter int EXIT_RUN         = 28,   // R, equal decisions that return to main mode
+    parameter int WINDOW_FIRST     = 8,    // units of the first low window decision, even
+    parameter int WINDOW_MAX       = 14,   // largest low window decision, the whole coarse array, even
+    parameter int WINDOW_SETTLED   = 16,   // fine step at or below which the window sizes start again
+    parameter int KEEP_SHIFT       = 1,    // a first high window decision keeps units_now >> KEEP_SHIFT of the units on
+    parameter int WINDOW_EVENTS    = 2,    // window decisions that act, each way, between settled states
+    parameter int WINDOW_HALVING   = 1     // 1: after an event one way, an event the other way moves half as far
 ) (
     input  logic        clk,
     input  logic        en,
     input  logic        up,
+    input  logic        low,        // latched low window decision: VOUT below the window
+    input  logic        high,       // latched high window decision: VOUT above the window
+    input  logic        low_now,    // low window comparator output, high from its decision to its reset
+    input  logic        high_now,   // high window comparator output, likewise
     output logic [31:0] main_on,
+    output logic [2:0]  coarse_on,  // coarse cells of 2, 4 and 8 units
     output logic [7:0]  dither_on,
     output logic        fine
 );
@@ -48,6 +63,10 @@ module controller #(
     if (PROPORTIONAL < 0 || LEAD_QUARTERS < 0 || LEAD_QUARTERS > 1024 || MAX_LEAD < PROPORTIONAL || MAX_LEAD > 1023
             || MAIN_LEAD < 0 || MAIN_LEAD > 1023) begin : lead_range
         $fatal(1, "leads must lie in 0 to 1023 LSB, with PROPORTIONAL at most MAX_LEAD and LEAD_QUARTERS at most 1024");
+    end
+    if (WINDOW_FIRST < 2 || WINDOW_FIRST > WINDOW_MAX || WINDOW_FIRST % 2 != 0 || WINDOW_MAX > 14 || WINDOW_MAX % 2 != 0
+            || WINDOW_SETTLED < 1 || WINDOW_SETTLED > 255) begin : window_range
+        $fatal(1, "window decisions must be even, with WINDOW_FIRST at most WINDOW_MAX and WINDOW_MAX at most 14");
     end
     if (EXIT_RUN < 2 || EXIT_RUN > 31) begin : exit_range
         $fatal(1, "EXIT_RUN must lie in 2 to 31");
@@ -81,6 +100,25 @@ module controller #(
 
     always_ff @(posedge clk) decision <= up;
 
+    // Window decisions
+    // Each latched window decision is captured by one flop, like the main decision, and only that
+    // flop feeds the state. A second flop on the falling edge keeps the decision before it, since
+    // only the first of a run of equal window decisions acts: VOUT has not answered an event by the
+    // next decision. Until the state update half a cycle later, the direct path below holds the
+    // decision on the switch drivers.
+    logic low_decision, high_decision;
+    logic low_before, high_before;
+
+    always_ff @(posedge clk) begin
+        low_decision  <= low;
+        high_decision <= high;
+    end
+
+    always_ff @(negedge clk) begin
+        low_before  <= low_decision;
+        high_before <= high_decision;
+    end
+
     // State
     logic [13:0] code;
     logic [5:0]  shown_units;
@@ -90,6 +128,11 @@ module controller #(
     logic [7:0]  step;
     logic [4:0]  run_length;
     logic [4:0]  delta_sigma;
+    logic [31:0] main_held;
+    logic        started;
+    logic [1:0]  low_budget, high_budget;
+    logic        after_low, after_high;
+    logic [5:0]  last_amount;
 
     // Registers brought into range
     // Only an unreset power-up leaves a code above its maximum, a zero step or more than 32
@@ -108,6 +151,7 @@ module controller #(
 
     // Mode and step
     logic       reversal, clamped;
+    logic       window_low, window_high;
     logic [7:0] next_step;
     logic [4:0] next_run;
     logic       next_fine;
@@ -170,16 +214,69 @@ module controller #(
         end
 
         step_size = next_fine ? {1'b0, next_step} : 9'(UNIT);
+
+        // A low event leaves the loop in main mode, to follow a load that may still be rising, and
+        // a high event in fine mode at its entry step, so that main mode does not go on removing
+        // units that the remaining load may need
+        if (window_low || window_high) begin
+            next_fine      = window_high;
+            next_reversals = 2'd0;
+            next_run       = 5'd0;
+            next_step      = 8'(ENTRY_STEP);
+        end
     end
 
-    // Saturating step on the whole code
-    logic [13:0] next_code;
+    // Window events
+    // The first of a run of low window decisions adds units, and the first of a run of high ones
+    // turns off all but units_now >> KEEP_SHIFT of the units on. Once the loop has settled, each
+    // window may act WINDOW_EVENTS times before it settles again: a low decision adds WINDOW_FIRST
+    // units the first time and WINDOW_MAX after that. The loop counts as settled once its fine
+    // step has come down to WINDOW_SETTLED. Neither window acts before the loop has first reached
+    // fine mode after EN. A decision that the array cannot follow, low with every unit on or high
+    // with none, is no event.
+    logic [3:0] add_size;
+    logic [5:0] shed_size;
+    logic       settled;
 
-    always_comb
+    // After an event the other way, a window decision moves half as far as that event did
+    logic [5:0] half_last;
+
+    assign half_last   = last_amount >> 1;
+    assign add_size    = (after_high && WINDOW_HALVING != 0) ? ((half_last > 6'd14) ? 4'd14 : (half_last < 6'd2) ? 4'd2 : 4'({half_last[5:1], 1'b0}))
+                       : (low_budget == 2'(WINDOW_EVENTS)) ? 4'(WINDOW_FIRST) : 4'(WINDOW_MAX);
+    assign shed_size   = (after_low && WINDOW_HALVING != 0) ? ((half_last > units_now) ? units_now : (half_last == 6'd0) ? 6'd1 : half_last)
+                                   : units_now - (units_now >> KEEP_SHIFT);
+    logic low_armed, high_armed;
+
+    assign low_armed   = started & (units_now != 6'd32) & (low_budget != 2'd0) & (add_size != 4'd0);
+    assign high_armed  = started & (shed_size != 6'd0) & (high_budget != 2'd0);
+    assign window_low  = low_decision & ~low_before & ~high_decision & low_armed;
+    assign window_high = high_decision & ~high_before & ~low_decision & high_armed;
+    assign settled     = next_fine && int'(next_step) <= WINDOW_SETTLED;
+
+    // Saturating step on the whole code
+    // A window event moves the code and the thermometer at once by its units.
+    logic [13:0] step_code, next_code;
+    logic [5:0]  window_units;
+
+    always_comb begin
         if (decision)
-            next_code = (int'(code_now) + int'(step_size) > CODE_MAX) ? 14'(CODE_MAX) : code_now + 14'(step_size);
+            step_code = (int'(code_now) + int'(step_size) > CODE_MAX) ? 14'(CODE_MAX) : code_now + 14'(step_size);
         else
-            next_code = (code_now < 14'(step_size)) ? 14'd0 : code_now - 14'(step_size);
+            step_code = (code_now < 14'(step_size)) ? 14'd0 : code_now - 14'(step_size);
+
+        if (window_low) begin
+            next_code = (int'(code_now) + int'(add_size) * UNIT > CODE_MAX) ? 14'(CODE_MAX)
+                                                                            : code_now + 14'(int'(add_size) * UNIT);
+            window_units = (int'(units_now) + int'(add_size) > 32) ? 6'd32 : units_now + 6'(add_size);
+        end else if (window_high) begin
+            next_code = (int'(code_now) < int'(shed_size) * UNIT) ? 14'd0 : code_now - 14'(int'(shed_size) * UNIT);
+            window_units = units_now - shed_size;
+        end else begin
+            next_code = step_code;
+            window_units = units_now;
+        end
+    end
 
     // Applied code with the proportional term
     logic [9:0]  lead;
@@ -219,7 +316,13 @@ module controller #(
             step          <= 8'(ENTRY_STEP);
             run_length    <= '0;
             delta_sigma   <= '0;
-            main_on       <= '0;
+            started       <= 1'b0;
+            low_budget    <= 2'(WINDOW_EVENTS);
+            high_budget   <= 2'(WINDOW_EVENTS);
+            after_low     <= 1'b0;
+            after_high    <= 1'b0;
+            last_amount   <= '0;
+            main_held     <= '0;
             dither_on     <= '0;
         end else begin
             code        <= next_code;
@@ -229,23 +332,41 @@ module controller #(
             step        <= next_step;
             run_length  <= next_run;
             delta_sigma <= sigma_sum[4:0];
+            if (settled) started <= 1'b1;
+            if (settled) begin
+                low_budget  <= 2'(WINDOW_EVENTS);
+                high_budget <= 2'(WINDOW_EVENTS);
+                after_low   <= 1'b0;
+                after_high  <= 1'b0;
+            end else begin
+                if (window_low) low_budget <= low_budget - 2'd1;
+                if (window_high) high_budget <= high_budget - 2'd1;
+                if (window_low || window_high) begin
+                    after_low   <= window_low;
+                    after_high  <= window_high;
+                    last_amount <= window_low ? 6'(add_size) : shed_size;
+                end
+            end
             // Thermometer of the main array, up to two places a cycle
             // It shifts the thermometer of the unit count rather than its own bits, so a
             // power-up state in which the two disagree lasts one update.
-            if (applied_units >= units_now + 6'd2) begin
-                main_on <= {units_thermometer[29:0], 2'b11};
+            if (window_low || window_high) begin
+                for (int index = 0; index < 32; index++) main_held[index] <= window_units > 6'(index);
+                shown_units <= window_units;
+            end else if (applied_units >= units_now + 6'd2) begin
+                main_held <= {units_thermometer[29:0], 2'b11};
                 shown_units <= units_now + 6'd2;
             end else if (applied_units > units_now) begin
-                main_on <= {units_thermometer[30:0], 1'b1};
+                main_held <= {units_thermometer[30:0], 1'b1};
                 shown_units <= units_now + 6'd1;
             end else if (applied_units + 6'd2 <= units_now) begin
-                main_on <= {2'b00, units_thermometer[31:2]};
+                main_held <= {2'b00, units_thermometer[31:2]};
                 shown_units <= units_now - 6'd2;
             end else if (applied_units < units_now) begin
-                main_on <= {1'b0, units_thermometer[31:1]};
+                main_held <= {1'b0, units_thermometer[31:1]};
                 shown_units <= units_now - 6'd1;
             end else begin
-                main_on <= units_thermometer;
+                main_held <= units_thermometer;
                 shown_units <= units_now;
             end
 
@@ -254,6 +375,26 @@ module controller #(
         end
     end
 
+    // Direct path to the switch drivers
+    // A low decision holds the coarse cells of add_size on, and a high one holds the top shed_size
+    // units of the main array off: first the comparator's own output while it evaluates, against
+    // the decision before it in the capture flop, then the capture flop against the falling-edge
+    // flop. The path ends at the falling edge that loads the state, which takes the coarse cells'
+    // units into the main array, or removes the shed units, at that edge. It gates drivers only
+    // and never reaches a register, and its sizes and conditions come from registers that change
+    // only at that edge.
+    logic        low_fast, high_fast;
+    logic [31:0] kept_units;
+
+    always_comb
+        for (int index = 0; index < 32; index++) kept_units[index] = int'(units_now) > index + int'(shed_size);
+
+    // started, which EN low clears at the next falling edge, stands for running here, since a
+    // rising-edge flop on this path would leave it half a period to the outputs
+    assign low_fast  = low_armed & ((low_now & ~low_decision) | (low_decision & ~low_before));
+    assign high_fast = high_armed & ((high_now & ~high_decision) | (high_decision & ~high_before));
+    assign coarse_on = (low_fast & ~high_fast) ? add_size[3:1] : 3'b000;
+    assign main_on   = (high_fast & ~low_fast) ? (main_held & kept_units) : main_held;
     assign fine = fine_mode;
 
 endmodule

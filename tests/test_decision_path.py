@@ -34,7 +34,8 @@ def figures_of(tmp_path, capsys, patch_name):
 def test_enable_reaches_two_flops_in_turn(capsys):
     assert decision_path.main([str(ROOT / "rtl" / "controller.sv")]) == 0
     figures = {name: int(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert figures == {"up_loads": 1, "up_logic_loads": 0, "en_loads": 1, "en_logic_loads": 0,
+    assert figures == {"up_loads": 1, "up_logic_loads": 0, "low_loads": 1, "low_logic_loads": 0,
+                       "high_loads": 1, "high_logic_loads": 0, "en_loads": 1, "en_logic_loads": 0,
                        "en_sample_loads": 1, "en_sample_logic_loads": 0}
 
 

@@ -91,6 +91,58 @@ def test_load_range_takes_the_worst_window(tmp_path, capsys, levels):
     assert [figures[f"vout_mean_v_{number}"] for number in (1, 2, 3)] == pytest.approx(levels)
 
 
+# Full-range steps in load_range
+
+def full_range_wave(tmp_path, up_back, down_back):
+    """0.1 mA level 1.000 V, dip of 300 mV at 3 us, 2 mA level 0.998 V, peak of 150 mV at 5 us,
+    0.1 mA level 1.001 V; the start-up peaks at 1.080 V. Recoveries end at up_back and down_back
+    after their steps."""
+    time, vout = steps((0, 0.0), (0.2e-6, 0.0), (0.4e-6, 1.080), (0.6e-6, 1.0), (3e-6, 1.0), (3.02e-6, 0.700),
+                       (3e-6 + up_back, 0.998 - 0.015), (3e-6 + up_back + 1e-9, 0.998), (5e-6, 0.998),
+                       (5.02e-6, 1.148), (5e-6 + down_back, 1.001 + 0.015), (5e-6 + down_back + 1e-9, 1.001),
+                       (8e-6, 1.001))
+    en = np.where(time >= 0.2e-6, 1.2, 0.0)
+    return write_wave(tmp_path / "wave.dat", time, vout=vout, en=en)
+
+
+@pytest.mark.parametrize("up_back, down_back", [(0.5e-6, 0.3e-6), (0.3e-6, 0.5e-6)])
+def test_full_range_steps(tmp_path, capsys, up_back, down_back):
+    path = full_range_wave(tmp_path, up_back, down_back)
+    code, figures, _ = run(capsys, path, "load_range", "--windows", "2u:3u,4u:5u,7u:8u", "--target", "1.0",
+                           "--up", "3u", "--down", "5u")
+    assert code == 0
+    assert figures["full_undershoot_mv"] == pytest.approx(300.0, abs=0.01)
+    assert figures["full_overshoot_mv"] == pytest.approx(150.0, abs=0.01)
+    assert figures["full_recovery_us"] == pytest.approx(0.5, abs=0.002)
+    assert figures["start_peak_mv"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_full_range_needs_both_steps(tmp_path, capsys):
+    path = full_range_wave(tmp_path, 0.5e-6, 0.3e-6)
+    code, _, error = run(capsys, path, "load_range", "--windows", "2u:3u,4u:5u,7u:8u", "--target", "1.0",
+                         "--up", "3u")
+    assert code == 1
+    assert "--up and then --down" in error
+
+
+def test_full_range_not_back_before_the_window(tmp_path, capsys):
+    path = full_range_wave(tmp_path, 1.5e-6, 0.3e-6)
+    code, figures, error = run(capsys, path, "load_range", "--windows", "2u:3u,4u:5u,7u:8u", "--target", "1.0",
+                               "--up", "3u", "--down", "5u")
+    assert code == 0
+    assert "full_recovery_us" not in figures
+    assert "not back within the band" in error
+
+
+def test_startup_peak(tmp_path, capsys):
+    time, vout = steps((0, 0.0), (1e-6, 0.0), (1.3e-6, 1.046), (1.6e-6, 1.0), (4e-6, 1.0))
+    en = np.where(time >= 1e-6, 1.2, 0.0)
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en)
+    code, figures, _ = run(capsys, path, "startup", "--target", "1.0", "--band", "15m", "--last", "1u")
+    assert code == 0
+    assert figures["peak_mv"] == pytest.approx(46.0, abs=0.01)
+
+
 # Settling before a window
 
 @pytest.mark.parametrize("settle, margin", [(2.0e-6, 1.0e-6), (2.5e-6, 0.5e-6)])

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Loads of the controller's asynchronous inputs after synthesis.
 
-The latch output up must drive its one capture flop only. EN must drive the first flop of its
-synchroniser only, and that flop's output the second flop only."""
+The latch outputs up, low and high must each drive their one capture flop only. EN must drive the
+first flop of its synchroniser only, and that flop's output the second flop only."""
 
 import argparse
 import json
@@ -71,6 +71,8 @@ def main(argv=None):
     try:
         module = synthesise(options.source)
         up = loads(module, port_bits(module, "up"))
+        low = loads(module, port_bits(module, "low"))
+        high = loads(module, port_bits(module, "high"))
         enable = loads(module, port_bits(module, "en"))
         # The second stage is read only behind a single first stage
         sample = []
@@ -79,7 +81,7 @@ def main(argv=None):
     except SynthesisError as error:
         print(f"decision_path.py: {error}", file=sys.stderr)
         return 1
-    for name, found in (("up", up), ("en", enable), ("en_sample", sample)):
+    for name, found in (("up", up), ("low", low), ("high", high), ("en", enable), ("en_sample", sample)):
         print(f"{name}_loads = {len(found)}")
         print(f"{name}_logic_loads = {sum(not is_flop(kind) for _, kind in found)}")
     return 0

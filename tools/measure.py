@@ -105,6 +105,51 @@ def load_range(data, options, figures):
         figures.add(f"vout_mean_v_{number}", mean)
     margins = [settled_margin(time, vout, start, stop, SETTLED_V) for start, stop in options.windows]
     add_margin(figures, "settled_margin_us", None if None in margins else min(margins))
+    if options.up is not None or options.down is not None:
+        full_range(time, vout, options, means, figures)
+        waveform.require(data, ("en",), "the start-up peak")
+        enable = enable_time(data)
+        figures.add("start_peak_mv", 1e3 * (waveform.maximum(time, vout, enable, options.windows[0][0]) - options.target))
+
+
+def full_range(time, vout, options, means, figures):
+    """Undershoot after the step up, overshoot after the step down and the slower recovery.
+
+    Each step is judged against the window that ends last before it, and recovers into the
+    window that opens first after it."""
+    if options.up is None or options.down is None or not options.down > options.up:
+        raise WaveError("the full-range steps need --up and then --down")
+
+    def before(step):
+        found = [index for index, (start, stop) in enumerate(options.windows) if stop <= step]
+        if not found:
+            raise WaveError(f"no window ends before the step at {step:.6g} s")
+        return found[-1]
+
+    def after(step):
+        found = [index for index, (start, stop) in enumerate(options.windows) if start >= step]
+        if not found:
+            raise WaveError(f"no window opens after the step at {step:.6g} s")
+        return found[0]
+
+    settled_up = after(options.up)
+    settled_down = after(options.down)
+    figures.add("full_undershoot_mv", 1e3 * (means[before(options.up)]
+                                             - waveform.minimum(time, vout, options.up, options.down)))
+    figures.add("full_overshoot_mv", 1e3 * (waveform.maximum(time, vout, options.down,
+                                                             options.windows[settled_down][0])
+                                            - means[before(options.down)]))
+    recoveries = []
+    for step, index in ((options.up, settled_up), (options.down, settled_down)):
+        start = options.windows[index][0]
+        t, v = waveform.window(time, vout, step, start)
+        outside = np.flatnonzero(np.abs(v - means[index]) > options.band)
+        if len(outside) and outside[-1] == len(t) - 1:
+            recoveries.append(None)
+        else:
+            recoveries.append(0.0 if not len(outside) else t[outside[-1] + 1] - step)
+    figures.add("full_recovery_us", None if None in recoveries else 1e6 * max(recoveries),
+                "vout is not back within the band when the window after a step opens")
 
 
 def load_step(data, options, figures):
@@ -159,6 +204,7 @@ def startup(data, options, figures):
                 f"vout is still outside {options.target:.6g} V +/- {1e3 * options.band:.6g} mV at the end")
     last = waveform.mean(time, vout, time[-1] - options.last, time[-1])
     figures.add("settled_error_mv", 1e3 * (last - options.target))
+    figures.add("peak_mv", 1e3 * (waveform.maximum(time, vout, enable, time[-1]) - options.target))
 
 
 def late_reference(data, options, figures):
@@ -198,7 +244,10 @@ BENCHES = {
         ("--window", span, "4u:6u", "window relative to t_en")]),
     "load_range": (load_range, ("vout",), [
         ("--windows", spans, "3u:4u,6u:7u,9u:10u", "absolute windows, comma separated"),
-        ("--target", spice_number, "1.0", "target output voltage")]),
+        ("--target", spice_number, "1.0", "target output voltage"),
+        ("--up", spice_number, None, "absolute time of the full-range step up, if there is one"),
+        ("--down", spice_number, None, "absolute time of the full-range step down"),
+        ("--band", spice_number, "15m", "recovery band around the following window's mean")]),
     "load_step": (load_step, ("vout",), [
         ("--step", spice_number, "5u", "absolute time of the load step"),
         ("--band", spice_number, "15m", "recovery band around the pre-step mean"),
