@@ -10,8 +10,8 @@
 // clock has seen it low at two edges in a row, so a short glitch on EN never clears the code.
 // Two window comparators tell the law when VOUT is far below or far above 1.00 V. A low window
 // decision turns coarse cells on at once and the next state update moves their units into the main
-// array; a high one turns off the top half of the main array's units at once and the update
-// removes them. Either returns the loop to main mode.
+// array; a high one turns off half of the main array's units at once and the update removes them.
+// A low event leaves the loop in main mode, a high one in fine mode.
 module controller #(
     parameter int SETTLE_REVERSALS = 1,    // reversals in main mode before fine mode
     parameter int ENTRY_STEP       = 64,   // fine step on entry, two dither cells
@@ -231,9 +231,9 @@ module controller #(
     // turns off all but units_now >> KEEP_SHIFT of the units on. Once the loop has settled, each
     // window may act WINDOW_EVENTS times before it settles again: a low decision adds WINDOW_FIRST
     // units the first time and WINDOW_MAX after that. The loop counts as settled once its fine
-    // step has come down to WINDOW_SETTLED. Neither window acts before the loop has first reached
-    // fine mode after EN. A decision that the array cannot follow, low with every unit on or high
-    // with none, is no event.
+    // step has come down to WINDOW_SETTLED. Neither window acts before the loop has first settled
+    // after EN. A decision that the array cannot follow, low with every unit on or high with none,
+    // is no event.
     logic [3:0] add_size;
     logic [5:0] shed_size;
     logic       settled;
