@@ -6,7 +6,9 @@ Vrail rail 0 sin({vdd} 30m {fin})
 
 Bload vout 0 I={1m * tanh(max(v(vout), 0) / 0.02)}
 
-.tran 1n 6.5u 0 2n
+* 2.5 us to settle, then four periods at 1 MHz, or 1 us (ten periods) at 10 MHz, for measure.py
+.param stop = {2.5u + max(4/fin, 1u)}
+.tran 1n {stop} 0 2n
 .save v(vout) v(vin_pin) v(fine) v(en)
 
 .control

@@ -2,14 +2,21 @@ window comparators: VOUT thresholds through the divider taps, and decision time 
 * trtol at 1, as XSPICE sets it in the regulator decks, and as the threshold bench needs it.
 .options method=gear reltol=1e-4 trtol=1
 
-.param span = 15m
-.param rise_time = 2.4u
+* Each ramp sweeps 60 mV either side of the ideal trip, 6 mV a clock outside 12 mV and 1 mV a
+* clock inside it: the fine part holds twenty samples' thresholds (sigma 2 to 4 mV) to 0.5 mV,
+* and the coarse part still finds a trip that is a divider segment away (25 to 50 mV).
+.param coarse = 60m
+.param fine = 12m
+.param period = 20n
+.param outer = {8*period}
+.param inner = {24*period}
+.param sweep = {2*outer + inner}
 .param start = 200n
 .param low_trip = {0.6/0.75}
 .param high_trip = {0.6/0.55}
 .csparam vdd_cs = {vdd}
 .csparam start_cs = {start}
-.csparam stop_cs = {start + 2*rise_time}
+.csparam stop_cs = {start + 2*sweep}
 .csparam low_ideal = {low_trip}
 .csparam high_ideal = {high_trip}
 
@@ -28,20 +35,24 @@ Vref ref_src 0 0.6
 Rref ref_src vref 1k
 Xref vref 0 ref_filter
 
-* low window: VOUT ramps through its threshold, 0.25 mV a clock down and then up, and at the
-* end steps 20 mV below it while the clock is low. The main comparator, held in reset, loads fb.
-Vlow vout_low 0 pwl(0 {low_trip+span} {start} {low_trip+span} {start+rise_time} {low_trip-span}
-+ {start+2*rise_time} {low_trip+span} {start+2*rise_time+215n} {low_trip+span}
-+ {start+2*rise_time+216n} {low_trip-20m})
+* low window: VOUT ramps down through its threshold and then up, and at the end steps 20 mV
+* below it while the clock is low. The main comparator, held in reset, loads fb.
+Vlow vout_low 0 pwl(0 {low_trip+coarse} {start} {low_trip+coarse}
++ {start+outer} {low_trip+fine} {start+outer+inner} {low_trip-fine} {start+sweep} {low_trip-coarse}
++ {start+sweep+outer} {low_trip-fine} {start+sweep+outer+inner} {low_trip+fine}
++ {start+2*sweep} {low_trip+coarse} {start+2*sweep+215n} {low_trip+coarse}
++ {start+2*sweep+216n} {low_trip-20m})
 Xdiv_low vout_low fb_low tap_low_low tap_high_low 0 divider
 Xmain_low 0 vref fb_low main_low_p main_low_n vdda 0 comparator
 Xcmp_low clk_cmp vref tap_low_low low_now low_off vdda 0 comparator
 Xlat_low low_now low_off low low_b vdda 0 sr_latch
 
 * high window, the same up through its threshold
-Vhigh vout_high 0 pwl(0 {high_trip-span} {start} {high_trip-span} {start+rise_time} {high_trip+span}
-+ {start+2*rise_time} {high_trip-span} {start+2*rise_time+215n} {high_trip-span}
-+ {start+2*rise_time+216n} {high_trip+20m})
+Vhigh vout_high 0 pwl(0 {high_trip-coarse} {start} {high_trip-coarse}
++ {start+outer} {high_trip-fine} {start+outer+inner} {high_trip+fine} {start+sweep} {high_trip+coarse}
++ {start+sweep+outer} {high_trip+fine} {start+sweep+outer+inner} {high_trip-fine}
++ {start+2*sweep} {high_trip-coarse} {start+2*sweep+215n} {high_trip-coarse}
++ {start+2*sweep+216n} {high_trip+20m})
 Xdiv_high vout_high fb_high tap_low_high tap_high_high 0 divider
 Xmain_high 0 vref fb_high main_high_p main_high_n vdda 0 comparator
 Xcmp_high clk_cmp tap_high_high vref high_now high_off vdda 0 comparator
@@ -54,7 +65,7 @@ Clow_now low_now 0 3f
 Chigh_now high_now 0 3f
 
 .save v(vout_low) v(vout_high) v(low) v(high) v(clk_cmp)
-.tran 0.5n {start+2*rise_time+300n}
+.tran 0.5n {start+2*sweep+300n}
 
 .control
 run

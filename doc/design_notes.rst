@@ -99,7 +99,7 @@ add to the tone. The rejection is then what the output pole gives. That is
 where the pole is at 6.6 MHz. The 10 MHz stretch row is out of reach at the slow
 corners for the same reason.
 
-Four control laws have been tried on this row:
+Five control laws have been tried on this row:
 
 1. The plan's law (entry step 32 LSB, halving at every reversal, P of one step,
    R = 10). It limit-cycled in the loop model (see the first note) and never
@@ -114,6 +114,17 @@ Four control laws have been tried on this row:
 4. Its repair of the second review (design review, R7 to R9). Transistors give
    3.9 to 6.8 dB, because the longer growth run follows the rail less well
    (see Rail rejection lost to the longer growth run).
+5. The same law with the window comparators and the coarse array (see Window
+   detection and a coarse array). The sine at 1 MHz moves VOUT by 28 to 35 mV,
+   well inside both windows (0.800 V and 1.091 V), so no window fires and the
+   loop stays in fine mode. Transistors give 4.4 dB at ss_cold to 7.6 dB at
+   ff_cold (6.5 dB at tt, 6.4 dB at ss_hot), with a deviation of 27.9 to
+   35.3 mV (psrr at 1 MHz, signoff run of the window change on a clean clone,
+   extracted comparator, latch and dither cells), against 3.9 to 6.8 dB for
+   attempt 4. Since no window fires, the law acts as before; the small gain was
+   not traced further. Windows that did act on the rail's error would have to
+   sit within about 30 mV of 1.00 V, inside the 0.5 to 0.75 mA step's
+   undershoot (R25), which the design review ruled out.
 
 Timestep failures and the cost of a run
 ---------------------------------------
@@ -568,6 +579,17 @@ undershoot under 200 mV (130 to 155 mV) with the same cost on the row's step,
 and it would need a divider of half the current to keep the analog current
 under 25 µA. The shipped window at 0.800 V leaves every earlier row as it was
 and gives 347 to 394 mV.
+
+The transistor runs show the hand-over as well (load_range, signoff sim at the
+four corners, drawn cells extracted). After the step to 2 mA the coarse units
+overshoot the deficit where a unit is strong: VOUT rebounds 138 mV above its
+settled 2 mA level at ff_cold and 44 mV at tt, against 7 mV at the slow
+corners. After the release VOUT comes down from its peak in fine mode and
+passes its settled level once, by 12 to 21 mV. Neither is the hand-over
+between the coarse cells and the main array, which moves the same units at one
+edge; both are the size of the window events. The rows full_rebound and
+full_redip hold them to the recovery's 15 mV band and stay open in
+signoff/pending, as full_undershoot does, since they share its cause.
 
 
 Switches stuck on in the real-number plant

@@ -20,8 +20,7 @@ module loop_bench #(
     parameter int WINDOW_MAX       = 14,
     parameter int WINDOW_SETTLED   = 16,
     parameter int KEEP_SHIFT       = 1,
-    parameter int WINDOW_EVENTS    = 2,
-    parameter int WINDOW_HALVING   = 1
+    parameter int WINDOW_EVENTS    = 2
 );
 
     localparam real PERIOD_NS = 20.0;
@@ -44,7 +43,7 @@ module loop_bench #(
                  .LEAD_QUARTERS(LEAD_QUARTERS), .MAX_LEAD(MAX_LEAD), .MAIN_LEAD(MAIN_LEAD),
                  .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .STEP_PER_UNIT(STEP_PER_UNIT),
                  .EMPTY_STEP(EMPTY_STEP), .EMPTY_GROW_RUN(EMPTY_GROW_RUN), .SINGLE_GROW_RUN(SINGLE_GROW_RUN), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN),
-                 .WINDOW_FIRST(WINDOW_FIRST), .WINDOW_MAX(WINDOW_MAX), .WINDOW_SETTLED(WINDOW_SETTLED), .KEEP_SHIFT(KEEP_SHIFT), .WINDOW_EVENTS(WINDOW_EVENTS), .WINDOW_HALVING(WINDOW_HALVING))
+                 .WINDOW_FIRST(WINDOW_FIRST), .WINDOW_MAX(WINDOW_MAX), .WINDOW_SETTLED(WINDOW_SETTLED), .KEEP_SHIFT(KEEP_SHIFT), .WINDOW_EVENTS(WINDOW_EVENTS))
         dut (.clk(clk_ctrl), .en, .up, .low, .high, .low_now, .high_now, .main_on, .coarse_on, .dither_on, .fine);
     pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .coarse_on(holding ? 3'd0 : coarse_on),
                         .clk_ctrl, .up, .low, .high, .low_now, .high_now);

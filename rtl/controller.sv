@@ -31,8 +31,7 @@ module controller #(
     parameter int WINDOW_MAX       = 14,   // largest low window decision, the whole coarse array, even
     parameter int WINDOW_SETTLED   = 16,   // fine step at or below which the window sizes start again
     parameter int KEEP_SHIFT       = 1,    // a first high window decision keeps units_now >> KEEP_SHIFT of the units on
-    parameter int WINDOW_EVENTS    = 2,    // window decisions that act, each way, between settled states
-    parameter int WINDOW_HALVING   = 1     // 1: after an event one way, an event the other way moves half as far
+    parameter int WINDOW_EVENTS    = 2     // window decisions that act, each way, between settled states
 ) (
     input  logic        clk,
     input  logic        en,
@@ -67,6 +66,10 @@ module controller #(
     if (WINDOW_FIRST < 2 || WINDOW_FIRST > WINDOW_MAX || WINDOW_FIRST % 2 != 0 || WINDOW_MAX > 14 || WINDOW_MAX % 2 != 0
             || WINDOW_SETTLED < 1 || WINDOW_SETTLED > 255) begin : window_range
         $fatal(1, "window decisions must be even, with WINDOW_FIRST at most WINDOW_MAX and WINDOW_MAX at most 14");
+    end
+    // A high event must keep fewer units than it finds and may keep none, and the budget is 2 bits
+    if (KEEP_SHIFT < 1 || KEEP_SHIFT > 6 || WINDOW_EVENTS < 1 || WINDOW_EVENTS > 3) begin : event_range
+        $fatal(1, "KEEP_SHIFT must lie in 1 to 6 and WINDOW_EVENTS in 1 to 3");
     end
     if (EXIT_RUN < 2 || EXIT_RUN > 31) begin : exit_range
         $fatal(1, "EXIT_RUN must lie in 2 to 31");
@@ -142,11 +145,16 @@ module controller #(
     logic [5:0]  units_now;
     logic [31:0] units_thermometer;
 
+    // Thermometer of a unit count: the lowest count bits set
+    function automatic logic [31:0] thermometer(input logic [5:0] count);
+        for (int index = 0; index < 32; index++) thermometer[index] = count > 6'(index);
+    endfunction
+
     always_comb begin
         code_now  = (code > 14'(CODE_MAX)) ? 14'(CODE_MAX) : code;
         step_now  = (step == 8'd0) ? 8'd1 : step;
         units_now = (shown_units > 6'd32) ? 6'd32 : shown_units;
-        for (int index = 0; index < 32; index++) units_thermometer[index] = units_now > 6'(index);
+        units_thermometer = thermometer(units_now);
     end
 
     // Mode and step
@@ -239,12 +247,14 @@ module controller #(
     logic       settled;
 
     // After an event the other way, a window decision moves half as far as that event did
-    logic [5:0] half_last;
+    logic [5:0] half_last, half_shed;
 
     assign half_last   = last_amount >> 1;
-    assign add_size    = (after_high && WINDOW_HALVING != 0) ? ((half_last > 6'd14) ? 4'd14 : (half_last < 6'd2) ? 4'd2 : 4'({half_last[5:1], 1'b0}))
+    assign add_size    = after_high ? ((half_last > 6'd14) ? 4'd14 : (half_last < 6'd2) ? 4'd2 : 4'({half_last[5:1], 1'b0}))
                        : (low_budget == 2'(WINDOW_EVENTS)) ? 4'(WINDOW_FIRST) : 4'(WINDOW_MAX);
-    assign shed_size   = (after_low && WINDOW_HALVING != 0) ? ((half_last > units_now) ? units_now : (half_last == 6'd0) ? 6'd1 : half_last)
+    // A shed never exceeds the units on, so that none is shed with none on (a power-up state)
+    assign half_shed   = (half_last == 6'd0) ? 6'd1 : half_last;
+    assign shed_size   = after_low ? ((half_shed > units_now) ? units_now : half_shed)
                                    : units_now - (units_now >> KEEP_SHIFT);
     logic low_armed, high_armed;
 
@@ -351,7 +361,7 @@ module controller #(
             // It shifts the thermometer of the unit count rather than its own bits, so a
             // power-up state in which the two disagree lasts one update.
             if (window_low || window_high) begin
-                for (int index = 0; index < 32; index++) main_held[index] <= window_units > 6'(index);
+                main_held <= thermometer(window_units);
                 shown_units <= window_units;
             end else if (applied_units >= units_now + 6'd2) begin
                 main_held <= {units_thermometer[29:0], 2'b11};
@@ -386,8 +396,8 @@ module controller #(
     logic        low_fast, high_fast;
     logic [31:0] kept_units;
 
-    always_comb
-        for (int index = 0; index < 32; index++) kept_units[index] = int'(units_now) > index + int'(shed_size);
+    // shed_size is at most units_now
+    assign kept_units = thermometer(units_now - shed_size);
 
     // started, which EN low clears at the next falling edge, stands for running here, since a
     // rising-edge flop on this path would leave it half a period to the outputs

@@ -115,6 +115,22 @@ def test_full_range_steps(tmp_path, capsys, up_back, down_back):
     assert figures["full_overshoot_mv"] == pytest.approx(150.0, abs=0.01)
     assert figures["full_recovery_us"] == pytest.approx(0.5, abs=0.002)
     assert figures["start_peak_mv"] == pytest.approx(80.0, abs=0.01)
+    assert figures["full_rebound_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["full_redip_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_full_range_rebound_and_dip(tmp_path, capsys):
+    """A rebound to 1.038 V after the step to 2 mA (settled at 0.998 V) and a dip to 0.981 V after
+    the release (settled at 1.001 V)."""
+    time, vout = steps((0, 1.0), (3e-6, 1.0), (3.02e-6, 0.700), (3.3e-6, 1.038), (3.6e-6, 0.998), (5e-6, 0.998),
+                       (5.02e-6, 1.148), (5.5e-6, 0.981), (6e-6, 1.001), (8e-6, 1.001))
+    en = np.where(time >= 0.2e-6, 1.2, 0.0)
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en)
+    code, figures, _ = run(capsys, path, "load_range", "--windows", "2u:3u,4u:5u,7u:8u", "--target", "1.0",
+                           "--up", "3u", "--down", "5u")
+    assert code == 0
+    assert figures["full_rebound_mv"] == pytest.approx(40.0, abs=0.01)
+    assert figures["full_redip_mv"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_full_range_needs_both_steps(tmp_path, capsys):

@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import re
+import shlex
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -22,7 +23,10 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
 MODEL = "model"
 
-LOAD_WINDOWS_US = [(0.1, 2.4, 3.2), (1.0, 5.0, 5.8), (2.0, 7.4, 8.2)]
+# Load levels of benches/load_range.sp, one for each of its post's --windows
+LOAD_RANGE_MA = (0.1, 2.0, 0.1, 1.0)
+FULL_STEP_BEFORE_US = 0.3
+FULL_STEP_AFTER_US = 1.5
 STEP_US = 3.0
 MODEL_STEP_US = 2.5
 STEP_PLOT_US = (2.5, 5.0)
@@ -76,11 +80,12 @@ class Config:
     typical: str
     rows: list
     logic: set = field(default_factory=set)
+    posts: dict = field(default_factory=dict)
 
 
 def read_config(path):
     """Corners and rows of a signoff configuration, with the included files' entries first."""
-    corners, rows, logic = [], [], set()
+    corners, rows, logic, posts = [], [], set(), {}
 
     def visit(path, chain):
         if path in chain:
@@ -103,6 +108,8 @@ def read_config(path):
         for entry in data.get("bench", []):
             if "no_corners" in entry:
                 logic.add(entry["name"])
+            if "post" in entry:
+                posts[entry["name"]] = entry["post"]
         for entry in data.get("spec", []):
             if "name" not in entry or "figure" not in entry:
                 raise DatasheetError(f"{path}: a [[spec]] row lacks its name or figure")
@@ -117,7 +124,33 @@ def read_config(path):
         raise DatasheetError(f"{path}: no [[corner]] entries")
     names = [name for name, _ in corners]
     typical = next((name for name, process in corners if process == "tt"), names[0])
-    return Config(names, typical, rows, logic)
+    return Config(names, typical, rows, logic, posts)
+
+
+def load_range_times(config):
+    """Windows (start, stop), step up and release of load_range in us, from its post's options."""
+    post = config.posts.get("load_range")
+    if post is None:
+        raise DatasheetError("the configuration has no load_range bench with a post command")
+    words = shlex.split(post)
+
+    def option(name):
+        if name not in words or words.index(name) + 1 >= len(words):
+            raise DatasheetError(f"load_range's post command lacks {name}")
+        return words[words.index(name) + 1]
+
+    def microseconds(text):
+        match = re.fullmatch(r"([0-9.]+)u", text)
+        if match is None:
+            raise DatasheetError(f"load_range's post command: {text!r} is not a time in us")
+        return float(match.group(1))
+
+    windows = [tuple(microseconds(bound) for bound in window.split(":"))
+               for window in option("--windows").split(",")]
+    if len(windows) != len(LOAD_RANGE_MA) or any(len(window) != 2 for window in windows):
+        raise DatasheetError(f"load_range's post command has {len(windows)} windows, "
+                             f"and its deck {len(LOAD_RANGE_MA)} levels")
+    return windows, microseconds(option("--up")), microseconds(option("--down"))
 
 
 # Figures of the run
@@ -396,7 +429,9 @@ def colours(run):
 
 
 def plot_vout_load(run, axes):
-    loads = [load for load, _, _ in LOAD_WINDOWS_US]
+    windows = load_range_times(run.config)[0]
+    order = sorted(range(len(windows)), key=lambda number: LOAD_RANGE_MA[number])
+    loads = [LOAD_RANGE_MA[number] for number in order]
     missing, levels = [], [1.0]
     for corner in run.config.corners:
         path = run.file("load_range", corner, "wave.dat")
@@ -405,11 +440,11 @@ def plot_vout_load(run, axes):
             continue
         data = read_wave(path, ["vout"])
         try:
-            vout = [waveform.mean(data["time"], data["vout"], start * 1e-6, stop * 1e-6)
-                    for _, start, stop in LOAD_WINDOWS_US]
+            vout = [waveform.mean(data["time"], data["vout"], windows[number][0] * 1e-6,
+                                  windows[number][1] * 1e-6) for number in order]
         except WaveError as error:
             raise DatasheetError(f"{path}: {error}") from None
-        axes.plot(loads, vout, marker="o", color=colours(run)[corner], label=corner)
+        axes.plot(loads, vout, marker="o", color=colours(run)[corner], label=corner, linestyle="none")
         levels += vout
 
     # At least 20 mV tall, so a few millivolts of load regulation don't fill the plot.
@@ -419,7 +454,9 @@ def plot_vout_load(run, axes):
     axes.set_xlabel("load current (mA)")
     axes.set_ylabel("VOUT (V)")
     axes.set_xlim(0, 2.1)
-    return ("VOUT against load current, each point the mean of the last microsecond at that load. "
+    length = windows[0][1] - windows[0][0]
+    return (f"VOUT against load current, each point the mean of the last {length:g} us at one level of "
+            "load_range (0.1 mA before and after the full-range steps). "
             + shown(run, "load_range", run.config.corners, missing))
 
 
@@ -472,6 +509,36 @@ def plot_startup(run, axes):
     axes.set_ylabel("VOUT (V)")
     return (f"Start-up into 2 mA, EN asserted at {ENABLE_US * 1e3:g} ns. "
             + shown(run, "startup", run.config.corners, missing))
+
+
+def plot_full_step(run, axes):
+    _, up, down = load_range_times(run.config)
+    start, stop = up - FULL_STEP_BEFORE_US, down + FULL_STEP_AFTER_US
+    missing = plot_corners(run, axes, "load_range", start * 1e-6, stop * 1e-6)
+
+    axes.axvline(up, color="grey", linestyle=":", linewidth=1, label="steps")
+    axes.axvline(down, color="grey", linestyle=":", linewidth=1)
+    axes.axhline(1.0, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlim(start, stop)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    return (f"VOUT through the full-range load steps, 0.1 to 2 mA at {up:g} us and 2 to 0.1 mA at "
+            f"{down:g} us, each with a 1 ns edge. "
+            + shown(run, "load_range", run.config.corners, missing))
+
+
+def plot_startup_light(run, axes):
+    windows = load_range_times(run.config)[0]
+    stop = windows[0][1]
+    missing = plot_corners(run, axes, "load_range", 0.0, stop * 1e-6)
+
+    axes.axvline(ENABLE_US, color="grey", linestyle=":", linewidth=1, label="EN")
+    axes.axhline(1.0, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlim(0.0, stop)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    return (f"Start-up into 0.1 mA, EN asserted at {ENABLE_US * 1e3:g} ns, the first level of load_range. "
+            + shown(run, "load_range", run.config.corners, missing))
 
 
 def tone(row):
@@ -567,6 +634,8 @@ PLOTS = [
     ("datasheet_vout_load.png", "VOUT against load", plot_vout_load),
     ("datasheet_load_step.png", "Load step", plot_load_step),
     ("datasheet_startup.png", "Start-up", plot_startup),
+    ("datasheet_full_step.png", "Full-range load steps", plot_full_step),
+    ("datasheet_startup_light.png", "Start-up at light load", plot_startup_light),
     ("datasheet_rejection.png", "Rail rejection", plot_rejection),
     ("datasheet_spectrum.png", "Ripple spectrum", plot_spectrum),
 ]

@@ -113,7 +113,8 @@ def load_range(data, options, figures):
 
 
 def full_range(time, vout, options, means, figures):
-    """Undershoot after the step up, overshoot after the step down and the slower recovery.
+    """Undershoot after the step up, overshoot after the step down, the rebound and the dip that
+    follow them, and the slower recovery.
 
     Each step is judged against the window that ends last before it, and recovers into the
     window that opens first after it."""
@@ -139,6 +140,16 @@ def full_range(time, vout, options, means, figures):
     figures.add("full_overshoot_mv", 1e3 * (waveform.maximum(time, vout, options.down,
                                                              options.windows[settled_down][0])
                                             - means[before(options.down)]))
+    # The hand-over: the highest VOUT after the undershoot's lowest point and until the release,
+    # above the settled 2 mA level, and the lowest after the release's peak, below the settled
+    # level that follows it
+    t, v = waveform.window(time, vout, options.up, options.down)
+    lowest = t[np.argmin(v)]
+    figures.add("full_rebound_mv", 1e3 * (waveform.maximum(time, vout, lowest, options.down) - means[settled_up]))
+    t, v = waveform.window(time, vout, options.down, options.windows[settled_down][0])
+    highest = t[np.argmax(v)]
+    figures.add("full_redip_mv", 1e3 * (means[settled_down]
+                                        - waveform.minimum(time, vout, highest, options.windows[settled_down][0])))
     recoveries = []
     for step, index in ((options.up, settled_up), (options.down, settled_down)):
         start = options.windows[index][0]
