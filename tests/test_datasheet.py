@@ -135,7 +135,7 @@ def typical_run(folder):
     run = make_run(folder, ["rejection_1mhz,tt fin=1000000.0,21,dB,schematic",
                             "rejection_10mhz,tt fin=10000000.0,12,dB,schematic",
                             "undershoot,tt,101.9,mV,schematic"])
-    write_wave(run / "spec/load_range/tt/wave.dat", 6.5)
+    write_wave(run / "spec/load_range/tt/wave.dat", 6.8)
     write_wave(run / "spec/load_step/tt/wave.dat", 8)
     write_wave(run / "spec/startup/tt/wave.dat", 5.2, ("vout", "en"))
     return run

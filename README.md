@@ -6,22 +6,28 @@ freezes. A StrongARM comparator compares the divided output with a 0.6 V referen
 50 MHz. Once the 32 unit switches have settled, each decision steps an 8-bit fraction
 instead, whose top three bits turn on eighth-size dither cells and whose lower five bits
 drive a first-order sigma-delta on one more cell. The limit cycle is therefore a fraction
-of a unit, and the loop keeps tracking the rail.
+of a unit, and the loop keeps tracking the rail. Two more comparators of the same cell watch
+a window from 0.800 to 1.091 V on taps of the divider; a large error past it switches coarse
+cells of 2, 4 and 8 units at once, or turns off half the units, and the controller takes
+them over at the next edge.
 
 ```
-  VIN ─────────┬───────────────────┬──────────────┐
-               │                   │              │
-         32 unit switches    8 dither cells       │
-               │                   │              │
-  VOUT ────────┴─────────┬─────────┴───── decap 200 pF ── load
-                         │
-                 divider 0.6 (rppd, MIM compensated)
-                         │ FB
-  VREF ── ref_filter ── comparator (StrongARM) ── SR latch ── up ── latch_clear ── EN
-           10 pF             ▲ clk_cmp                      │
-                             │                              ▼
+  VIN ───────┬────────────────┬────────────────┬──────────────┐
+             │                │                │              │
+      32 unit switches  8 dither cells   coarse cells         │
+             │                │          of 2, 4 and 8 units  │
+  VOUT ──────┴────────┬───────┴────────────────┴──── decap 200 pF ── load
+                      │
+        divider (40 rppd segments, MIM compensated)
+          │ tap_low (0.75)        │ FB (0.6)          │ tap_high (0.55)
+          ▼                       ▼                   ▼
+  VREF ── ref_filter ──┬── low window ──── SR latch ── low ───┐
+           10 pF       ├── comparator ──── SR latch ── up ────┤   latch_clear holds up low
+                       └── high window ─── SR latch ── high ──┤   while EN is low
+                             ▲ clk_cmp (three StrongARMs)     │   with low_now, high_now
+                             │                                ▼
   CLK, EN ───────────── clock_buffer ── clk_ctrl ──► controller (SystemVerilog)
-                                                     main_on[31:0], dither_on[7:0]
+                                          main_on[31:0], dither_on[7:0], coarse_on[2:0]
 ```
 
 ## Results
