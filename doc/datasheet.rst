@@ -19,14 +19,18 @@ after the loop has settled once after EN.
 Large load steps
 ----------------
 
-A 0.1 to 2 mA step with a 1 ns edge undershoots by about 350 to 390 mV at the
-worst phase of the clock, and the release back to 0.1 mA overshoots by up to
-about 260 mV at ff_cold (loop model, fitted corner values; the transistor
-figures are rows full_undershoot and full_overshoot below). VOUT is back within
-15 mV within 1 µs. Both figures are above the project's own 200 mV limits,
-since the windows sit where the specification's 0.25 mA step cannot reach them.
-Loads that step by more than about 0.5 mA in a few nanoseconds need their own
-decoupling, or should ramp over a microsecond.
+A 0.1 to 2 mA step with a 1 ns edge, 2 ns after a clock edge, undershoots by
+317 to 394 mV (worst at ff_cold) and rebounds by 7 to 138 mV above the settled
+level (138 at ff_cold, 44 at tt), where the window's units carry more than the
+step. The release back to 0.1 mA overshoots by 92 to 249 mV (worst at ff_cold)
+and then dips 12 to 21 mV below the settled level. VOUT is back within 15 mV
+within 1.14 µs of either step (load_range at the four corners, signoff run of
+``.ci/run``, extracted comparator, latch and dither cells; figure "Full-range
+load steps" below). The undershoot, the overshoot at ff_cold, the rebound and
+the dip are above the project's own limits (200 mV for the steps, 15 mV for the
+rebound and the dip), since the windows sit where the specification's 0.25 mA
+step cannot reach them. Loads that step by more than about 0.5 mA in a few
+nanoseconds need their own decoupling, or should ramp over a microsecond.
 
 Operating conditions
 --------------------
@@ -173,8 +177,8 @@ Area
 
 The macro is not yet drawn as a whole. Its area is set by the decoupling bank,
 25 MIM units of 72.97 µm square (133,100 µm² of capacitor). The routed
-controller, with the window logic, is 2358 cells and 24,282 µm² of cell area
-(flow, typical library).
+controller, with the window logic, is 2140 cells and 23,043 µm² of cell area
+(flow bench of the same signoff run, typical library).
 
 Using the model
 ---------------

@@ -591,6 +591,13 @@ edge; both are the size of the window events. The rows full_rebound and
 full_redip hold them to the recovery's 15 mV band and stay open in
 signoff/pending, as full_undershoot does, since they share its cause.
 
+The same CI run gives 7.45 mV of ripple at ff_cold and 1 mA (steady, extracted
+cells), against 4.8 mV before the window comparators; the ripple row's 10 mV is
+met, the 5 mV stretch row is not. The whole steady run at ff_cold shows a
+regular cycle of about ±3.5 mV once settled, with no window event. Its cause is
+not traced yet; the window comparators' kicks on the shared reference filter
+and the tap capacitors on the divider are the candidates.
+
 
 Switches stuck on in the real-number plant
 ------------------------------------------
@@ -616,3 +623,49 @@ rising edge, half a period earlier. The capture flops' paths to the outputs now
 have one more cycle in controller.sdc, since the comparator outputs already hold
 the decision there when the flops take over, and the direct path no longer uses
 ``running``. The flow then gives 0.83 ns at slow and 0.12 ns of hold at fast.
+
+
+Run time of CI, revision by revision
+------------------------------------
+
+The README gives the run time of the present revision only. Earlier runs, as
+the README recorded them at the time:
+
+Before the window comparators, one full-circuit run cost 38 CPU-seconds per simulated microsecond at tt (steady,
+6.3 µs in 241 s on one idle core), against the plan's budget of 20. The time goes into about
+210 time points in each 20 ns clock cycle, which the clock edges, the comparator's
+regeneration and the controller's 41 output ramps force, at about 3.6 ms each. The solver's
+truncation tolerance stays at the XSPICE value of 1, since looser settings made some runs stop
+at near-metastable comparator decisions (Timestep failures and the cost of a run). The complete sign-off run
+takes 21 minutes on 8 cores (156 CPU-minutes), and ``.ci/run`` on a clean clone with an empty
+HOME took 22 minutes (158 CPU-minutes), almost all of it in that run. Those figures are from
+the revision before the cells were drawn. With them drawn, ``.ci/run`` on a clean clone with an
+empty HOME took 22 minutes again, 22 of them in the regulator's sign-off run. With the extracted comparator, latch and dither
+cells the tt load step (8 µs) took 273 s of wall time as one of eight runs on eight cores,
+about 34 s per simulated microsecond, so extraction adds no measurable cost. The extracted
+cells add 1.4 to 2.8 fF a net, next to the switch drivers and the clock that set the step. With the controller's flow, its
+bench and its reset test added, ``.ci/run`` on a clean clone with an empty HOME took 38 minutes,
+35 of them in the regulator's sign-off run (2110 s for its rows, 106 s for its two faults),
+against the 30 that CI aims at. The transistor benches at four corners still take most of it,
+and the flow (about 5 minutes on one thread) and the controller bench (about 2 minutes) run
+beside them. With the real-number model's bench (2.5 minutes at tt, where its
+transistor load step runs beside the fits, and 1.5 minutes at the other corners) and its
+planted divider fault added, and the four configurations run side by side, ``.ci/run`` on a
+clean clone with an empty HOME took 37 minutes (1912 s for the regulator's rows, 303 s for its
+three faults), and 36 and 37 minutes (1878 s and 1911 s for the rows, 250 s and 269 s for the
+faults) in two more runs once the transistor step ran beside the fits, with the same figures. That is still over the aim: the 38 regulator runs of 6 to 7 minutes each fill
+the eight cores for about 32 minutes, and shortening their windows would move the figures that
+the locked rows judge.
+With the start from any state (EN filter, latch clear, late reference, random power-ups) the
+first clean-clone run took 48 minutes and 324 CPU-minutes. With the regulator windows opened once
+the loop has settled, the controller bench's cases side by side and the random power-ups a bench
+of their own, ``.ci/run`` on a clean clone with an empty HOME took 25 minutes (1241 s for the
+regulator's rows), and 32 minutes (1573 s for the rows, 331 s for the five faults) for the
+revision after it, which fixed only the model bench, on a machine that ran a controller flow and
+loop-model sweeps beside it.
+
+The first clean-clone run of the window change took about 58 minutes. With
+load_range cut to 6.8 µs, the window bench's coarse sweep and the shorter psrr
+runs at 10 MHz, the next took 50 minutes and 312 CPU-minutes on a machine that
+was by then about 1.8 times slower for the same run (a psrr run at 10 MHz, tt,
+171 s in the morning and 311 s in the afternoon, with either controller).

@@ -51,26 +51,26 @@ samples at tt.
 
 | row | figure (bench) | limit | worst | where | status |
 |---|---|---|---|---|---|
-| function_typical | steady.vout_v | 0.97 to 1.03 V | 0.9994 V | tt | met |
-| function | steady.vout_v | 0.97 to 1.03 V | 0.9993 V | ff_cold | met |
-| accuracy | load_range.vout_error_mv | ≤ 30 mV | 1.6 mV | ff_cold | met |
-| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 5.0 mV | tt, sample 5 | met |
-| ripple | steady.ripple_mv | ≤ 10 mV | 4.8 mV | ff_cold | met |
-| ripple_stretch | steady.ripple_mv | ≤ 5 mV | 4.8 mV | ff_cold | met (stretch) |
-| undershoot | load_step.undershoot_mv | ≤ 200 mV | 162 mV | ff_cold | met |
-| recovery | load_step.recovery_us | ≤ 2 µs | 0.57 µs | ff_cold | met |
-| rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 3.3 dB | ss_cold | unmet, out of reach by analysis |
-| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.2 dB | ss_hot | unmet (stretch) |
+| function_typical | steady.vout_v | 0.97 to 1.03 V | 1.0011 V | tt | met |
+| function | steady.vout_v | 0.97 to 1.03 V | 1.0014 V | ss_hot | met |
+| accuracy | load_range.vout_error_mv | ≤ 30 mV | 2.6 mV | ff_cold | met |
+| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 5.1 mV | tt, sample 5 | met |
+| ripple | steady.ripple_mv | ≤ 10 mV | 7.4 mV | ff_cold | met |
+| ripple_stretch | steady.ripple_mv | ≤ 5 mV | 7.4 mV | ff_cold | unmet (stretch) |
+| undershoot | load_step.undershoot_mv | ≤ 200 mV | 160 mV | ff_cold | met |
+| recovery | load_step.recovery_us | ≤ 2 µs | 0.58 µs | ff_cold | met |
+| rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 4.4 dB | ss_cold | unmet, out of reach by analysis |
+| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.0 dB | ss_hot | unmet (stretch) |
 | startup | startup.settle_us | ≤ 3 µs | 0.49 µs | ff_cold | met |
-| analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 11.0 µA | tt | met |
-| controller_bench | controller_bench.failures (Icarus, 103 checks) | 0 | 0 | | met |
+| analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 20.8 µA | tt | met |
+| controller_bench | controller_bench.failures (Icarus, 127 checks) | 0 | 0 | | met |
 | reset_test | reset_test.unknown_outputs (Icarus) | 0 | 0 | | met |
 | reset_state | reset_test.unknown_state (Icarus, every variable after reset) | 0 | 0 | | met |
 | route_violations | flow.route_violations (OpenROAD, 50 MHz) | 0 | 0 | | met |
-| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.94 ns | slow | met |
+| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.78 ns | slow | met |
 | hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.12 ns | fast | met |
-| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 437 µA | typical | stretch, printed |
-| model_agreement | model.undershoot_error_pct | ≤ 20 % | 4.1 % | tt | met |
+| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 516 µA | typical | stretch, printed |
+| model_agreement | model.undershoot_error_pct | ≤ 20 % | 3.6 % | tt | met |
 
 The project's own rows hold the budgets of the plan and the review cases:
 
@@ -81,35 +81,52 @@ The project's own rows hold the budgets of the plan and the review cases:
 | dither_ratio_mismatch | switch_iv.unit_to_cell_ratio, σ/mean of 20 samples | ≤ 2 % | 1.55 % | tt | met |
 | comparator_decision | comparator_decision.decision_ns | ≤ 5 ns | 3.9 ns | ss_hot | met |
 | comparator_current | comparator_decision.current_ua | ≤ 5 µA | 5.66 µA | ff_cold | open |
-| comparator_threshold | comparator_threshold.threshold_mv | ±4 mV | −0.8 mV | ff_cold | met |
-| comparator_offset | comparator_threshold.threshold_mv, σ of 20 samples | ≤ 4 mV | 3.87 mV | tt | met |
+| comparator_threshold | comparator_threshold.threshold_mv | ±4 mV | −0.7 mV | ff_cold | met |
+| comparator_offset | comparator_threshold.threshold_mv, σ of 20 samples | ≤ 4 mV | 3.82 mV | tt | met |
 | comparator_noise | comparator_noise.noise_uv_rms (estimate from .noise) | ≤ 1000 µV | 372 µV | ss_hot | met |
-| kickback | comparator_threshold.kick_mv | ≤ 1 mV | 0.21 mV | ff_cold | met |
-| divider_ratio | divider.ratio_error_pct | ±0.2 % | 0.0001 % | all | met |
-| divider_current | divider.current_ua | ≤ 6 µA | 5.7 µA | ff_cold | met |
+| kickback | comparator_threshold.kick_mv | ≤ 1 mV | 0.20 mV | ff_cold | met |
+| divider_ratio | divider.ratio_error_pct | ±0.2 % | −0.0001 % | all | met |
+| divider_current | divider.current_ua | ≤ 6 µA | 5.6 µA | ff_cold | met |
 | clock_duty | clock_buffer.duty_cmp_pct | 45 to 55 % | 50.1 % | ss_cold | met |
 | clock_edge | clock_buffer.ctrl_edge_ns, into the routed 28 fF | ≤ 0.5 ns | 0.11 ns | ss_hot | met |
 | capture_delay | clock_buffer.capture_delay_ns | 6 to 14 ns | 10.1 ns | ss_cold | met |
-| settled_error | startup.settled_error_mv | ±8 mV | −1.2 mV | ff_cold | met |
+| settled_error | startup.settled_error_mv | ±8 mV | 1.5 mV | ss_hot | met |
 | psrr_fine | psrr.main_ns at 1 MHz | 0 ns | 0 ns | all | met |
-| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 37.9 mV | ff_cold | open |
-| overshoot | load_step.overshoot_mv | ≤ 25 mV | 19.0 mV | ff_cold | met |
-| late_reference_off, late_reference_settle | late_reference: VOUT before a reference 1 µs late, settling after it | ≤ 50 mV, ≤ 3 µs | 0.006 mV, 1.58 µs | ss_hot, ff_cold | met |
+| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 35.3 mV | tt | open |
+| overshoot | load_step.overshoot_mv | ≤ 25 mV | 19.9 mV | ff_cold | met |
+| late_reference_off, late_reference_settle | late_reference: VOUT before a reference 1 µs late, settling after it | ≤ 50 mV, ≤ 3 µs | 0.013 mV, 1.38 µs | ff_cold, ff_cold | met |
 | latch_clear_delay, _held, _current | latch_clear: EN low to the latch at down, held, its current | ≤ 5 ns, held, ≤ 1 µA | 0.18 ns, held, 0.0002 µA | ss_cold, all, ff_cold | met |
 | enable_capture, enable_sample (and their logic loads) | decision_capture on EN's synchroniser | 1 flop, 0 gates | 1, 0 | | met |
-| random_start | controller bench (Verilator), 480 power-ups from random register states at 4 corners and 0.1, 1 and 2 mA | 0 misses | 2 | tt, 0.1 mA | open, listed |
-| model_vout_error | model.vout_error_mv, 200 µs at 1 mA | ±8 mV | −0.37 mV | tt | met |
-| model_ripple | model.ripple_mv, 200 µs at 1 mA | ≤ 10 mV | 7.4 mV | ff_cold | met |
-| model_rejection_100khz | model.rejection_100khz_db | ≥ 15 dB | 21.9 dB | ff_cold | met |
+| random_start | controller bench (Verilator), 480 power-ups from random register states at 4 corners and 0.1, 1 and 2 mA | 0 misses | 4 | tt, 0.1 mA | open, listed |
+| model_vout_error | model.vout_error_mv, 200 µs at 1 mA | ±8 mV | −0.35 mV | tt | met |
+| model_ripple | model.ripple_mv, 200 µs at 1 mA | ≤ 10 mV | 7.3 mV | ff_cold | met |
+| model_rejection_100khz | model.rejection_100khz_db | ≥ 15 dB | 21.8 dB | ff_cold | met |
 | decision_capture, decision_logic_loads | decision_capture (synthesised RTL) | 1 flop, 0 gates | 1, 0 | | met |
+| window_capture, high_window_capture (and their logic loads) | decision_capture on the window latches | 1 flop, 0 gates | 1, 0 | | met |
+| window_low_threshold, window_high_threshold | window.low_error_mv, high_error_mv (VOUT trip from 0.800 and 1.091 V) | ±10 mV | −1.5 mV, −1.5 mV | ff_cold | met |
+| window_decision | window.delay_ns, 20 mV past the threshold | ≤ 5 ns | 3.3 ns | ss_hot | met |
+| window_low_offset, window_high_offset | window thresholds, σ of 20 samples | ≤ 5 mV, ≤ 6 mV | 1.88 mV, 4.00 mV | tt | met |
+| coarse_ratio | coarse_cell.ratio_error_pct | ≤ 2 % | 0.00005 % | ss_cold | met |
+| full_undershoot | load_range.full_undershoot_mv, 0.1 to 2 mA in 1 ns | ≤ 200 mV | 394 mV | ff_cold | open |
+| full_undershoot_mismatch | the same, 10 samples | ≤ 200 mV | 363 mV | tt, sample 1 | open |
+| full_overshoot | load_range.full_overshoot_mv, 2 to 0.1 mA in 1 ns | ≤ 200 mV | 249 mV | ff_cold | open |
+| full_overshoot_mismatch | the same, 10 samples | ≤ 200 mV | 174 mV | tt, sample 5 | met |
+| full_recovery, full_recovery_mismatch | load_range.full_recovery_us, either step | ≤ 2 µs | 1.14 µs, 0.82 µs | ff_cold, tt sample 4 | met |
+| full_rebound | load_range.full_rebound_mv, above the 2 mA level after the undershoot | ≤ 15 mV | 138 mV | ff_cold | open |
+| full_redip | load_range.full_redip_mv, below the 0.1 mA level after the overshoot | ≤ 15 mV | 20.6 mV | tt | open |
+| start_peak_light | load_range.start_peak_mv, from EN into 0.1 mA | ≤ 50 mV | 284 mV | ff_cold | open |
+| start_peak_heavy | startup.peak_mv, from EN into 2 mA | ≤ 50 mV | 101 mV | ff_cold | open |
 
 Rail rejection is the open risk of the plan. The loop's latency of about 30 ns
 limits even an ideal tracker to 11 to 13 dB at 1 MHz (doc/design_notes.rst, Rail
 rejection). The present law keeps the loop in fine mode under the rail sine at
 every corner, and its repairs of the second review remove the whole-unit cycles
 of up to 150 mV that the previous law held at loads between the rows' loads (R7
-to R9 in doc/design_review.rst). They cost rail rejection: 3.3 to 6.9 dB here,
-against 7.1 to 8.6 dB with the previous law. A smaller cycle of up to 18 mV at
+to R9 in doc/design_review.rst). They cost rail rejection: 4.4 to 7.6 dB here,
+against 7.1 to 8.6 dB with the previous law. The window comparators do not act under the rail
+sine. Full-range load steps are answered by the windows and the coarse cells, but their
+undershoot, the rebound after it and the release's overshoot at ff_cold stay above the
+project's own limits (doc/design_notes.rst, Window detection and a coarse array). A smaller cycle of up to 18 mV at
 ff_cold between the rows' loads (R13) and the rail at light load (R14) are open.
 Everything open is listed with its figure and reason in `signoff/pending`. The
 crossings of the specification's ranges that CI leaves out are in
@@ -153,38 +170,23 @@ at the four corners, into build/model), `make datasheet` (the datasheet's table,
 and plots from a sign-off run folder, `RUN=build/signoff/pavdo` by default) and `make lock`
 (copies the locked limits).
 
-Runtime: one full-circuit run costs 38 CPU-seconds per simulated microsecond at tt (steady,
-6.3 µs in 241 s on one idle core), against the plan's budget of 20. The time goes into about
-210 time points in each 20 ns clock cycle, which the clock edges, the comparator's
-regeneration and the controller's 41 output ramps force, at about 3.6 ms each. The solver's
-truncation tolerance stays at the XSPICE value of 1, since looser settings made some runs stop
-at near-metastable comparator decisions (see the design notes). The complete sign-off run
-takes 21 minutes on 8 cores (156 CPU-minutes), and `.ci/run` on a clean clone with an empty
-HOME took 22 minutes (158 CPU-minutes), almost all of it in that run. Those figures are from
-the revision before the cells were drawn. With them drawn, `.ci/run` on a clean clone with an
-empty HOME took 22 minutes again, 22 of them in the regulator's sign-off run. With the extracted comparator, latch and dither
-cells the tt load step (8 µs) took 273 s of wall time as one of eight runs on eight cores,
-about 34 s per simulated microsecond, so extraction adds no measurable cost. The extracted
-cells add 1.4 to 2.8 fF a net, next to the switch drivers and the clock that set the step. With the controller's flow, its
-bench and its reset test added, `.ci/run` on a clean clone with an empty HOME took 38 minutes,
-35 of them in the regulator's sign-off run (2110 s for its rows, 106 s for its two faults),
-against the 30 that CI aims at. The transistor benches at four corners still take most of it,
-and the flow (about 5 minutes on one thread) and the controller bench (about 2 minutes) run
-beside them. With the real-number model's bench (2.5 minutes at tt, where its
-transistor load step runs beside the fits, and 1.5 minutes at the other corners) and its
-planted divider fault added, and the four configurations run side by side, `.ci/run` on a
-clean clone with an empty HOME took 37 minutes (1912 s for the regulator's rows, 303 s for its
-three faults), and 36 and 37 minutes (1878 s and 1911 s for the rows, 250 s and 269 s for the
-faults) in two more runs once the transistor step ran beside the fits, with the same figures. That is still over the aim: the 38 regulator runs of 6 to 7 minutes each fill
-the eight cores for about 32 minutes, and shortening their windows would move the figures that
-the locked rows judge.
-With the start from any state (EN filter, latch clear, late reference, random power-ups) the
-first clean-clone run took 48 minutes and 324 CPU-minutes. With the regulator windows opened once
-the loop has settled, the controller bench's cases side by side and the random power-ups a bench
-of their own, `.ci/run` on a clean clone with an empty HOME took 25 minutes (1241 s for the
-regulator's rows), and 32 minutes (1573 s for the rows, 331 s for the five faults) for the
-revision after it, which fixed only the model bench, on a machine that ran a controller flow and
-loop-model sweeps beside it.
+Runtime: `.ci/run` on a clean clone with an empty HOME took 50 minutes of wall time on eight
+cores (`make check`: 2985 s) and 312 CPU-minutes (18,623 s user and 119 s system), over both
+the 39-minute aim and the 200 CPU-minutes that a two-core machine could take within CI's limit.
+The regulator's sign-off rows took 2451 s and its six faults 479 s after them. The machine ran
+slower during that run than earlier the same day: one psrr run at 10 MHz and tt (3.5 µs) took
+171 s alone on an idle core in the morning and 311 s in the afternoon, with the controller of
+either revision, so a full-circuit run costs 49 to 89 CPU-seconds per simulated microsecond at
+tt, against 38 before the window comparators. The time goes into the 14 load_range runs (4
+corners and 10 mismatch samples, 130 CPU-minutes), the 8 psrr runs (41), steady (31), load_step
+(25), the window and comparator threshold benches with their 20 mismatch samples each (24 and
+21), startup (14), late_reference (12), the flow (8) and the model bench (8). The window change
+added the window and coarse-cell benches, two comparators to every full-circuit run (about 30 %
+more time per simulated microsecond) and the window fault; to pay for it, load_range's levels
+were cut from 9.2 to 6.8 µs (windows of 0.4 µs, each opening at least 0.3 µs after the loop has
+settled, which the bench prints), the window bench sweeps coarsely outside 12 mV of each trip,
+and the psrr runs at 10 MHz record ten periods instead of forty. The history of earlier runs is
+in the design notes (Run time of CI, revision by revision).
 
 ## Layout of the repository
 
