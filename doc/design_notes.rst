@@ -669,5 +669,5 @@ load_range cut to 6.8 µs, the window bench's coarse sweep and the shorter psrr
 runs at 10 MHz, the next took 50 minutes and 312 CPU-minutes on a machine that
 was by then about 1.8 times slower for the same run (a psrr run at 10 MHz, tt,
 171 s in the morning and 311 s in the afternoon, with either controller). A second run of the revision that
-only updated the documents gave the same figures in 56 minutes and 381
+only updated the documents and the pending list gave the same figures in 56 minutes and 381
 CPU-minutes.

@@ -173,7 +173,7 @@ and plots from a sign-off run folder, `RUN=build/signoff/pavdo` by default) and 
 Runtime: `.ci/run` on a clean clone with an empty HOME took 50 minutes of wall time on eight
 cores (`make check`: 2985 s) and 312 CPU-minutes (18,623 s user and 119 s system), over both
 the 39-minute aim and the 200 CPU-minutes that a two-core machine could take within CI's limit.
-The regulator's sign-off rows took 2451 s and its six faults 479 s after them. A second run, of the revision that only updated the documents from the first, gave the same figures in 56 minutes and 381 CPU-minutes (2840 s for the rows, 447 s for the faults). The machine ran
+The regulator's sign-off rows took 2451 s and its six faults 479 s after them. A second run, of the revision that only updated the documents and the pending list from the first, gave the same figures in 56 minutes and 381 CPU-minutes (2840 s for the rows, 447 s for the faults). The machine ran
 slower during that run than earlier the same day: one psrr run at 10 MHz and tt (3.5 µs) took
 171 s alone on an idle core in the morning and 311 s in the afternoon, with the controller of
 either revision, so a full-circuit run costs 49 to 89 CPU-seconds per simulated microsecond at
