@@ -135,21 +135,17 @@ def full_range(time, vout, options, means, figures):
 
     settled_up = after(options.up)
     settled_down = after(options.down)
-    figures.add("full_undershoot_mv", 1e3 * (means[before(options.up)]
-                                             - waveform.minimum(time, vout, options.up, options.down)))
-    figures.add("full_overshoot_mv", 1e3 * (waveform.maximum(time, vout, options.down,
-                                                             options.windows[settled_down][0])
-                                            - means[before(options.down)]))
-    # The hand-over: the highest VOUT after the undershoot's lowest point and until the release,
-    # above the settled 2 mA level, and the lowest after the release's peak, below the settled
-    # level that follows it
-    t, v = waveform.window(time, vout, options.up, options.down)
-    lowest = t[np.argmin(v)]
-    figures.add("full_rebound_mv", 1e3 * (waveform.maximum(time, vout, lowest, options.down) - means[settled_up]))
-    t, v = waveform.window(time, vout, options.down, options.windows[settled_down][0])
-    highest = t[np.argmax(v)]
-    figures.add("full_redip_mv", 1e3 * (means[settled_down]
-                                        - waveform.minimum(time, vout, highest, options.windows[settled_down][0])))
+    # The step up: its lowest point, then the highest VOUT after it until the release, which the
+    # hand-over must not lift above the settled 2 mA level
+    rising = waveform.window(time, vout, options.up, options.down)[1]
+    lowest = np.argmin(rising)
+    figures.add("full_undershoot_mv", 1e3 * (means[before(options.up)] - rising[lowest]))
+    figures.add("full_rebound_mv", 1e3 * (np.max(rising[lowest:]) - means[settled_up]))
+    # The release: its highest point, then the lowest VOUT after it until the next window opens
+    falling = waveform.window(time, vout, options.down, options.windows[settled_down][0])[1]
+    highest = np.argmax(falling)
+    figures.add("full_overshoot_mv", 1e3 * (falling[highest] - means[before(options.down)]))
+    figures.add("full_redip_mv", 1e3 * (means[settled_down] - np.min(falling[highest:])))
     recoveries = []
     for step, index in ((options.up, settled_up), (options.down, settled_down)):
         start = options.windows[index][0]
