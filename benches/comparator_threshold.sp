@@ -4,7 +4,7 @@ comparator threshold, hysteresis and kickback through the divider and reference 
 .options method=gear reltol=1e-4 trtol=1
 
 .param span = 12m
-.param rise_time = 2.4u
+.param rise_time = 1.2u
 .param start = 200n
 .csparam vdd_cs = {vdd}
 .csparam start_cs = {start}
@@ -26,7 +26,8 @@ Vref ref_src 0 0.6
 Rref ref_src vref 1k
 Xref vref 0 ref_filter
 
-* output ramp, 0.2 mV a clock up and then down
+* output ramp, 0.4 mV a clock up and then down: the two crossings' mean holds the threshold to
+* 0.2 mV, against the 4 mV of its row and of its sigma
 Vout vout 0 pwl(0 {1-span} {start} {1-span} {start+rise_time} {1+span} {start+2*rise_time} {1-span})
 Xdiv vout fb tap_low tap_high 0 divider
 

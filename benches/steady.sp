@@ -6,7 +6,11 @@ Vrail rail 0 {vdd}
 * load, a current sink that fades below 0.1 V so that the start from EN low stays physical
 Bload vout 0 I={1m * tanh(max(v(vout), 0) / 0.02)}
 
-.tran 1n 4.3u 0 2n
+* measure.py reads 1.6 to 3.6 us after EN. The ripple in 0.2 us slices has reached its steady size
+* by 1.4 us after EN at the four corners (from the records of this deck's previous 4.3 us runs), and
+* VOUT has stayed within 15 mV of its mean since 0.8 us after EN, which measure.py prints as
+* settled_margin_us.
+.tran 1n 3.9u 0 2n
 .save v(vout) v(en) v(fine)
 
 .control

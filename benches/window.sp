@@ -2,14 +2,15 @@ window comparators: VOUT thresholds through the divider taps, and decision time 
 * trtol at 1, as XSPICE sets it in the regulator decks, and as the threshold bench needs it.
 .options method=gear reltol=1e-4 trtol=1
 
-* Each ramp sweeps 60 mV either side of the ideal trip, 6 mV a clock outside 12 mV and 1 mV a
-* clock inside it: the fine part holds twenty samples' thresholds (sigma 2 to 4 mV) to 0.5 mV,
-* and the coarse part still finds a trip that is a divider segment away (25 to 50 mV).
+* Each ramp sweeps 60 mV either side of the ideal trip, 6 mV a clock outside 12 mV and 2 mV a
+* clock inside it: the fine part holds twenty samples' thresholds (sigma 2 to 4 mV) to 1 mV, the
+* two crossings' mean to better than that, and the coarse part still finds a trip that is a
+* divider segment away (25 to 50 mV).
 .param coarse = 60m
 .param fine = 12m
 .param period = 20n
 .param outer = {8*period}
-.param inner = {24*period}
+.param inner = {12*period}
 .param sweep = {2*outer + inner}
 .param start = 200n
 .param low_trip = {0.6/0.75}

@@ -121,21 +121,21 @@ The model bench
 At each corner the bench fits the parameters, builds the loop bench with
 Verilator, and runs:
 
-* the 0.5 to 0.75 mA load step with 1 ns edges at 2.5 µs, for undershoot,
+* the 0.5 to 0.75 mA load step with 1 ns edges at 2.2 µs, for undershoot,
   overshoot and recovery,
 * 200 µs at 1 mA, for the mean VOUT, the peak-to-peak ripple and the ripple
   spectrum (Hann window, 5 kHz bins, ``tools/fft.py``) with its largest spur,
 * a 30 mV rail sine at 1 mA at 100 kHz, 1 MHz and 10 MHz, for rejection over
   whole periods with the project's tone routine.
 
-At tt it also runs the regulator on transistors through the same step, 3.6 µs
-long instead of the load_step bench's 8 µs and beside the fits, and prints
+At tt it also runs the regulator on transistors through the same step, 3.0 µs
+long instead of the load_step bench's 4 µs and beside the fits, and prints
 ``undershoot_error_pct``, the magnitude of the model's undershoot error against
 the transistors'. In the sign-off run of this revision the model undershoots by
 104.5 mV and the transistors by 96.4 mV, 8.5 % apart (model bench, tt, drawn
 cells extracted). The datasheet's load-step plot overlays the two. A planted
-fault (``tests/cases/divider_short_segment.patch``, one divider segment 104 µm
-long instead of 154 µm) moves the fitted threshold to 1.048 V, and the model's
+fault (``tests/cases/divider_short_segment.patch``, the divider's lowest eight
+segments 12.75 µm long instead of 19.25 µm) moves the fitted threshold to 1.048 V, and the model's
 mean VOUT error of 48.2 mV fails the own row model_vout_error (model bench on a
 patched copy, ss_hot). The sign-off run's faults check plants it at every
 corner and finds the row failing.

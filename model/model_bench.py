@@ -24,9 +24,9 @@ from characterise import CharacteriseError  # noqa: E402
 from fft import largest_spur, spectrum, tone, whole_periods  # noqa: E402
 from waveform import WaveError  # noqa: E402
 
-STEP_US = 2.5             # load step, late enough for fine mode at every corner
-STEP_STOP_US = 3.6
-BEFORE_US = 0.8           # pre-step mean
+STEP_US = 2.2             # load step, after the transistors at tt stay within 15 mV (from 1.0 us)
+STEP_STOP_US = 3.0        # twice the transistors' 0.4 us recovery at tt, and more
+BEFORE_US = 0.6           # pre-step mean
 BAND_V = 0.015
 RIPPLE_WINDOW_US = 200.0
 REJECTION_HZ = (1e5, 1e6, 1e7)

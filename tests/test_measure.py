@@ -133,6 +133,22 @@ def test_full_range_rebound_and_dip(tmp_path, capsys):
     assert figures["full_redip_mv"] == pytest.approx(20.0, abs=0.01)
 
 
+def test_load_range_other_level_change(tmp_path, capsys):
+    """After the release, a step from the 0.1 mA level (1.001 V) to a 1 mA level (0.999 V) that dips
+    to 0.801 V and then rises to 1.059 V."""
+    time, vout = steps((0, 1.0), (3e-6, 1.0), (3.02e-6, 0.700), (3.6e-6, 0.998), (5e-6, 0.998),
+                       (5.02e-6, 1.148), (6e-6, 1.001), (8e-6, 1.001), (8.1e-6, 0.801), (8.3e-6, 1.059),
+                       (8.6e-6, 0.999), (10e-6, 0.999))
+    en = np.where(time >= 0.2e-6, 1.2, 0.0)
+    path = write_wave(tmp_path / "wave.dat", time, vout=vout, en=en)
+    code, figures, _ = run(capsys, path, "load_range", "--windows", "2u:3u,4u:5u,7u:8u,9u:10u",
+                           "--target", "1.0", "--up", "3u", "--down", "5u")
+    assert code == 0
+    assert figures["other_undershoot_mv"] == pytest.approx(200.0, abs=0.01)
+    assert figures["other_rebound_mv"] == pytest.approx(60.0, abs=0.01)
+    assert figures["full_redip_mv"] == pytest.approx(0.0, abs=0.01)
+
+
 def test_full_range_needs_both_steps(tmp_path, capsys):
     path = full_range_wave(tmp_path, 0.5e-6, 0.3e-6)
     code, _, error = run(capsys, path, "load_range", "--windows", "2u:3u,4u:5u,7u:8u", "--target", "1.0",
@@ -260,6 +276,27 @@ def test_psrr(tmp_path, capsys):
     assert figures["fine_pct"] == 100.0
     assert figures["main_ns"] == 0.0
     assert figures["fine_margin_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_psrr_window_at_the_end_of_the_record(tmp_path, capsys):
+    # four periods at 1 MHz before the record's end near 10.5 us, or the least window at 10 MHz
+    path = psrr_wave(tmp_path / "wave.dat", 30e-3, 3e-3, main=(5e-6, 5.3e-6))
+    end = 1e6 * float(path.read_text().splitlines()[-1].split()[0])
+
+    code, figures, _ = run(capsys, path, "psrr", "--fin", "1e6", "--periods", "4", "--least", "1u")
+    assert code == 0
+    assert figures["rejection_db"] == pytest.approx(20.0, abs=0.1)
+    assert figures["main_ns"] == 0.0
+    assert figures["fine_margin_us"] == pytest.approx(end - 4 - 5.3, abs=0.01)
+
+    code, figures, _ = run(capsys, path, "psrr", "--fin", "1e7", "--periods", "4", "--least", "1u")
+    assert code == 0
+    assert figures["fine_margin_us"] == pytest.approx(end - 1 - 5.3, abs=0.01)
+
+
+def test_psrr_record_shorter_than_its_window(tmp_path, capsys):
+    path = psrr_wave(tmp_path / "wave.dat", 30e-3, 3e-3)
+    assert run(capsys, path, "psrr", "--fin", "1e5", "--periods", "4")[0] == 1
 
 
 def test_psrr_time_out_of_fine_mode(tmp_path, capsys):

@@ -27,9 +27,9 @@ MODEL = "model"
 LOAD_RANGE_MA = (0.1, 2.0, 0.1, 1.0)
 FULL_STEP_BEFORE_US = 0.3
 FULL_STEP_AFTER_US = 1.5
-STEP_US = 3.0
-MODEL_STEP_US = 2.5
-STEP_PLOT_US = (2.5, 5.0)
+STEP_US = 2.5
+MODEL_STEP_US = 2.2
+STEP_PLOT_US = (2.0, 4.0)
 ENABLE_US = 0.2
 STARTUP_PLOT_US = (0.0, 3.0)
 MODEL_REJECTION = {1e5: "rejection_100khz_db", 1e6: "rejection_1mhz_db", 1e7: "rejection_10mhz_db"}
@@ -480,7 +480,7 @@ def plot_load_step(run, axes):
     typical = run.config.typical
     model = run.file(MODEL, typical, "model_step.dat")
     if model is not None:
-        # The model steps earlier in its shorter record, so it is moved onto the transistors' step.
+        # The model's step is moved onto the transistors' step, should the two benches differ.
         shift = (STEP_US - MODEL_STEP_US) * 1e-6
         time, vout = clipped(read_wave(model, ["vout"]), "vout", start, stop, shift)
         axes.plot(time * 1e6, vout, color=colours(run)[typical], linestyle="--", linewidth=1,
@@ -490,12 +490,12 @@ def plot_load_step(run, axes):
     axes.set_xlim(*STEP_PLOT_US)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VOUT (V)")
-    text = ("VOUT through the 0.5 to 0.75 mA load step at 3 us. "
+    text = (f"VOUT through the 0.5 to 0.75 mA load step at {STEP_US:g} us. "
             + shown(run, "load_step", run.config.corners, missing))
     if model is None:
         return text + f" The model's step at {typical} is missing."
-    return text + (f" Dashed, the model bench's step at {typical}, "
-                   f"moved by {STEP_US - MODEL_STEP_US:g} us onto the same step.")
+    moved = f", moved by {STEP_US - MODEL_STEP_US:g} us onto the same step" if STEP_US != MODEL_STEP_US else ""
+    return text + f" Dashed, the model bench's step at {typical}{moved}."
 
 
 def plot_startup(run, axes):

@@ -158,6 +158,21 @@ def full_range(time, vout, options, means, figures):
     figures.add("full_recovery_us", None if None in recoveries else 1e6 * max(recoveries),
                 "vout is not back within the band when the window after a step opens")
 
+    # The other level changes between windows, where no full-range step lies: the lowest VOUT below
+    # the level before, and the highest VOUT after that point above the level after
+    dips, rebounds = [], []
+    for index in range(len(options.windows) - 1):
+        start, stop = options.windows[index][1], options.windows[index + 1][0]
+        if any(start <= step <= stop for step in (options.up, options.down)):
+            continue
+        values = waveform.window(time, vout, start, stop)[1]
+        lowest = np.argmin(values)
+        dips.append(means[index] - values[lowest])
+        rebounds.append(np.max(values[lowest:]) - means[index + 1])
+    if dips:
+        figures.add("other_undershoot_mv", 1e3 * max(dips))
+        figures.add("other_rebound_mv", 1e3 * max(rebounds))
+
 
 def load_step(data, options, figures):
     time, vout = data["time"], data["vout"]
@@ -177,7 +192,13 @@ def load_step(data, options, figures):
 
 def psrr(data, options, figures):
     time, vin, vout = data["time"], data["vin"], data["vout"]
+    # Without --start, the window is the record's last periods (at least --least long), so that the
+    # deck alone decides how long the loop settles first.
     start = options.start
+    if start is None:
+        start = time[-1] - max(options.periods / options.fin, options.least)
+        if start < time[0]:
+            raise WaveError(f"the record is shorter than the {time[-1] - start:.6g} s window")
     _, stop = whole_periods(options.fin, start, time[-1])
     vin_tone = tone(time, vin, options.fin, start, stop)
     vout_tone = tone(time, vout, options.fin, start, stop)
@@ -261,7 +282,9 @@ BENCHES = {
         ("--before", spice_number, "1u", "length of the pre-step window")]),
     "psrr": (psrr, ("vin", "vout", "fine", "en"), [
         ("--fin", spice_number, "1e6", "tone frequency"),
-        ("--start", spice_number, "4u", "absolute start of the window")]),
+        ("--start", spice_number, None, "absolute start of the window, else the record's last periods"),
+        ("--periods", int, 4, "periods at the end of the record, without --start"),
+        ("--least", spice_number, "1u", "shortest window at the end of the record, without --start")]),
     "startup": (startup, ("vout", "en"), [
         ("--target", spice_number, "1.0", "target output voltage"),
         ("--band", spice_number, "15m", "settling band around the target"),
