@@ -105,7 +105,7 @@ datasheet: $(PLOTTING)
 	PYTHONPATH=$(BUILD)/python $(PYTHON) tools/datasheet.py --run $(RUN) --name "$(RUN_NAME)" --out doc
 
 # Block benches once at the crossings that CI leaves out; doc/crossings.md is committed
-CROSSINGS := ss_cold_1v3,ff_hot_1v1,ff_wcs,ss_bcs
+CROSSINGS := ss_cold_1v3,ff_hot_1v1,ff_hot_1v3,ff_wcs,ss_bcs
 CROSSING_BENCHES := switch_iv divider comparator_threshold comparator_decision clock_buffer
 
 crossings: $(COSIM) $(LAYOUTS)

@@ -27,7 +27,8 @@ Rref ref_src vref 1k
 Xref vref 0 ref_filter
 
 * output ramp, 0.4 mV a clock up and then down: the two crossings' mean holds the threshold to
-* 0.2 mV, against the 4 mV of its row and of its sigma
+* 0.2 mV, against the 4 mV of its row and of its sigma. At tt it reads -0.20 mV against -0.30 mV
+* with 0.2 mV a clock, since the kick charge on fb settles through the divider in about 0.5 us.
 Vout vout 0 pwl(0 {1-span} {start} {1-span} {start+rise_time} {1+span} {start+2*rise_time} {1-span})
 Xdiv vout fb tap_low tap_high 0 divider
 

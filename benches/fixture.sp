@@ -11,8 +11,11 @@ Vprobe_vin vin_pin vin 0
 Vprobe_vdda vin_pin vdda 0
 Vprobe_vddd vin_pin vddd 0
 
-* bench clock, reference and enable through 1 kohm with 200 ps edges
-Vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 9.8n 20n)
+* bench clock, reference and enable through 1 kohm with 200 ps edges. The clock's duty, its high
+* time at half supply over the period, is 50 % unless a deck or row sets clock_duty (datasheet:
+* 45 to 55 %).
+.param clock_duty = 0.5
+Vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {clock_duty*20n - 200p} 20n)
 Rclock clock_source clk 1k
 Vreference reference_source 0 0.6
 Rreference reference_source vref 1k

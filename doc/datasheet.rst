@@ -20,16 +20,18 @@ Large load steps
 ----------------
 
 A 0.1 to 2 mA step with a 1 ns edge, 2 ns after a clock edge, undershoots by
-317 to 394 mV (worst at ff_cold) and rebounds by 7 to 138 mV above the settled
-level (138 at ff_cold, 44 at tt), where the window's units carry more than the
+320 to 413 mV (worst at ff_cold) and rebounds by 7 to 137 mV above the settled
+level (137 at ff_cold, 44 at tt), where the window's units carry more than the
 step. The release back to 0.1 mA overshoots by 92 to 249 mV (worst at ff_cold)
-and then dips 12 to 21 mV below the settled level. VOUT is back within 15 mV
-within 1.14 µs of either step (load_range at the four corners, signoff run of
-``.ci/run``, extracted comparator, latch and dither cells; figure "Full-range
-load steps" below). The undershoot, the overshoot at ff_cold, the rebound and
-the dip are above the project's own limits (200 mV for the steps, 15 mV for the
-rebound and the dip), since the windows sit where the specification's 0.25 mA
-step cannot reach them. Loads that step by more than about 0.5 mA in a few
+and then dips 12 to 25 mV below the settled level. VOUT is back within 15 mV
+within 1.06 µs of either step. A 0.1 to 1 mA step over 100 ns dips 245 to
+286 mV and then rises 16 to 183 mV above the 1 mA level (183 at ff_cold). All
+from load_range at the four corners, signoff run of ``.ci/run`` of the revision
+with the shorter runs, extracted comparator, latch and dither cells; figure
+"Full-range load steps" below. The undershoots, the overshoot at ff_cold, the
+rebounds and the dip are above the project's own limits (200 mV for the steps,
+15 mV for the rebounds and the dip), since the windows sit where the
+specification's 0.25 mA step cannot reach them. Loads that step by more than about 0.5 mA in a few
 nanoseconds need their own decoupling, or should ramp over a microsecond.
 
 Operating conditions
@@ -41,12 +43,22 @@ output VOUT              1.00 V, on the internal 200 pF decoupling bank
 load                     0.1 to 2 mA
 temperature              −40 to 105 °C
 reference                0.6 V, through 1 kΩ or less
-clock                    50 MHz, 0 to VIN, through 1 kΩ with 200 ps edges
+clock                    50 MHz, duty 45 to 55 %, 0 to VIN, through 1 kΩ with
+                         200 ps edges
 ======================== ==================================================
 
 The four sign-off corners are tt (1.2 V, 27 °C), ss_hot (1.1 V, 105 °C),
 ss_cold (1.1 V, −40 °C) and ff_cold (1.3 V, −40 °C), with the resistors and MIM
 capacitors at the matching extreme.
+
+CLK's duty may be 45 to 55 %. The controller's flow times the shortest high
+phase of clk_ctrl that this allows, 44.5 % with the clock buffer's distortion of
+at most 0.15 % (clock_buffer bench), and holds 0.14 ns of setup slack at the
+slow corner and 0.12 ns of hold slack at the fast one (flow bench, 5 % derate).
+At ss_hot with CLK at 45 %, the edge that leaves the comparators the least time
+before the controller captures their decision, VOUT at 1 mA is 1.0012 V with
+2.02 mV of ripple (steady bench, ``signoff sim`` at ss_hot, extracted
+comparator, latch and dither cells; rows function_duty and ripple_duty).
 
 Pins
 ----
@@ -60,9 +72,9 @@ vddd    power  switch drivers, controller and controller clock, tied to the rail
 vss     ground
 vout    out    regulated 1.00 V, 0.1 to 2 mA
 vref    in     0.6 V reference, filtered inside by 10 pF
-clk     in     50 MHz clock, VIN swing, the comparator fires on its rising edge;
-               must run whenever EN is high, and for four periods after EN
-               falls
+clk     in     50 MHz clock, VIN swing, duty 45 to 55 %, the comparator fires on
+               its rising edge; must run whenever EN is high, and for four
+               periods after EN falls
 en      in     enable, active high at VIN level, sampled on the falling edge of
                CLK; low for two samples in a row clears the controller and
                opens every switch, and low at once stops the comparator clock
@@ -177,8 +189,11 @@ Area
 
 The macro is not yet drawn as a whole. Its area is set by the decoupling bank,
 25 MIM units of 72.97 µm square (133,100 µm² of capacitor). The routed
-controller, with the window logic, is 2140 cells and 23,043 µm² of cell area
-(flow bench of the same signoff run, typical library).
+controller, with the window logic, is 2226 cells and 24,253 µm² of cell area
+when timed with the clock's shortest high phase (44.5 %), and was 2140 cells
+and 23,043 µm² when timed at 50 % (flow bench, ``python3 flow/run.py`` and the
+signoff run of ``.ci/run`` of the revision with the shorter runs, typical
+library).
 
 Using the model
 ---------------

@@ -671,3 +671,42 @@ was by then about 1.8 times slower for the same run (a psrr run at 10 MHz, tt,
 171 s in the morning and 311 s in the afternoon, with either controller). A second run of the revision that
 only updated the documents and the pending list gave the same figures in 56 minutes and 381
 CPU-minutes.
+
+The revision with the shorter runs took 48 minutes (2881 s for ``make
+check``, 2376 s of it the regulator's rows and about 7 minutes its faults) and
+309 CPU-minutes, on a machine about 8 % slower than for the run before it
+(load_range at tt: 92 against 85 CPU-seconds per simulated microsecond). Three
+attempts at the 39-minute aim are recorded here:
+
+1. The window change's own cuts (load_range from 9.2 to 6.8 µs, the window
+   bench's coarse sweep, psrr at 10 MHz from 6.5 to 3.5 µs): 50 and 56
+   minutes, 312 and 381 CPU-minutes.
+2. This revision's cuts, each checked on its waveforms at tt (and load_range and
+   steady at ff_cold) before the run and each window held by an own row to
+   open 0.1 µs or more after settling: load_range's levels in 6.0 µs with
+   0.3 µs windows (settling margins 0.21 to 0.39 µs), load_step's step at
+   2.5 µs in a 4 µs run, psrr at 10 MHz from 1.8 µs (the tone read from 1.4 µs
+   and from 2.5 µs differs by 0.03 to 0.38 dB on the previous run's records),
+   steady's window from 1.6 µs after EN (the ripple in 0.2 µs slices is at its
+   steady size by 1.4 µs after EN at the four corners; a window from 1.1 µs
+   read 8.3 mV at tt against 2.9 mV, so it was not kept), start-up to 3 µs,
+   the model's transistor step at 2.2 µs in 3 µs, the comparator threshold
+   ramp at 0.4 mV a clock (tt threshold −0.20 against −0.30 mV at 0.2 mV a
+   clock, within the 0.2 mV that the model fit's note gives for shorter
+   ramps) and the window bench's fine sweep at 2 mV a clock. About a tenth of
+   the CPU time, which the slower machine took back: 48 minutes.
+3. The solver: on the first 1.5 µs of load_range at tt, ``xtrtol`` at 7 gives
+   39 % fewer Newton iterations, ``method=trap`` 23 %, and both together 55 %,
+   with VOUT within 0.15 mV of the reference run throughout. Neither is used:
+   a looser truncation tolerance stopped runs at near-metastable decisions
+   (Timestep failures and the cost of a run above), and the workplace's notes
+   on the tools say that the kit's MOS models often stop with "timestep too
+   small" under anything but gear with reltol at 1e-4. ``abstol`` at 1e-10
+   saves 3 %, ``itl4`` and ``trtol`` alone nothing (XSPICE holds trtol at 1).
+
+Where the time goes: about 45 % of the regulator runs' time is the 14
+load_range runs, whose ten mismatch samples the locked accuracy row needs;
+every regulator run spends 1.6 to 2.2 µs starting up before its first
+window; and half of a run's time points fall within 0.5 ns of a clock edge,
+where the clock buffer, the three comparators and the switch drivers switch.
+The aim stays open on this machine.

@@ -494,6 +494,55 @@ Findings
      - The windows act only after the loop has first settled (fine step down
        to 16 LSB), so start-up is the previous law's.
      - Loop model start-up cases; rows startup and settled_error.
+   * - R34
+     - The decision flop captures on the rising edge of clk_ctrl and the
+       state loads on its falling edge, so that path has half a period. Its
+       setup slack at the slow corner (0.78 ns) was timed against an ideal
+       50 % clock, and the datasheet gave no duty range: a 45/55 clock would
+       have left about −0.2 ns.
+     - breaks the controller's state at the slow corner with a clock that
+       the datasheet did not exclude
+     - The datasheet gives CLK a duty of 45 to 55 %. The clock buffer moves
+       the duty by at most 0.15 % (clock_buffer bench, four corners), and the
+       flow times a high phase of 44.5 % (create_clock -waveform), which its
+       repair met: 0.14 ns of setup slack at slow, 3.94 ns at fast, 0.12 ns of
+       hold, with 2226 cells (2140 at 50 %). The other phase's paths, from the
+       comparators to the rising edge, had 5.1 ns at 50 % and are not timed
+       at 44.5 %.
+     - Rows setup_slack and hold_slack (flow, slow and fast Liberty, 5 %
+       derate). Rows function_duty and ripple_duty: steady at ss_hot with CLK
+       at 45 %, 1.0012 V and 2.02 mV (signoff sim, drawn cells extracted).
+   * - R35
+     - route_violations counted the router's DRC errors only. The slow and
+       fast corners' slew, capacitance and fanout violators and the router's
+       antenna check were not read, so a leftover slew violation would have
+       printed 0 and put the slack outside the Liberty tables.
+     - a check that could pass what it claims to exclude
+     - flow/run.py reads the violator report of each corner between markers
+       and requires it empty, and reads the router's last antenna count,
+       cross-checked against its report; a missing section fails.
+     - Rows flow_violators and flow_antenna (0 and 0 in the flow run with the
+       44.5 % clock). tests/test_flow_reports.py feeds run.py a work folder
+       with one violator line, one antenna net, a count that its report
+       contradicts and each section missing, and each fails.
+   * - R36
+     - ff at 105 °C and 1.3 V is the worst point of several rows but neither a
+       sign-off corner nor a crossing. comparator_decision there gives 6.97 µA
+       against the 5.91 µA that the pending list recorded as worst.
+     - rows judged away from their worst point
+     - The point is a crossing (``make crossings``, ff_hot_1v3) and a corner of
+       the loop model, with values fitted by the model bench at that corner.
+     - doc/crossings.md and doc/loop_model_table.rst at ff_hot_1v3;
+       comparator_current stays open with the 6.97 µA.
+   * - R37
+     - load_range's 0.1 to 1 mA step over 100 ns, between two measured
+       windows, dips 215 to 286 mV and then rises up to 187 mV above the 1 mA
+       level at ff_cold, read from the whole waveforms; no row read it.
+     - a collapse between measured windows
+     - None yet. The rows other_undershoot and other_rebound now read it; it
+       has the cause of full_rebound.
+     - Rows other_undershoot and other_rebound on load_range, open in
+       signoff/pending.
 
 Where the fixes stand
 ---------------------

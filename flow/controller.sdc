@@ -1,6 +1,14 @@
 # Controller constraints, 50 MHz on clk_ctrl
 set period 20.0
-create_clock -name clk -period $period [get_ports clk]
+# CLK may have a duty of 45 to 55 % (datasheet), and the clock buffer, which inverts it onto
+# clk_ctrl, moves the duty by at most 0.15 % (clock_buffer bench, four corners). The decision flop
+# captures on the rising edge and the state loads on the falling one, so that path has the high
+# phase, timed here at its shortest, 44.5 % of the period. The paths from the comparators'
+# falling-edge outputs to the rising edge have the low phase, which this file times at 55.5 %.
+# At 50 % they had 5.1 ns of slack at the slow corner (flow report), so about 4.0 ns at a 44.5 %
+# low phase, by subtraction and not timed.
+set high_phase [expr {0.445 * $period}]
+create_clock -name clk -period $period -waveform [list 0 $high_phase] [get_ports clk]
 
 # The clock buffer's edge into the controller is at most 0.5 ns (clock_edge row)
 set_input_transition 0.4 [get_ports clk]

@@ -30,7 +30,11 @@ record {report_worst_slack -max -digits 4}
 record {report_worst_slack -min -digits 4}
 record {report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap} -digits 3}
 record {report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap} -digits 3}
+# Slew, capacitance and fanout violators, expected none, so that the slack stays inside the
+# Liberty tables
+record {puts "violators begin"}
 record {report_check_types -max_slew -max_capacitance -max_fanout -violators}
+record {puts "violators end"}
 
 # Decision input, expected to end at its capture flop for both checks
 record {puts "up paths begin"}

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Controller through the OpenROAD flow at 50 MHz, with its timing, clock load and current."""
+"""Controller through the OpenROAD flow at 50 MHz, with its timing, clock load and current.
+
+--judge FOLDER reads the figures of a flow's work folder without running anything."""
 
 import json
 import os
@@ -113,6 +115,12 @@ def check_constraints(text, corner):
         raise Missing(f"check_setup at the {corner} corner is not clean:\n{section}")
 
 
+def violators(text, corner):
+    """Lines of the slew, capacitance and fanout violator report, which must be empty."""
+    section = one(r"^violators begin\n(.*?)^violators end$", text, f"{corner} violators", re.DOTALL)
+    return sum(1 for line in section.splitlines() if line.strip())
+
+
 def check_decision_paths(text, corner):
     section = one(r"^up paths begin\n(.*?)^up paths end$", text, f"{corner} paths from up", re.DOTALL)
     ends = re.findall(r"^Startpoint: up \(input port clocked by clk\)\nEndpoint: (\S+)", section, re.MULTILINE)
@@ -153,6 +161,28 @@ def metric(path, name):
     return values[0]
 
 
+def antenna_nets(logs, reports):
+    """Nets with antenna violations after detailed routing, from the router's last check.
+
+    5_2_route.json records the check after each repair pass; the last one stands. Its report
+    names each violating net, so an empty count with a report that lists nets is a misread."""
+    path = logs / "5_2_route.json"
+    if not path.is_file():
+        raise Missing(f"{path} was not written")
+    pairs = json.loads(path.read_text(), object_pairs_hook=lambda items: items)
+    values = [value for key, value in pairs if key == "detailedroute__antenna__violating__nets"]
+    if not values or not all(isinstance(value, (int, float)) for value in values):
+        raise Missing(f"{path.name}: expected numbers for detailedroute__antenna__violating__nets, found {values}")
+    report = reports / "drt_antennas.log"
+    if not report.is_file():
+        raise Missing(f"{report} was not written")
+    # "Net NAME" in the report of recent OpenROAD versions, "Net: NAME" in earlier ones
+    listed = len(re.findall(r"^\s*Net:?\s+\S", report.read_text(), re.MULTILINE))
+    if values[-1] == 0 and listed:
+        raise Missing(f"the router counts no antenna violations and its report lists {listed} nets")
+    return int(values[-1])
+
+
 def route_violations(logs, reports):
     count = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
     drc_report = reports / "5_route_drc.rpt"
@@ -164,7 +194,14 @@ def route_violations(logs, reports):
     return int(count)
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--judge"]:
+        if len(argv) != 2 or not Path(argv[1]).is_dir():
+            return fail("--judge takes the flow's work folder")
+        return judge(Path(argv[1]))
+    if argv:
+        return fail(f"unknown arguments {argv}; give none to run the flow, or --judge FOLDER")
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name) or not Path(os.environ[name]).is_dir():
             return fail(f"{name} is not set to a folder")
@@ -185,12 +222,27 @@ def main():
         return fail(str(error))
 
     results = WORK / "results" / "ihp-sg13g2" / "controller" / "base"
-    logs = WORK / "logs" / "ihp-sg13g2" / "controller" / "base"
-    reports = WORK / "reports" / "ihp-sg13g2" / "controller" / "base"
+    problems = []
+    for corner in CORNERS:
+        try:
+            run_corner(corner, liberty[corner], results, environment)
+        except Missing as error:
+            problems.append(str(error))
+
+    status = judge(WORK, problems)
+    print(f"flow and reports took {time.monotonic() - started:.0f} s", file=sys.stderr)
+    return status
+
+
+def judge(work, problems=()):
+    """Print the figures of a flow's work folder (its corner reports, logs and reports) and return 1
+    if any is missing or a check fails."""
+    logs = work / "logs" / "ihp-sg13g2" / "controller" / "base"
+    reports = work / "reports" / "ihp-sg13g2" / "controller" / "base"
 
     # Each figure is printed once it is read, and a missing one stops nothing but itself
     figures = {}
-    problems = []
+    problems = list(problems)
 
     def take(names, reader):
         try:
@@ -203,21 +255,26 @@ def main():
 
     texts = {}
     for corner in CORNERS:
-        try:
-            texts[corner] = run_corner(corner, liberty[corner], results, environment)
-        except Missing as error:
-            problems.append(str(error))
+        path = work / f"corner_{corner}.rpt"
+        if path.is_file():
+            texts[corner] = path.read_text()
+        else:
+            problems.append(f"{path} was not written")
 
     take(["route_violations"], lambda: route_violations(logs, reports))
+    take(["antenna_nets"], lambda: antenna_nets(logs, reports))
     for corner in ("slow", "fast"):
         if corner in texts:
             take([], lambda: check_constraints(texts[corner], corner))
             take([], lambda: check_decision_paths(texts[corner], corner))
             take([f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns"],
                  lambda: worst_slacks(texts[corner], corner))
+            take([f"violators_{corner}"], lambda: violators(texts[corner], corner))
     if all(f"setup_slack_{corner}_ns" in figures for corner in ("slow", "fast")):
         figures["setup_slack_ns"] = min(figures["setup_slack_slow_ns"], figures["setup_slack_fast_ns"])
         figures["hold_slack_ns"] = min(figures["hold_slack_slow_ns"], figures["hold_slack_fast_ns"])
+    if all(f"violators_{corner}" in figures for corner in ("slow", "fast")):
+        figures["violators"] = figures["violators_slow"] + figures["violators_fast"]
     take(["cell_count"], lambda: int(metric(logs / "6_report.json", "finish__design__instance__count__stdcell")))
     take(["area_um2"], lambda: metric(logs / "6_report.json", "finish__design__instance__area__stdcell"))
     if "typical" in texts:
@@ -225,7 +282,7 @@ def main():
         take(["controller_ua"], lambda: controller_ua(texts["typical"]))
         take(["flops", "up_loads", "up_logic_loads"], lambda: structure(texts["typical"]))
 
-    order = ["route_violations", "setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
+    order = ["route_violations", "antenna_nets", "violators", "violators_slow", "violators_fast", "setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
              "setup_slack_fast_ns", "hold_slack_fast_ns", "cell_count", "area_um2", "clock_pin_ff",
              "controller_ua", "flops", "up_loads", "up_logic_loads"]
     formats = {"area_um2": "{:.1f}", "clock_pin_ff": "{:.2f}", "controller_ua": "{:.1f}"}
@@ -239,7 +296,13 @@ def main():
     if figures.get("up_loads", 1) != 1 or figures.get("up_logic_loads", 0) != 0:
         problems.append("up does not load exactly its one capture flop in the routed netlist")
 
-    print(f"flow and reports took {time.monotonic() - started:.0f} s", file=sys.stderr)
+    # The slack holds only inside the Liberty tables, and an antenna violation is a layout error
+    if figures.get("violators", 0) != 0:
+        problems.append(f"slew, capacitance or fanout violators at the slow or fast corner: "
+                        f"{figures.get('violators_slow')} and {figures.get('violators_fast')} report lines")
+    if figures.get("antenna_nets", 0) != 0:
+        problems.append(f"{figures['antenna_nets']} nets violate the antenna rules after routing")
+
     for problem in problems:
         fail(problem)
     return 1 if problems else 0

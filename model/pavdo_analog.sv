@@ -86,6 +86,13 @@ module pavdo_analog #(
             trip_v = 0.9992; decision_ns = 1.571; decision_tau_ns = 0.112;
             switch_on_ns = 0.126; switch_off_ns = 0.089;
             cmp_rise_ns = 0.126; cmp_fall_ns = 0.140; ctrl_fall_ns = 0.188; ctrl_rise_ns = 0.185;
+        end else if (name == "ff_hot_1v3") begin
+            // ff at 105 C and 1.3 V, a crossing outside CI, fitted by the model bench under
+            // signoff sim benches/crossings.toml model --corner ff_hot_1v3
+            supply = 1.3; beta = 1.580e-3; threshold = 0.461; capacitance = 183.9e-12; divider_res = 183.4e3;
+            trip_v = 0.9994; decision_ns = 2.452; decision_tau_ns = 0.162;
+            switch_on_ns = 0.133; switch_off_ns = 0.094;
+            cmp_rise_ns = 0.129; cmp_fall_ns = 0.143; ctrl_fall_ns = 0.198; ctrl_rise_ns = 0.192;
         end else
             $fatal(1, "unknown corner %s", name);
     endtask

@@ -14,7 +14,7 @@ import verilator  # noqa: E402
 from icarus import SimulationError  # noqa: E402
 
 SOURCES = ["rtl/controller.sv", "model/pavdo_analog.sv", "model/loop_bench.sv"]
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_1v3"]
 LOADS = [0.1, 0.5, 1.0, 2.0]
 # Steady loads between the rows' loads, where a step stuck above its cap showed (review R7)
 DENSE_LOADS = [round(0.1 + 0.05 * index, 2) for index in range(39)]

@@ -17,7 +17,7 @@ import verilator
 from icarus import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "pavdo_analog.sv", ROOT / "model" / "controller_bench.sv"]
+SOURCES = [ROOT / "model" / "pavdo_analog.sv", ROOT / "benches" / "controller_bench.sv"]
 FIGURES = ("failures", "checks")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LOADS_MA = (0.1, 1.0, 2.0)

@@ -51,16 +51,16 @@ samples at tt.
 
 | row | figure (bench) | limit | worst | where | status |
 |---|---|---|---|---|---|
-| function_typical | steady.vout_v | 0.97 to 1.03 V | 1.0011 V | tt | met |
-| function | steady.vout_v | 0.97 to 1.03 V | 1.0014 V | ss_hot | met |
-| accuracy | load_range.vout_error_mv | ≤ 30 mV | 2.6 mV | ff_cold | met |
-| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 5.1 mV | tt, sample 5 | met |
+| function_typical | steady.vout_v | 0.97 to 1.03 V | 1.0012 V | tt | met |
+| function | steady.vout_v | 0.97 to 1.03 V | 1.0016 V | ss_hot | met |
+| accuracy | load_range.vout_error_mv | ≤ 30 mV | 2.4 mV | ff_cold | met |
+| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 4.8 mV | tt, sample 5 | met |
 | ripple | steady.ripple_mv | ≤ 10 mV | 7.4 mV | ff_cold | met |
 | ripple_stretch | steady.ripple_mv | ≤ 5 mV | 7.4 mV | ff_cold | unmet (stretch) |
-| undershoot | load_step.undershoot_mv | ≤ 200 mV | 160 mV | ff_cold | met |
-| recovery | load_step.recovery_us | ≤ 2 µs | 0.58 µs | ff_cold | met |
+| undershoot | load_step.undershoot_mv | ≤ 200 mV | 162 mV | ff_cold | met |
+| recovery | load_step.recovery_us | ≤ 2 µs | 0.59 µs | ff_cold | met |
 | rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 4.4 dB | ss_cold | unmet, out of reach by analysis |
-| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.0 dB | ss_hot | unmet (stretch) |
+| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 2.9 dB | ss_hot | unmet (stretch) |
 | startup | startup.settle_us | ≤ 3 µs | 0.49 µs | ff_cold | met |
 | analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 20.8 µA | tt | met |
 | controller_bench | controller_bench.failures (Icarus, 127 checks) | 0 | 0 | | met |
@@ -70,7 +70,7 @@ samples at tt.
 | setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.78 ns | slow | met |
 | hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.12 ns | fast | met |
 | controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 516 µA | typical | stretch, printed |
-| model_agreement | model.undershoot_error_pct | ≤ 20 % | 3.6 % | tt | met |
+| model_agreement | model.undershoot_error_pct | ≤ 20 % | 2.2 % | tt | met |
 
 The project's own rows hold the budgets of the plan and the review cases:
 
@@ -81,8 +81,8 @@ The project's own rows hold the budgets of the plan and the review cases:
 | dither_ratio_mismatch | switch_iv.unit_to_cell_ratio, σ/mean of 20 samples | ≤ 2 % | 1.55 % | tt | met |
 | comparator_decision | comparator_decision.decision_ns | ≤ 5 ns | 3.9 ns | ss_hot | met |
 | comparator_current | comparator_decision.current_ua | ≤ 5 µA | 5.66 µA | ff_cold | open |
-| comparator_threshold | comparator_threshold.threshold_mv | ±4 mV | −0.7 mV | ff_cold | met |
-| comparator_offset | comparator_threshold.threshold_mv, σ of 20 samples | ≤ 4 mV | 3.82 mV | tt | met |
+| comparator_threshold | comparator_threshold.threshold_mv | ±4 mV | −0.6 mV | ff_cold | met |
+| comparator_offset | comparator_threshold.threshold_mv, σ of 20 samples | ≤ 4 mV | 3.83 mV | tt | met |
 | comparator_noise | comparator_noise.noise_uv_rms (estimate from .noise) | ≤ 1000 µV | 372 µV | ss_hot | met |
 | kickback | comparator_threshold.kick_mv | ≤ 1 mV | 0.20 mV | ff_cold | met |
 | divider_ratio | divider.ratio_error_pct | ±0.2 % | −0.0001 % | all | met |
@@ -90,10 +90,10 @@ The project's own rows hold the budgets of the plan and the review cases:
 | clock_duty | clock_buffer.duty_cmp_pct | 45 to 55 % | 50.1 % | ss_cold | met |
 | clock_edge | clock_buffer.ctrl_edge_ns, into the routed 28 fF | ≤ 0.5 ns | 0.11 ns | ss_hot | met |
 | capture_delay | clock_buffer.capture_delay_ns | 6 to 14 ns | 10.1 ns | ss_cold | met |
-| settled_error | startup.settled_error_mv | ±8 mV | 1.5 mV | ss_hot | met |
+| settled_error | startup.settled_error_mv | ±8 mV | 1.8 mV | ss_hot | met |
 | psrr_fine | psrr.main_ns at 1 MHz | 0 ns | 0 ns | all | met |
 | psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 35.3 mV | tt | open |
-| overshoot | load_step.overshoot_mv | ≤ 25 mV | 19.9 mV | ff_cold | met |
+| overshoot | load_step.overshoot_mv | ≤ 25 mV | 19.7 mV | ff_cold | met |
 | late_reference_off, late_reference_settle | late_reference: VOUT before a reference 1 µs late, settling after it | ≤ 50 mV, ≤ 3 µs | 0.013 mV, 1.38 µs | ff_cold, ff_cold | met |
 | latch_clear_delay, _held, _current | latch_clear: EN low to the latch at down, held, its current | ≤ 5 ns, held, ≤ 1 µA | 0.18 ns, held, 0.0002 µA | ss_cold, all, ff_cold | met |
 | enable_capture, enable_sample (and their logic loads) | decision_capture on EN's synchroniser | 1 flop, 0 gates | 1, 0 | | met |
@@ -103,17 +103,20 @@ The project's own rows hold the budgets of the plan and the review cases:
 | model_rejection_100khz | model.rejection_100khz_db | ≥ 15 dB | 21.8 dB | ff_cold | met |
 | decision_capture, decision_logic_loads | decision_capture (synthesised RTL) | 1 flop, 0 gates | 1, 0 | | met |
 | window_capture, high_window_capture (and their logic loads) | decision_capture on the window latches | 1 flop, 0 gates | 1, 0 | | met |
-| window_low_threshold, window_high_threshold | window.low_error_mv, high_error_mv (VOUT trip from 0.800 and 1.091 V) | ±10 mV | −1.5 mV, −1.5 mV | ff_cold | met |
+| window_low_threshold, window_high_threshold | window.low_error_mv, high_error_mv (VOUT trip from 0.800 and 1.091 V) | ±10 mV | −2.0 mV, −1.0 mV | ff_cold | met |
 | window_decision | window.delay_ns, 20 mV past the threshold | ≤ 5 ns | 3.3 ns | ss_hot | met |
-| window_low_offset, window_high_offset | window thresholds, σ of 20 samples | ≤ 5 mV, ≤ 6 mV | 1.88 mV, 4.00 mV | tt | met |
+| window_low_offset, window_high_offset | window thresholds, σ of 20 samples | ≤ 5 mV, ≤ 6 mV | 1.82 mV, 3.91 mV | tt | met |
 | coarse_ratio | coarse_cell.ratio_error_pct | ≤ 2 % | 0.00005 % | ss_cold | met |
-| full_undershoot | load_range.full_undershoot_mv, 0.1 to 2 mA in 1 ns | ≤ 200 mV | 394 mV | ff_cold | open |
-| full_undershoot_mismatch | the same, 10 samples | ≤ 200 mV | 363 mV | tt, sample 1 | open |
+| full_undershoot | load_range.full_undershoot_mv, 0.1 to 2 mA in 1 ns | ≤ 200 mV | 413 mV | ff_cold | open |
+| full_undershoot_mismatch | the same, 10 samples | ≤ 200 mV | 361 mV | tt, sample 6 | open |
 | full_overshoot | load_range.full_overshoot_mv, 2 to 0.1 mA in 1 ns | ≤ 200 mV | 249 mV | ff_cold | open |
-| full_overshoot_mismatch | the same, 10 samples | ≤ 200 mV | 174 mV | tt, sample 5 | met |
-| full_recovery, full_recovery_mismatch | load_range.full_recovery_us, either step | ≤ 2 µs | 1.14 µs, 0.82 µs | ff_cold, tt sample 4 | met |
-| full_rebound | load_range.full_rebound_mv, above the 2 mA level after the undershoot | ≤ 15 mV | 138 mV | ff_cold | open |
-| full_redip | load_range.full_redip_mv, below the 0.1 mA level after the overshoot | ≤ 15 mV | 20.6 mV | tt | open |
+| full_overshoot_mismatch | the same, 10 samples | ≤ 200 mV | 175 mV | tt, sample 5 | met |
+| full_recovery, full_recovery_mismatch | load_range.full_recovery_us, either step | ≤ 2 µs | 1.06 µs, 0.81 µs | ff_cold, tt sample 3 | met |
+| full_rebound | load_range.full_rebound_mv, above the 2 mA level after the undershoot | ≤ 15 mV | 137 mV | ff_cold | open |
+| full_redip | load_range.full_redip_mv, below the 0.1 mA level after the overshoot | ≤ 15 mV | 25.2 mV | ff_cold | open |
+| other_undershoot | load_range.other_undershoot_mv, 0.1 to 1 mA in 100 ns, below the 0.1 mA level | ≤ 200 mV | 286 mV | tt | open |
+| other_rebound | load_range.other_rebound_mv, above the 1 mA level after that undershoot | ≤ 15 mV | 183 mV | ff_cold | open |
+| settled_steady, _load_range (and its 10 samples), _load_step, _psrr | each window opens after VOUT last left 15 mV of its mean (psrr: after the last clock out of fine mode) | ≥ 0.1 µs | 0.79, 0.23 (0.21), 0.63, 1.24 µs | tt, ff_cold (tt sample 1), ff_cold, ss_hot at 10 MHz | met |
 | start_peak_light | load_range.start_peak_mv, from EN into 0.1 mA | ≤ 50 mV | 284 mV | ff_cold | open |
 | start_peak_heavy | startup.peak_mv, from EN into 2 mA | ≤ 50 mV | 101 mV | ff_cold | open |
 
@@ -170,23 +173,27 @@ at the four corners, into build/model), `make datasheet` (the datasheet's table,
 and plots from a sign-off run folder, `RUN=build/signoff/pavdo` by default) and `make lock`
 (copies the locked limits).
 
-Runtime: `.ci/run` on a clean clone with an empty HOME took 50 minutes of wall time on eight
-cores (`make check`: 2985 s) and 312 CPU-minutes (18,623 s user and 119 s system), over both
-the 39-minute aim and the 200 CPU-minutes that a two-core machine could take within CI's limit.
-The regulator's sign-off rows took 2451 s and its six faults 479 s after them. A second run, of the revision that only updated the documents and the pending list from the first, gave the same figures in 56 minutes and 381 CPU-minutes (2840 s for the rows, 447 s for the faults). The machine ran
-slower during that run than earlier the same day: one psrr run at 10 MHz and tt (3.5 µs) took
-171 s alone on an idle core in the morning and 311 s in the afternoon, with the controller of
-either revision, so a full-circuit run costs 49 to 89 CPU-seconds per simulated microsecond at
-tt, against 38 before the window comparators. The time goes into the 14 load_range runs (4
-corners and 10 mismatch samples, 130 CPU-minutes), the 8 psrr runs (41), steady (31), load_step
-(25), the window and comparator threshold benches with their 20 mismatch samples each (24 and
-21), startup (14), late_reference (12), the flow (8) and the model bench (8). The window change
-added the window and coarse-cell benches, two comparators to every full-circuit run (about 30 %
-more time per simulated microsecond) and the window fault; to pay for it, load_range's levels
-were cut from 9.2 to 6.8 µs (windows of 0.4 µs, each opening at least 0.3 µs after the loop has
-settled, which the bench prints), the window bench sweeps coarsely outside 12 mV of each trip,
-and the psrr runs at 10 MHz record ten periods instead of forty. The history of earlier runs is
-in the design notes (Run time of CI, revision by revision).
+Runtime: `.ci/run` on a clean clone of this revision with an empty HOME took 48 minutes of wall
+time on eight cores (`make check`: 2881 s) and 309 CPU-minutes (18,415 s user and 119 s system),
+over both the 39-minute aim and the 200 CPU-minutes that a two-core machine could take within
+CI's limit. The regulator's sign-off rows took 2376 s and its six faults about 7 minutes after
+them, most of it the divider fault's model bench at four corners, two at a time, whose tt run
+waits for its 3 µs transistor step. A full-circuit run cost 92 CPU-seconds per simulated
+microsecond at tt in that run (load_range, 6.0 µs in 553 s as one of eight runs), against 85 in
+the previous revision's run and 69 for the same deck as one of four runs on the idle machine. The
+time, counted as each run's time from its deck to its log, goes into the 14 load_range runs (4
+corners and 10 mismatch samples, 116 minutes), the 8 psrr runs (51), steady (26), load_step (24),
+startup (18), the window bench with its 20 mismatch samples (18), late_reference (16), the
+comparator threshold bench with its 20 samples (10), the flow (8), the model bench (8) and
+quiescent (6). This revision shortened the runs without moving what the rows read: load_range's
+levels to 6.0 µs with 0.3 µs windows, load_step to 4 µs, psrr at 10 MHz to 2.8 µs, steady to
+3.9 µs, startup to 3 µs, the model's transistor step to 3 µs, and the slower block ramps (design
+notes, Run time of CI, revision by revision). Each regulator window is held by an own row to open
+at least 0.1 µs after VOUT last left 15 mV of its mean. The cuts save about a tenth of the CPU
+time, which a machine about 8 % slower than in the previous run took back. The solver's
+truncation tolerance, the largest lever left (39 % fewer iterations at 7), stays at 1 because
+runs stopped at near-metastable decisions with it looser (design notes, Timestep failures and the
+cost of a run). The history of earlier runs is in the design notes.
 
 ## Layout of the repository
 
@@ -195,8 +202,8 @@ in the design notes (Run time of CI, revision by revision).
 | `ip/` | one SPICE subcircuit a block, with the top level `pavdo` and its arrays |
 | `layout/` | one KLayout script a drawn cell, and the script of their pictures |
 | `rtl/` | the controller and its co-simulation wrapper |
-| `model/` | the real-number model, its wrapper for a top-level bench, its block fits and bench, the loop model's bench and sweep, and the controller bench |
-| `benches/` | ngspice decks of the blocks and of the whole regulator, and the controller's reset test |
+| `model/` | the real-number model, its wrapper for a top-level bench, its block fits and bench, and the loop model's bench and sweep |
+| `benches/` | ngspice decks of the blocks and of the whole regulator, and the controller's bench and reset test |
 | `tools/` | the measurements that turn a bench's waveform into figures, with their FFT, and the runners of the logic benches |
 | `tests/` | tests of the tools and of the controller's parameter checks |
 | `flow/` | the controller's OpenROAD flow: configuration, constraints and the script that reports timing, clock load and current |
