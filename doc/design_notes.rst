@@ -709,4 +709,9 @@ load_range runs, whose ten mismatch samples the locked accuracy row needs;
 every regulator run spends 1.6 to 2.2 µs starting up before its first
 window; and half of a run's time points fall within 0.5 ns of a clock edge,
 where the clock buffer, the three comparators and the switch drivers switch.
-The aim stays open on this machine.
+The next revision, which added the steady run at the edge of the clock's duty
+range and the flow's tighter clock, took 41 minutes (2444 s for ``make check``,
+2040 s for the regulator's rows, 359 s for its faults) and 266 CPU-minutes on
+the same machine running faster again (load_range at tt: 76 CPU-seconds per
+simulated microsecond), with the same figures to the last digit. The aim
+stays open.

@@ -67,9 +67,9 @@ samples at tt.
 | reset_test | reset_test.unknown_outputs (Icarus) | 0 | 0 | | met |
 | reset_state | reset_test.unknown_state (Icarus, every variable after reset) | 0 | 0 | | met |
 | route_violations | flow.route_violations (OpenROAD, 50 MHz) | 0 | 0 | | met |
-| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.78 ns | slow | met |
+| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate, clk_ctrl high for 44.5 % | ≥ 0 ns | 0.14 ns | slow | met |
 | hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.12 ns | fast | met |
-| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 516 µA | typical | stretch, printed |
+| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 527 µA | typical | stretch, printed |
 | model_agreement | model.undershoot_error_pct | ≤ 20 % | 2.2 % | tt | met |
 
 The project's own rows hold the budgets of the plan and the review cases:
@@ -107,6 +107,8 @@ The project's own rows hold the budgets of the plan and the review cases:
 | window_decision | window.delay_ns, 20 mV past the threshold | ≤ 5 ns | 3.3 ns | ss_hot | met |
 | window_low_offset, window_high_offset | window thresholds, σ of 20 samples | ≤ 5 mV, ≤ 6 mV | 1.82 mV, 3.91 mV | tt | met |
 | coarse_ratio | coarse_cell.ratio_error_pct | ≤ 2 % | 0.00005 % | ss_cold | met |
+| function_duty, ripple_duty | steady at 1 mA with CLK high for 45 % of the period | 0.97 to 1.03 V, ≤ 10 mV | 1.0012 V, 2.0 mV | ss_hot | met |
+| flow_violators, flow_antenna | flow: slew, capacitance and fanout violator lines at slow and fast; antenna nets after routing | 0, 0 | 0, 0 | | met |
 | full_undershoot | load_range.full_undershoot_mv, 0.1 to 2 mA in 1 ns | ≤ 200 mV | 413 mV | ff_cold | open |
 | full_undershoot_mismatch | the same, 10 samples | ≤ 200 mV | 361 mV | tt, sample 6 | open |
 | full_overshoot | load_range.full_overshoot_mv, 2 to 0.1 mA in 1 ns | ≤ 200 mV | 249 mV | ff_cold | open |
@@ -173,27 +175,24 @@ at the four corners, into build/model), `make datasheet` (the datasheet's table,
 and plots from a sign-off run folder, `RUN=build/signoff/pavdo` by default) and `make lock`
 (copies the locked limits).
 
-Runtime: `.ci/run` on a clean clone of this revision with an empty HOME took 48 minutes of wall
-time on eight cores (`make check`: 2881 s) and 309 CPU-minutes (18,415 s user and 119 s system),
+Runtime: `.ci/run` on a clean clone of this revision with an empty HOME took 41 minutes of wall
+time on eight cores (`make check`: 2444 s) and 266 CPU-minutes (15,840 s user and 95 s system),
 over both the 39-minute aim and the 200 CPU-minutes that a two-core machine could take within
-CI's limit. The regulator's sign-off rows took 2376 s and its six faults about 7 minutes after
-them, most of it the divider fault's model bench at four corners, two at a time, whose tt run
-waits for its 3 µs transistor step. A full-circuit run cost 92 CPU-seconds per simulated
-microsecond at tt in that run (load_range, 6.0 µs in 553 s as one of eight runs), against 85 in
-the previous revision's run and 69 for the same deck as one of four runs on the idle machine. The
-time, counted as each run's time from its deck to its log, goes into the 14 load_range runs (4
-corners and 10 mismatch samples, 116 minutes), the 8 psrr runs (51), steady (26), load_step (24),
-startup (18), the window bench with its 20 mismatch samples (18), late_reference (16), the
-comparator threshold bench with its 20 samples (10), the flow (8), the model bench (8) and
-quiescent (6). This revision shortened the runs without moving what the rows read: load_range's
-levels to 6.0 µs with 0.3 µs windows, load_step to 4 µs, psrr at 10 MHz to 2.8 µs, steady to
-3.9 µs, startup to 3 µs, the model's transistor step to 3 µs, and the slower block ramps (design
-notes, Run time of CI, revision by revision). Each regulator window is held by an own row to open
-at least 0.1 µs after VOUT last left 15 mV of its mean. The cuts save about a tenth of the CPU
-time, which a machine about 8 % slower than in the previous run took back. The solver's
-truncation tolerance, the largest lever left (39 % fewer iterations at 7), stays at 1 because
-runs stopped at near-metastable decisions with it looser (design notes, Timestep failures and the
-cost of a run). The history of earlier runs is in the design notes.
+CI's limit. The regulator's sign-off rows took 2040 s and its six faults 359 s after them, most
+of it the divider fault's model bench at four corners, two at a time, whose tt run waits for
+its 3 µs transistor step. A full-circuit run cost 76 CPU-seconds per simulated microsecond at tt
+in that run (load_range, 6.0 µs in 455 s as one of eight runs). The time, counted as each run's
+time from its deck to its log in the run before this one (the same benches but the duty run),
+goes into the 14 load_range runs (4 corners and 10 mismatch samples, 116 minutes), the 8 psrr
+runs (51), steady (26), load_step (24), startup (18), the window bench with its 20 mismatch
+samples (18), late_reference (16), the comparator threshold bench with its 20 samples (10), the
+flow (8), the model bench (8) and quiescent (6); the steady run at the duty range's edge adds 3.
+The runs were shortened without moving what the rows read (design notes, Run time of CI,
+revision by revision), and an own row holds each regulator window to open at least 0.1 µs after
+VOUT last left 15 mV of its mean. The solver's truncation tolerance, the largest lever left
+(39 % fewer iterations at 7), stays at 1 because runs stopped at near-metastable decisions with
+it looser (design notes, Timestep failures and the cost of a run). The history of earlier runs
+is in the design notes.
 
 ## Layout of the repository
 
