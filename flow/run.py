@@ -150,13 +150,21 @@ def structure(text):
     return registers, register_loads, logic_loads
 
 
-def metric(path, name):
-    """One metric of an ORFS JSON log, which must hold the name exactly once."""
+def metric_values(path, name):
+    """Every value of a metric in an ORFS JSON log, in the order written, each a number."""
     if not path.is_file():
         raise Missing(f"{path} was not written")
     pairs = json.loads(path.read_text(), object_pairs_hook=lambda items: items)
     values = [value for key, value in pairs if key == name]
-    if len(values) != 1 or not isinstance(values[0], (int, float)):
+    if not all(isinstance(value, (int, float)) for value in values):
+        raise Missing(f"{path.name}: expected numbers for {name}, found {values}")
+    return values
+
+
+def metric(path, name):
+    """One metric of an ORFS JSON log, which must hold the name exactly once."""
+    values = metric_values(path, name)
+    if len(values) != 1:
         raise Missing(f"{path.name}: expected one number for {name}, found {values}")
     return values[0]
 
@@ -166,13 +174,10 @@ def antenna_nets(logs, reports):
 
     5_2_route.json records the check after each repair pass; the last one stands. Its report
     names each violating net, so an empty count with a report that lists nets is a misread."""
-    path = logs / "5_2_route.json"
-    if not path.is_file():
-        raise Missing(f"{path} was not written")
-    pairs = json.loads(path.read_text(), object_pairs_hook=lambda items: items)
-    values = [value for key, value in pairs if key == "detailedroute__antenna__violating__nets"]
-    if not values or not all(isinstance(value, (int, float)) for value in values):
-        raise Missing(f"{path.name}: expected numbers for detailedroute__antenna__violating__nets, found {values}")
+    name = "detailedroute__antenna__violating__nets"
+    values = metric_values(logs / "5_2_route.json", name)
+    if not values:
+        raise Missing(f"5_2_route.json: expected numbers for {name}, found none")
     report = reports / "drt_antennas.log"
     if not report.is_file():
         raise Missing(f"{report} was not written")
