@@ -1,7 +1,9 @@
-comparator threshold, hysteresis and kickback through the divider and reference filter
+comparator threshold, hysteresis and kickback through the divider and reference filter, beside the windows
 * trtol at 1, as XSPICE sets it in the regulator decks. The default of 7 also runs with the
-* routed clock load, but its coarser steps moved kick_mv by up to 0.05 mV (ss_cold).
-.options method=gear reltol=1e-4 trtol=1
+* routed clock load, but its coarser steps moved kick_mv by up to 0.05 mV (ss_cold). Trapezoidal
+* integration gives the same threshold and hysteresis as gear, and kick_mv within 0.01 mV, in a
+* quarter less time (tt).
+.options method=trap reltol=1e-4 trtol=1
 
 .param span = 12m
 .param rise_time = 1.2u
@@ -35,9 +37,20 @@ Xdiv vout fb tap_low tap_high 0 divider
 Xcmp clk_cmp vref fb outp outn vdda 0 comparator
 Xlat outp outn q qb vdda 0 sr_latch
 
-* controller input load
+* window comparators beside it, as in the top level, on their own reference node and the taps
+Xwindow_ref vref window_ref 0 window_reference
+Xlow clk_cmp window_ref tap_low low_now low_off vdda 0 comparator
+Xlow_latch low_now low_off low low_b vdda 0 sr_latch
+Xhigh clk_cmp tap_high window_ref high_now high_off vdda 0 comparator
+Xhigh_latch high_now high_off high high_b vdda 0 sr_latch
+
+* controller input loads
 Cq q 0 3f
 Cqb qb 0 3f
+Clow low 0 3f
+Chigh high 0 3f
+Clow_b low_b 0 3f
+Chigh_b high_b 0 3f
 
 .save v(vout) v(vref) v(fb) v(q) v(clk_cmp) v(outp) v(outn)
 .tran 0.5n {start+2*rise_time}

@@ -26,20 +26,20 @@ module controller_bench;
     logic [7:0]  dither_on;
     logic [2:0]  coarse_on;
     logic        fine;
-    logic        low, high, low_now, high_now;
-    logic        plant_low, plant_high, plant_low_now, plant_high_now;
+    logic        low, high, low_b, high_b;
+    logic        plant_low, plant_high, plant_low_b, plant_high_b;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
     // With direct set the plant's latches are cut off and the bench drives up itself
     assign up = direct ? direct_up : plant_up;
     logic windows_cut = 1'b0;
-    assign {low, high, low_now, high_now} = (direct || windows_cut) ? 4'b0000
-                                          : {plant_low, plant_high, plant_low_now, plant_high_now};
+    assign {low, high, low_b, high_b} = (direct || windows_cut) ? 4'b0011
+                                      : {plant_low, plant_high, plant_low_b, plant_high_b};
 
-    controller dut (.clk(clk_ctrl), .en, .up, .low, .high, .low_now, .high_now, .main_on, .coarse_on, .dither_on, .fine);
+    controller dut (.clk(clk_ctrl), .en, .up, .low, .high, .low_b, .high_b, .main_on, .coarse_on, .dither_on, .fine);
     pavdo_analog plant (.clk, .en, .main_on, .dither_on, .coarse_on, .clk_ctrl, .up(plant_up), .low(plant_low),
-                        .high(plant_high), .low_now(plant_low_now), .high_now(plant_high_now));
+                        .high(plant_high), .low_b(plant_low_b), .high_b(plant_high_b));
 
     real supply;
 
@@ -83,6 +83,21 @@ module controller_bench;
     bit  window_fine = 1'b1;
     bit  measuring = 1'b0;
 
+    // Start-up dip: the lowest VOUT from its first rising to 1.00 V until the window. It is read
+    // from the fourth update on, as the output invariants are, since the units that a power-up
+    // state turns on for the first cycles can lift VOUT through 1.00 V before the start proper.
+    bit  start_watch = 1'b0;
+    bit  sampling = 1'b0;
+    bit  start_below = 1'b0;
+    bit  start_reached = 1'b0;
+    real start_low = 10.0;
+
+    // Window activity in start-up, for the start cases below
+    real   first_settled_ns;
+    bit    above_low;
+    int    early_coarse, early_sheds, early_events;
+    string early_note;
+
     initial forever begin
         #(SAMPLE_NS);
         // A leak path from the rail into VOUT, a load that no code can hold down
@@ -91,9 +106,15 @@ module controller_bench;
             plant.load_current -= (plant.vin - plant.vout) / leak_ohm;
 
         if (magnitude(plant.vout - TARGET_V) > BAND_V) last_outside_ns = $realtime;
+        if (en === 1'b1 && plant.vout >= plant.low_trip_v + 0.005) above_low = 1'b1;
         if (pulse_watch) begin
             if (plant.vout < pulse_low_v) pulse_low_v = plant.vout;
             if (plant.vout > pulse_high_v) pulse_high_v = plant.vout;
+        end
+        if (start_watch && sampling && !measuring) begin
+            if (plant.vout < TARGET_V) start_below = 1'b1;
+            else if (start_below) start_reached = 1'b1;
+            if (start_reached && plant.vout < start_low) start_low = plant.vout;
         end
         if (measuring) begin
             window_sum += plant.vout;
@@ -115,8 +136,8 @@ module controller_bench;
 
     // Output invariants, 1 ns after every edge of the controller clock
     // Sampling starts at the fourth update. Before it a power-up state can still show, since
-    // the registers clear once the synchroniser has seen EN low at three edges.
-    bit    sampling = 1'b0;
+    // the registers clear once the synchroniser has seen EN low at three edges. The start-up dip
+    // above uses the same flag.
     int    unknown_edges, main_gaps, dither_gaps;
     string unknown_note, main_note, dither_note;
 
@@ -335,14 +356,63 @@ module controller_bench;
         plant.corner_defaults(corner, supply);
         plant.vin = supply;
         plant.up = 1'($urandom);
+        first_settled_ns = -1.0;
+        above_low = 1'b0;
+        early_coarse = 0;
+        early_events = 0;
+        start_watch = 1'b1;
         check_regulation(RANDOM_START_CYCLES);
+        start_watch = 1'b0;
+        $display("start %s: %0d window events and %0d coarse turn-ons too early", case_name, early_events,
+                 early_coarse);
+        if (start_reached)
+            $display("start %s: dip %.2f mV", case_name, (TARGET_V - start_low) * 1e3);
+        else
+            $display("start %s: never rose to 1.00 V", case_name);
         end_case();
     endtask
+
+    // Window state from EN
+    // VOUT starts at 0 V, so the low window decides low through the first cycles of every start,
+    // and the high window may fire at the start-up peak. The low window may act only once VOUT has
+    // been above it (5 mV past its trip, against the trip's spread at a decision), and the high one
+    // only once the loop has first settled: before that no coarse cell turns on and no update
+    // turns off more than the two units that main mode may.
+
+    always @(negedge clk_ctrl) begin
+        int units_before;
+        units_before = $countones(main_on);
+        #0.5;
+        if (first_settled_ns < 0.0 && en === 1'b1) begin
+            if (units_before - $countones(main_on) > 2) begin
+                if (early_sheds == 0) early_note = $sformatf("%0d to %0d units at %.1f ns", units_before,
+                                                             $countones(main_on), $realtime);
+                early_sheds++;
+            end
+            if (fine === 1'b1 && int'(dut.step) <= dut.WINDOW_SETTLED) first_settled_ns = $realtime;
+        end
+    end
+
+    always @(coarse_on) if (!above_low && en === 1'b1 && coarse_on !== 3'b000) early_coarse++;
+
+    // Window events too early, read ahead of each update
+    always @(negedge clk_ctrl)
+        if (en === 1'b1 && ((!above_low && dut.window_low === 1'b1)
+                            || (first_settled_ns < 0.0 && dut.window_high === 1'b1)))
+            early_events++;
 
     // Cases
     task automatic run_startup();
         begin_case("startup", "tt", 2.0);
+        first_settled_ns = -1.0;
+        above_low = 1'b0;
+        early_coarse = 0;
+        early_sheds = 0;
+        early_events = 0;
         repeat (250) @(posedge clk);
+        check("disarmed", first_settled_ns > 0.0 && early_coarse == 0 && early_sheds == 0 && early_events == 0,
+              $sformatf("first settled at %.1f ns; %0d coarse turn-ons before VOUT passed the low window, %0d sheds before the settle (first %s) and %0d early events",
+                        first_settled_ns, early_coarse, early_sheds, early_note, early_events));
         check("settle", last_outside_ns - enable_ns <= SETTLE_NS,
               $sformatf("VOUT last outside 1.00 V +- 15 mV at %.3f us after EN, limit 3 us",
                         (last_outside_ns - enable_ns) * 1e-3));
@@ -500,6 +570,55 @@ module controller_bench;
         end_case();
     endtask
 
+    // A train of full-range steps, faster than the loop settles between them. Each first window
+    // decision of a run that the array can follow must find its window armed: a low one turns
+    // coarse cells on, and a high one turns main units off, before the update that takes it.
+    localparam real TRAIN_NS = 300.0;
+    localparam int  TRAIN_STEPS = 12;
+
+    task automatic run_window_train(input string name, input string corner);
+        int    starts = 0, unanswered = 0;
+        string note;
+        begin_case(name, corner, 0.1);
+        repeat (250) @(posedge clk);
+        pulse_low_v = 10.0;
+        pulse_high_v = -10.0;
+        pulse_watch = 1'b1;
+        fork
+            for (int change = 0; change < TRAIN_STEPS; change++) begin
+                load_ma = (change % 2 == 0) ? 2.0 : 0.1;
+                #(TRAIN_NS);
+            end
+            forever begin
+                bit low_start, high_start;
+                int units;
+                @(posedge clk_ctrl);
+                #1;
+                units = $countones(dut.main_held);
+                low_start = dut.low_decision && !dut.low_before && !dut.high_decision && units < 32;
+                high_start = dut.high_decision && !dut.high_before && !dut.low_decision && units > 0;
+                if (low_start || high_start) begin
+                    starts++;
+                    if ((low_start && coarse_on === 3'b000) || (high_start && $countones(main_on) >= units)) begin
+                        // the direct path has acted by now, since the decision was latched half a cycle ago
+                        if (unanswered == 0)
+                            note = $sformatf("%s decision at %.1f ns with %0d units on", low_start ? "low" : "high",
+                                             $realtime, units);
+                        unanswered++;
+                    end
+                end
+            end
+        join_any
+        disable fork;
+        pulse_watch = 1'b0;
+        check("answered", starts > 0 && unanswered == 0,
+              $sformatf("%0d of %0d window decisions found their window disarmed, first %s", unanswered, starts, note));
+        $display("train %s: %0d window decisions, VOUT from %.3f to %.3f V", case_name, starts, pulse_low_v, pulse_high_v);
+        load_ma = 0.1;
+        check_regulation(WINDOW_START);
+        end_case();
+    endtask
+
     // The plant is cut off and the applied code forced, so the accumulator sees one fraction
     logic [13:0] forced_code = '0;
 
@@ -540,9 +659,9 @@ module controller_bench;
 
     // Case list
     // +list prints the names, +case=NAME runs one case alone, and no plusarg runs them all.
-    string case_names [13] = '{"startup", "low_end", "high_end", "zero_clamp", "full_clamp", "enable_drop",
+    string case_names [15] = '{"startup", "low_end", "high_end", "zero_clamp", "full_clamp", "enable_drop",
                                 "fine_exit", "sigma_delta", "enable_glitch", "enable_period", "enable_reset",
-                                "window_step", "window_step_ss"};
+                                "window_step", "window_step_ss", "window_train", "window_train_ff"};
 
     task automatic run_case(input string name);
         if (name == "startup")            run_startup();
@@ -558,6 +677,8 @@ module controller_bench;
         else if (name == "enable_reset")  run_enable_pulse("enable_reset", "tt", 1.0, 41.0, 1'b1);
         else if (name == "window_step")   run_window_step("window_step", "tt", 0.1, 2.0);
         else if (name == "window_step_ss") run_window_step("window_step_ss", "ss_hot", 0.1, 2.0);
+        else if (name == "window_train")  run_window_train("window_train", "tt");
+        else if (name == "window_train_ff") run_window_train("window_train_ff", "ff_cold");
         else $fatal(1, "no case %s", name);
     endtask
 

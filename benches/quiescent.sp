@@ -6,7 +6,9 @@ Vrail rail 0 {vdd}
 Vprobe_load vout load 0
 Bload load 0 I={0.1m * tanh(max(v(vout), 0) / 0.02)}
 
-.tran 1n 4.3u 0 2n
+* measure.py reads 1.6 to 2.6 us after EN. Start-up into 0.1 mA has settled by 1.36 us after EN at
+* tt, and the margin is printed as settled_margin_us.
+.tran 1n 2.9u 0 2n
 .save v(vout) v(en) i(vprobe_vin) i(vprobe_vdda) i(vprobe_load)
 
 .control

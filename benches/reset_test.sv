@@ -24,7 +24,7 @@ module reset_test;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    controller dut (.clk, .en, .up, .low, .high, .low_now(low), .high_now(high), .main_on, .coarse_on, .dither_on, .fine);
+    controller dut (.clk, .en, .up, .low, .high, .low_b(~low), .high_b(~high), .main_on, .coarse_on, .dither_on, .fine);
 
     // Up pattern
     // Runs of 1 to 4 and of 1 to 64 equal decisions alternate at random, so the code

@@ -1,6 +1,7 @@
 window comparators: VOUT thresholds through the divider taps, and decision time 20 mV past each
 * trtol at 1, as XSPICE sets it in the regulator decks, and as the threshold bench needs it.
-.options method=gear reltol=1e-4 trtol=1
+* Trapezoidal integration as there, with the same thresholds as gear within 0.001 mV (tt).
+.options method=trap reltol=1e-4 trtol=1
 
 * Each ramp sweeps 60 mV either side of the ideal trip, 6 mV a clock outside 12 mV and 2 mV a
 * clock inside it: the fine part holds twenty samples' thresholds (sigma 2 to 4 mV) to 1 mV, the
@@ -31,10 +32,11 @@ Ven en 0 {vdd}
 Xbuf clk_in en clk_cmp clk_ctrl vdda vdda 0 clock_buffer
 Cctrl clk_ctrl 0 28f
 
-* reference, 0.6 V through 1 kohm onto the filter
+* reference, 0.6 V through 1 kohm onto the filter, and the windows' own node behind it
 Vref ref_src 0 0.6
 Rref ref_src vref 1k
 Xref vref 0 ref_filter
+Xwindow_ref vref window_ref 0 window_reference
 
 * low window: VOUT ramps down through its threshold and then up, and at the end steps 20 mV
 * below it while the clock is low. The main comparator, held in reset, loads fb.
@@ -45,7 +47,7 @@ Vlow vout_low 0 pwl(0 {low_trip+coarse} {start} {low_trip+coarse}
 + {start+2*sweep+216n} {low_trip-20m})
 Xdiv_low vout_low fb_low tap_low_low tap_high_low 0 divider
 Xmain_low 0 vref fb_low main_low_p main_low_n vdda 0 comparator
-Xcmp_low clk_cmp vref tap_low_low low_now low_off vdda 0 comparator
+Xcmp_low clk_cmp window_ref tap_low_low low_now low_off vdda 0 comparator
 Xlat_low low_now low_off low low_b vdda 0 sr_latch
 
 * high window, the same up through its threshold
@@ -56,14 +58,14 @@ Vhigh vout_high 0 pwl(0 {high_trip-coarse} {start} {high_trip-coarse}
 + {start+2*sweep+216n} {high_trip+20m})
 Xdiv_high vout_high fb_high tap_low_high tap_high_high 0 divider
 Xmain_high 0 vref fb_high main_high_p main_high_n vdda 0 comparator
-Xcmp_high clk_cmp tap_high_high vref high_now high_off vdda 0 comparator
+Xcmp_high clk_cmp tap_high_high window_ref high_now high_off vdda 0 comparator
 Xlat_high high_now high_off high high_b vdda 0 sr_latch
 
-* controller input loads, latched decisions and comparator outputs
+* controller input loads, both outputs of each latch
 Clow low 0 3f
 Chigh high 0 3f
-Clow_now low_now 0 3f
-Chigh_now high_now 0 3f
+Clow_b low_b 0 3f
+Chigh_b high_b 0 3f
 
 .save v(vout_low) v(vout_high) v(low) v(high) v(clk_cmp)
 .tran 0.5n {start+2*sweep+300n}

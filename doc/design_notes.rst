@@ -599,6 +599,104 @@ not traced yet; the window comparators' kicks on the shared reference filter
 and the tap capacitors on the divider are the candidates.
 
 
+The window front end repaired
+-----------------------------
+
+Four faults of the window change are fixed here: the windows' kick on the main
+reference, a gap in the direct path at the capture edge, windows that stayed
+disarmed under a train of load steps, and a window state that could power up
+armed. A review of the fixes found more, and they are design review R38 to R49.
+
+**Kick on VREF.** The window comparators shared VREF and its 10 pF with the main
+comparator. Every evaluation kicks each input gate, so VREF took three kicks
+while FB took one. In the steady run at ff_cold VREF swung by about 10 mV each
+cycle, against 3.4 mV with the windows moved off it (signoff sim, steady,
+ff_cold, extracted cells, VREF saved for this). With the window comparators
+beside it, the main comparator's threshold bench gives 1.41 to 1.79 mV of
+differential kick until the decision at the four corners, against the 1 mV of
+the kickback row, and a threshold 1.0 to 1.6 mV high (signoff sim,
+comparator_threshold, schematic with the drawn cells extracted). That bench had
+no window comparators before, so no row saw it.
+
+The windows now take their reference from a node of their own
+(``window_reference``): two of the divider's 5 kΩ rppd segments in series from
+VREF onto 8 pF of MIM. Each window comparator kicks this node and its own 4 pF
+tap, and the two kicks on 8 pF match one on 4 pF, so the kick stays common mode
+for the windows. What reaches VREF through 10 kΩ is about a tenth of it. The
+threshold bench, which now carries the window comparators as the top level
+does, gives 0.15 to 0.19 mV of kick and a threshold of −0.20 to +0.40 mV at the
+four corners. The node settles with 80 ns, so after a late reference it is
+within 1 % of VREF before the loop can first settle and arm the high window. A
+slower node would arm it with its threshold still low: at 92 % of VREF it trips
+at 1.003 V.
+
+The ripple that grew from 4.8 to 7.45 mV at ff_cold with the window change was
+put down to this kick, but the kick is not its cause. The steady run at ff_cold
+gave 7.19 mV with no window comparators at all, 4.77 mV with them on a
+reference of their own and 7.45 mV with them on VREF (signoff sim, steady,
+ff_cold, three copies of the tree, before the re-arm below). With this
+revision's controller and the windows on their own reference it gives 7.19 mV
+again, with gear and with trapezoidal integration alike. At ff_cold the loop
+hunts in a triangle of ±2 to ±3.5 mV about three cycles long, with single
+dither pulses of about 6 mV among it, and the peak to peak of one 2 µs window
+moves by a few millivolts as that pattern lines up differently. The kick did
+move the mean, from 0.9993 to 1.0006 V. The stretch row (5 mV) stays unmet.
+
+**Direct path across the capture edge.** The direct path took the comparator's
+own output while it evaluated and the capture flop after the capture edge. At
+that edge the comparator resets as the flop takes over, so the path dropped for
+45 to 100 ps in the co-simulation (design review, R32) and for the clock
+insertion and clock-to-output delay in silicon, and a flop of the rising edge
+reached the switch drivers through logic. The path now takes the window latch's
+other output, qb, which holds the decision from one comparator decision to the
+next, against the falling-edge flop, which holds the decision before it until
+the update. Neither moves at the capture edge. The capture flops reach the
+drivers only through the state registers, so the flow needs no multicycle path,
+and every path of the controller is timed at both ends of CLK's duty range. The
+structural check counts the outputs that a rising-edge flop reaches through
+logic (0, against 35 before) and the registers that qb reaches (0). With the
+multicycle path gone the flow's global router overflowed at 40 % utilisation
+after the timing repair, and at 35 % it routes clean with 0.24 ns of setup
+slack at slow.
+
+**Windows disarmed by a train of steps.** Each window could act twice and then
+waited for the loop to settle, that is for its fine step to come down to
+16 LSB. A train of full-range steps faster than that ran both budgets out. In
+the loop model 0.1 to 2 mA and back every 300 ns took VOUT 856 mV down at
+ff_cold and 672 mV at tt, with window decisions that found their window
+disarmed. Under the rail sine the fine step can stay above 16 LSB for good. A
+first repair re-armed both windows ``REARM_CYCLES`` updates after the last
+event, but each low event of eight units overshoots into the high window within
+two or three cycles, so under a fast train every event restarted the timer and
+the high budget still ran out (R43). The timer now runs from the first event
+since the windows last armed, and later events do not restart it. A window can
+then act twice in every six updates, which bounds a ring between the windows
+without a count. In the loop model's bursts (five level pairs, both ways, 50 ns
+to 2 µs apart, five clock phases, five corners, 1,750 runs) no decision finds
+its window disarmed, and no case without a train moves. On transistors,
+load_train at ff_cold runs the model's deepest burst, 0.1 to 2 mA released and
+stepped again 200 ns apart: the first step dips 241 mV and the second 426 mV
+(230 and 430 mV in the model), because the second finds the array emptied by
+the release's high event, and each is answered 21 ns after VOUT passes the low
+window (signoff sim, load_train, ff_cold, drawn cells extracted).
+
+**A start with the windows armed.** The budgets had no reset, so with EN already
+high at power-up they kept their power-up values. Reset now empties them, and a
+power-up state is recognised at the first update, since no update leaves the
+main array other than the thermometer of its unit count. The mismatch holds the
+windows disarmed and clears their state. Of 480 random power-ups none has a
+window act too early, and 305 did before. The review then showed that a load
+step during start-up, after VOUT had passed 1.00 V but before the loop first
+settled, found both windows disarmed and took VOUT to 0 V in 30 of 270 cases
+(R42). The low window now arms at its first decision that VOUT is above it, and
+the high one only once the loop has settled, since R33's dips came from the high
+window at the start-up peak. A start from a power-up state can still dip, by
+136 mV at worst, when the power-up state had many units on and the law works
+them off from the rail (random_start_dip). With the windows left armed from
+power-up that figure was 73 mV, since the high window sheds such units at once,
+but then the windows act on the start-up peak as in R33.
+
+
 Switches stuck on in the real-number plant
 ------------------------------------------
 

@@ -483,9 +483,11 @@ Findings
        comparator resets before the capture flop takes over, and it takes an
        unlatched comparator output to 14 drivers.
      - low; the charge is negligible
-     - None. A metastable output gives a partial pulse on drivers only and
-       never reaches a register (rows window_capture and window_logic_loads).
-     - Reviewer's trace in the loop model.
+     - Fixed with R40: the direct path now takes the window latch's other
+       output, which holds across the capture edge.
+     - Rows direct_path_capture (0 outputs reached from a rising-edge flop),
+       low_window_direct_registers and high_window_direct_registers (0), and
+       handover_drop on load_train (R40).
    * - R33
      - Fine mode begins at the first reversal, at the start-up peak, so the
        high window fired during start-up: new dips to 0.844 V (tt, 0.5 mA) and
@@ -543,9 +545,174 @@ Findings
        has the cause of full_rebound.
      - Rows other_undershoot and other_rebound on load_range, open in
        signoff/pending.
+   * - R38
+     - The main comparator and both window comparators put a gate on VREF and
+       its 10 pF, which the plan sized for one comparator. In steady at ff_cold
+       and 1 mA (9 µs, drawn cells extracted) VREF swung 10.2 mV peak to peak
+       each cycle, and 3.4 mV with the windows on a node of their own. The
+       kickback row read one comparator alone and could not see it: with the
+       windows beside it, comparator_threshold gave 1.41 to 1.79 mV of kick at
+       the four corners, against the 1 mV row.
+     - breaks the kickback row and moves the threshold by 1.0 to 1.6 mV
+     - The windows take their reference from window_reference, two of the
+       divider's rppd segments in series from VREF onto 8 pF of MIM (80 ns).
+       The threshold bench carries both window comparators, clocked, as the
+       top level does.
+     - Row kickback on comparator_threshold with all three comparators:
+       0.15 to 0.19 mV at four corners (signoff sim, schematic with the drawn
+       cells extracted). The ripple at ff_cold did not come back to 4.8 mV
+       (design notes, The window front end repaired).
+   * - R39
+     - Each window could act twice and its budget refilled only once the fine
+       step was back at 16 LSB. A step that came before the loop had
+       re-settled found no event left. In the loop model 0.1 to 2 mA and back
+       every 300 ns took VOUT down by 856 mV at ff_cold and 672 mV at tt, with
+       decisions that found their window disarmed.
+     - collapse under a train of load steps
+     - Both windows re-arm REARM_CYCLES (6) updates after the first event since
+       they last armed, whatever follows it, as well as when the loop settles.
+       This limits the rate of events rather than their number.
+     - Loop model: trains from 0.1 mA at four spacings with and without the
+       rail, and bursts of five level pairs both ways at spacings of 50 ns to
+       2 µs and five clock phases at five corners, 1,750 runs with no decision
+       that finds its window disarmed (doc/loop_model_table.rst). On
+       transistors, load_train at ff_cold runs the model's deepest burst
+       (0.1 to 2 mA, released and stepped again 200 ns apart): rows
+       train_answer (21 ns) and handover_drop.
+   * - R40
+     - At the controller's rising edge the comparators reset while the capture
+       flop took over the direct path, so a low event's coarse cells turned off
+       and a high event's shed units came back for the clock insertion delay
+       and the flop's clock-to-output delay, over 1 ns in the flow's slow
+       report, about 25 mV a nanosecond at ff_cold. The flow hid the path
+       behind a multicycle exception.
+     - costs tens of millivolts on rows that already fail
+     - The direct path takes the window latch's other output, which holds from
+       one decision to the next, against the falling-edge flop that holds the
+       decision before it. Neither moves at the capture edge. The multicycle
+       exception is removed, and the flow times each corner at both ends of
+       the duty range (clk_ctrl high for 44.5 and 55.5 % of the period).
+     - Rows direct_path_capture, low_window_direct_registers and
+       high_window_direct_registers; fault window_direct_capture.patch.
+       Flow: setup slack 0.24 ns at slow (2.44 ns at the other duty end), hold
+       0.12 ns at fast. load_train at ff_cold: the drive falls by 0 units
+       from a low window's answer to the update that takes it over
+       (handover_drop).
+   * - R41
+     - The window budgets and ``started`` had no reset. With EN already high
+       at power-up they took their power-up values, so the windows could act
+       in the first start-up, where R33 showed dips to 0.768 V. random_start
+       judged only from 5 µs.
+     - breaks start-up from a power-up state
+     - Reset leaves both budgets empty. Since no update leaves the main array
+       other than the thermometer of its unit count, a mismatch marks a
+       power-up state, which holds the windows disarmed and clears their state
+       at the first update.
+     - Rows random_start_disarmed (0 of 480 power-ups with a window acting
+       too early; 48 with the power-up state ignored, fault
+       window_power_up_armed.patch) and random_start_dip (136 mV, the law's
+       own descent from a power-up state with 26 units on); the controller
+       bench's startup case.
+   * - R42
+     - A load step during start-up, once VOUT had passed 1.00 V but before the
+       loop first settled, found both windows disarmed. tt, 0.1 to 2 mA 0.7 µs
+       after EN: VOUT stayed below 0.1 V for 340 ns. From 0.4 to 1.9 µs after
+       EN, 46 of 270 such steps dipped more than 500 mV, 30 to 0 V, at every
+       corner. The previous revision did the same.
+     - high; a start-up that collapses
+     - The low window arms at its first decision that VOUT is above it, and
+       the high window only once the loop has settled, since R33's dips came
+       from the high window at the start-up peak.
+     - Loop model, steps of three sizes 0.4 to 1.9 µs after EN at five
+       corners: no low decision unanswered, deepest 405 mV at ff_hot_1v3
+       (doc/loop_model_table.rst, step in start-up).
+   * - R43
+     - With events restarting the re-arm timer, fast trains still found the
+       windows disarmed: 15 of 1,600 runs of a grid of 16 spacings (50 ns to
+       2 µs), five level pairs, two phases and the rail, and 46 of 1,440 in a
+       grid of 50 to 200 ns, mostly at ff_cold and ff_hot_1v3. Each +8 unit
+       low event overshoots into the high window within two or three cycles,
+       so a fast train spends the high budget.
+     - medium; a high decision unanswered, VOUT above 1.09 V
+     - The timer runs from the first event since the windows last armed, and
+       later events do not restart it (R39).
+     - The reviewer's two grids on the shipped RTL: 0 of 1,600 and 1 of 1,440
+       (ff_cold, 130 ns, with the rail, one high decision). With
+       REARM_CYCLES at 4 the second grid has none, but the sweep has two
+       misses more (train recovery), so 6 stays.
+   * - R44
+     - The sweep's trains had no starting load, so they ran 0.5 to 2 mA while
+       the table called them 0.1 to 2 mA, and only at phase 0 and 100 to
+       500 ns. The design notes' 905 and 496 mV for the previous revision
+       were 0.5 to 2 mA figures.
+     - a table that claims more than it runs
+     - The trains start from 0.1 mA, and the burst grid covers the rest
+       (R39).
+     - doc/loop_model_table.rst.
+   * - R45
+     - Recovery after a train was printed but not judged. Three trains at tt
+       ended in R20's lock, for example 0.1 to 1 mA every 250 ns: a 16 LSB
+       step with runs of 6 and 29.3 mV peak to peak for more than 3 µs, where
+       the previous revision was back within 15 mV in 0.69 µs.
+     - medium; the lock is R20's
+     - The sweep judges a train's recovery against 2 µs, except under the
+       rail sine, where VOUT stays outside 15 mV for good. The lock itself is
+       not fixed.
+     - doc/loop_model_table.rst, misses ``recovery`` on trains.
+   * - R46
+     - The train's collapse criterion compared with the worst of five phases
+       of a single step plus 20 mV, but a single step from another state of
+       the loop already goes deeper, and a step that follows a release by
+       200 ns starts from an emptier array.
+     - low; a heuristic that can both miss and flag
+     - The reference is the corner's worst single step over every nanosecond
+       of the clock period. The transistor train is judged by its answer and
+       hand-over instead of its depth.
+     - doc/loop_model_table.rst, rows full_step (1 ns phases).
+   * - R47
+     - At the update that loads a low event, ``low_fast`` falls through
+       ``low_before`` while ``add_size`` moves from 8 to 14 and ``kept_units``
+       changes. If ``low_before`` is the slower path, ``coarse_on`` can show
+       all three cells for a moment.
+     - low; a glitch of a few hundred picoseconds on 6 units, about 0.7 pC or
+       4 mV on 200 pF at ff_cold, by estimate
+     - None. The flow times paths, not glitches. A hazard-free path needs the
+       sizes from a register that does not change at that edge.
+     - Not covered by a run.
+   * - R48
+     - The model cleared the window latches when EN fell, but in the circuit
+       only ``up`` has a latch_clear, so the window latches keep their last
+       decision.
+     - low; the budgets are empty after EN low, so no window acts on it
+     - The model keeps the latches as the circuit does.
+     - controller bench (0 failures), loop-model sweep.
+   * - R49
+     - The design notes said that every path is timed at both ends of the duty
+       range, but no flow result of the other duty end was recorded.
+     - low
+     - flow/run.py times each corner at both ends and the rows take the
+       worst of the four sessions.
+     - Rows setup_slack and hold_slack; flow run: slow 0.24 and 2.44 ns,
+       fast 4.08 and 3.97 ns of setup slack.
 
 Where the fixes stand
 ---------------------
+
+R38 to R41 are the cases of a review of the landed window change. Their fixes
+(the windows' own reference node, the direct path on the latches' other
+outputs, windows that re-arm at a limited rate, and a window state that starts
+disarmed) were reviewed in the loop model before any transistor run, by a
+reviewer who had only the specification, the documents and the changed files,
+and who ran the loop model, its own copy of the loop bench with an event log,
+two grids of load trains and start-up steps, and the controller bench. Its
+findings are R42 to R49. That review saw the re-arm timer restarted by every
+event; the rate limit of R39 and R43 and the fixes of R42, R44, R45, R46 and
+R48 came after it and were checked on the reviewer's own grids and scripts.
+It confirmed that no window fires in steady state or under the 100 kHz rail
+sine, that no window event comes more than 400 ns after a train, that the
+window reference settles 6.9 time constants before the loop first settles at
+every corner and load, that the direct path's inputs are only the latches'
+other outputs and falling-edge registers, and that EN low clears the budgets.
 
 R25 and R26 are the waveform cases of the landed macro's load_range run. The
 window detection and coarse array that answer R25 were reviewed in the loop

@@ -69,6 +69,23 @@ misses are an undershoot or an overshoot above 200 mV and a recovery beyond
 2 µs, and a steady case misses (``window``) if a window fires once its window
 has opened.
 
+Trains of full-range steps follow, 0.1 to 2 mA and back every 100, 200, 300 and
+500 ns for twelve changes, each with and without the rail sine, and a grid of
+bursts: the level pairs 0.1 and 2, 0.1 and 1, 1 and 2, 0.1 and 0.5, and 0.5 and
+2 mA, each starting from either end, every 50, 100, 200, 300, 500, 1000 and
+2000 ns (twelve changes up to 500 ns and six beyond), at five phases of the
+clock. Between the capture and the update the bench looks at the first of every
+run of window decisions that the array could follow, and a train misses
+(``disarmed``) if one of them finds its window's budget empty. It also misses
+(``collapse``) if its deepest dip is more than 20 mV below the corner's worst
+single full-range step over every nanosecond of the clock period, and
+(``recovery``) if VOUT is not back within 15 mV of 1.00 V 2 µs after the last
+change, except under the rail sine, where it never is. The table gives one row
+for each corner and pair of the grid, with its worst dip and peak and where
+they lie. Load steps of three sizes 0.4 to 1.9 µs after EN, once VOUT has
+passed 1.00 V but before the loop has first settled, check that the low window
+answers them; before the first settle the high window is disarmed by design.
+
 A steady state can depend on how the loop got there, so each corner is also run
 at every load from 0.1 to 2 mA in steps of 0.05 mA, once from EN and twice more
 arriving from a load 0.25 mA above and below, which changes 1.5 µs after EN.
@@ -165,6 +182,13 @@ parameter                 value   role
 ``EMPTY_STEP``            32      growth cap with no unit on (LSB)
 ``MAX_FINE_STEP``         192     largest fine step (LSB)
 ``EXIT_RUN``              28      R, equal decisions that return to main mode
+``WINDOW_FIRST``          8       units of the first low window event
+``WINDOW_MAX``            14      units of a later low window event
+``WINDOW_SETTLED``        16      fine step at or below which the windows re-arm
+``KEEP_SHIFT``            1       a first high event keeps half the units on
+``WINDOW_EVENTS``         2       events each way between re-arms
+``REARM_CYCLES``          6       updates after the first event that re-arm both
+                                  windows
 ========================= ======= ==============================================
 
 The core of the set was chosen in three random searches of about 150 sets in
@@ -188,8 +212,8 @@ every corner and the rail at 0.1 mA taking the loop out of fine mode at tt and
 ff_cold, and the shipped set had 21 there, both with the plant's earlier corner
 values (no switch, clock or decision delays, and no threshold offset). The
 plant now carries the values that the model bench fits to the block benches at
-each corner, the same as the controller bench's. With them the shipped set has
-25 misses in all. They are:
+each corner, the same as the controller bench's. With them, and with the window
+cases, the shipped set has 87 misses in all. They are:
 
 - rejection at 1 mA, at every corner, which is out of reach within this
   architecture (design notes, Rail rejection);
@@ -203,7 +227,25 @@ each corner, the same as the controller bench's. With them the shipped set has
 - the rail deviation at 0.1 mA at tt and ff_cold, where the tracked figure is
   a few millivolts above the untracked one;
 - three rail cases of R14, one at ss_hot that leaves fine mode and two at
-  ff_cold whose deviation is about twice the held figure.
+  ff_cold whose deviation is about twice the held figure;
+- the full-range steps, whose undershoot is above 200 mV at every corner and
+  phase and whose overshoot is above it at ff_cold and ff_hot_1v3 (design
+  notes, Window detection and a coarse array);
+- the released load steps, 0.75 to 0.5 and 0.35 to 0.1 mA, whose peak is above
+  60 mV at every corner but for the first at the slow corners (35 mV), and
+  reaches 187 mV at ff_cold for the release to 0.1 mA. The bench reads a
+  release's peak and the dip after it since design review R30;
+- nine bursts at tt that end in R20's lock at 0.1 mA and are not back within
+  15 mV 2 µs after the last change, and six bursts at tt and ff_hot_1v3 whose
+  deepest dip is 2 to 5 mV beyond the collapse margin, where a step comes
+  after a release has emptied the array.
+
+No decision of the trains, the bursts or the steps in start-up finds its window
+disarmed. The windows' earlier state, which re-armed only once the loop had
+settled, took VOUT 856 mV down at ff_cold and 672 mV at tt in the train every
+300 ns. A re-arm timer that every event restarted still left high decisions
+unanswered in fast trains (design review, R43), and with the timer at 4 updates
+instead of 6 the sweep has two more misses.
 
 R13's six steady cases at ff_cold (0.54 to 1.04 mA) stay below 10 mV with the
 fitted values, while review_r13 on transistors still gives 16.8 mV at 0.93 mA,

@@ -24,7 +24,9 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-export CORE_UTILIZATION = 40
+# At 40 % the global router overflowed after the timing repair of the direct path's and re-arm's
+# logic (GRT-0116), and at 35 % it routes clean.
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.65
 
 # Clock tree

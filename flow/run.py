@@ -23,6 +23,13 @@ SUPPLY_V = 1.2
 # Liberty variable of the flow for each corner of the reports
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "TYP_LIB_FILES"}
 
+# Timing sessions: the corner, and clk_ctrl's high share of the period at the two ends of the
+# datasheet's CLK duty (45 to 55 %), since the clock buffer inverts CLK onto clk_ctrl. The flow
+# itself repairs at 0.445, with CLK at 55 %.
+SESSIONS = {"slow": ("slow", 0.445), "slow_clk45": ("slow", 0.555), "fast": ("fast", 0.445),
+            "fast_clk45": ("fast", 0.555), "typical": ("typical", 0.445)}
+TIMED = ("slow", "slow_clk45", "fast", "fast_clk45")
+
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
@@ -83,11 +90,12 @@ def run_flow(environment):
         raise Missing(f"the flow failed, see {log}:\n{tail(log)}")
 
 
-def run_corner(corner, liberty, results, environment):
-    report = WORK / f"corner_{corner}.rpt"
-    log = WORK / f"corner_{corner}.log"
+def run_corner(session, liberty, results, environment):
+    corner, high_share = SESSIONS[session]
+    report = WORK / f"corner_{session}.rpt"
+    log = WORK / f"corner_{session}.log"
     environment = dict(environment, RESULTS_DIR=str(results), CORNER_NAME=corner, CORNER_LIBERTY=liberty,
-                       CORNER_REPORT=str(report), CONTROLLER_SDC=str(SDC))
+                       CORNER_REPORT=str(report), CONTROLLER_SDC=str(SDC), CONTROLLER_HIGH_SHARE=str(high_share))
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(REPORT_TCL)]
     with log.open("w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment, cwd=WORK)
@@ -228,9 +236,9 @@ def main(argv=None):
 
     results = WORK / "results" / "ihp-sg13g2" / "controller" / "base"
     problems = []
-    for corner in CORNERS:
+    for session, (corner, _) in SESSIONS.items():
         try:
-            run_corner(corner, liberty[corner], results, environment)
+            run_corner(session, liberty[corner], results, environment)
         except Missing as error:
             problems.append(str(error))
 
@@ -259,7 +267,7 @@ def judge(work, problems=()):
             figures[name] = value
 
     texts = {}
-    for corner in CORNERS:
+    for corner in SESSIONS:
         path = work / f"corner_{corner}.rpt"
         if path.is_file():
             texts[corner] = path.read_text()
@@ -268,18 +276,18 @@ def judge(work, problems=()):
 
     take(["route_violations"], lambda: route_violations(logs, reports))
     take(["antenna_nets"], lambda: antenna_nets(logs, reports))
-    for corner in ("slow", "fast"):
+    for corner in TIMED:
         if corner in texts:
             take([], lambda: check_constraints(texts[corner], corner))
             take([], lambda: check_decision_paths(texts[corner], corner))
             take([f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns"],
                  lambda: worst_slacks(texts[corner], corner))
             take([f"violators_{corner}"], lambda: violators(texts[corner], corner))
-    if all(f"setup_slack_{corner}_ns" in figures for corner in ("slow", "fast")):
-        figures["setup_slack_ns"] = min(figures["setup_slack_slow_ns"], figures["setup_slack_fast_ns"])
-        figures["hold_slack_ns"] = min(figures["hold_slack_slow_ns"], figures["hold_slack_fast_ns"])
-    if all(f"violators_{corner}" in figures for corner in ("slow", "fast")):
-        figures["violators"] = figures["violators_slow"] + figures["violators_fast"]
+    if all(f"setup_slack_{corner}_ns" in figures for corner in TIMED):
+        figures["setup_slack_ns"] = min(figures[f"setup_slack_{corner}_ns"] for corner in TIMED)
+        figures["hold_slack_ns"] = min(figures[f"hold_slack_{corner}_ns"] for corner in TIMED)
+    if all(f"violators_{corner}" in figures for corner in TIMED):
+        figures["violators"] = sum(figures[f"violators_{corner}"] for corner in TIMED)
     take(["cell_count"], lambda: int(metric(logs / "6_report.json", "finish__design__instance__count__stdcell")))
     take(["area_um2"], lambda: metric(logs / "6_report.json", "finish__design__instance__area__stdcell"))
     if "typical" in texts:
@@ -287,9 +295,10 @@ def judge(work, problems=()):
         take(["controller_ua"], lambda: controller_ua(texts["typical"]))
         take(["flops", "up_loads", "up_logic_loads"], lambda: structure(texts["typical"]))
 
-    order = ["route_violations", "antenna_nets", "violators", "violators_slow", "violators_fast", "setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "hold_slack_slow_ns",
-             "setup_slack_fast_ns", "hold_slack_fast_ns", "cell_count", "area_um2", "clock_pin_ff",
-             "controller_ua", "flops", "up_loads", "up_logic_loads"]
+    order = ["route_violations", "antenna_nets", "violators", *(f"violators_{corner}" for corner in TIMED),
+             "setup_slack_ns", "hold_slack_ns",
+             *(f"{kind}_slack_{corner}_ns" for corner in TIMED for kind in ("setup", "hold")),
+             "cell_count", "area_um2", "clock_pin_ff", "controller_ua", "flops", "up_loads", "up_logic_loads"]
     formats = {"area_um2": "{:.1f}", "clock_pin_ff": "{:.2f}", "controller_ua": "{:.1f}"}
     for name in order:
         if name in figures:
@@ -303,8 +312,8 @@ def judge(work, problems=()):
 
     # The slack holds only inside the Liberty tables, and an antenna violation is a layout error
     if figures.get("violators", 0) != 0:
-        problems.append(f"slew, capacitance or fanout violators at the slow or fast corner: "
-                        f"{figures.get('violators_slow')} and {figures.get('violators_fast')} report lines")
+        problems.append("slew, capacitance or fanout violators at the slow or fast corner: " + ", ".join(
+            f"{figures.get(f'violators_{corner}')} report lines in {corner}" for corner in TIMED))
     if figures.get("antenna_nets", 0) != 0:
         problems.append(f"{figures['antenna_nets']} nets violate the antenna rules after routing")
 

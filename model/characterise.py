@@ -336,7 +336,7 @@ Cctrl clk_ctrl 0 {self.cclock:.6g}
     def threshold(self, centre=1.0, span=RAMP_SPAN, rise_time=RAMP_RISE, start=RAMP_START):
         low, high = centre - span, centre + span
         ramp = pwl([(0, low), (start, low), (start + rise_time, high), (start + 2 * rise_time, low)])
-        return self.start("comparator threshold through the divider and reference filter",
+        return self.start("comparator threshold through the divider and reference filter, beside the windows",
                           options="reltol=1e-4 trtol=1") + f"""
 * trtol at 1 as in the threshold bench, which stopped with "timestep too small" at the default.
 Vdda vdda 0 {{vdd}}
@@ -354,6 +354,17 @@ Xcmp clk_cmp vref fb outp outn vdda 0 comparator
 Xlat outp outn q qb vdda 0 sr_latch
 Cq q 0 3f
 Cqb qb 0 3f
+
+* window comparators beside it, as in the top level
+Xwindow_ref vref window_ref 0 window_reference
+Xlow clk_cmp window_ref tap_low low_now low_off vdda 0 comparator
+Xlow_latch low_now low_off low low_b vdda 0 sr_latch
+Xhigh clk_cmp tap_high window_ref high_now high_off vdda 0 comparator
+Xhigh_latch high_now high_off high high_b vdda 0 sr_latch
+Clow low 0 3f
+Chigh high 0 3f
+Clow_b low_b 0 3f
+Chigh_b high_b 0 3f
 
 .save v(vout) v(q)
 .tran 0.5n {start + 2 * rise_time:.6g}

@@ -20,7 +20,8 @@ module loop_bench #(
     parameter int WINDOW_MAX       = 14,
     parameter int WINDOW_SETTLED   = 16,
     parameter int KEEP_SHIFT       = 1,
-    parameter int WINDOW_EVENTS    = 2
+    parameter int WINDOW_EVENTS    = 2,
+    parameter int REARM_CYCLES     = 6
 );
 
     localparam real PERIOD_NS = 20.0;
@@ -35,7 +36,7 @@ module loop_bench #(
     logic [7:0]  dither_on, plant_dither;
     logic        fine;
     logic [2:0]  coarse_on;
-    logic        low, high, low_now, high_now;
+    logic        low, high, low_b, high_b;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
@@ -43,10 +44,11 @@ module loop_bench #(
                  .LEAD_QUARTERS(LEAD_QUARTERS), .MAX_LEAD(MAX_LEAD), .MAIN_LEAD(MAIN_LEAD),
                  .HALVE_RUN(HALVE_RUN), .GROW_RUN(GROW_RUN), .STEP_PER_UNIT(STEP_PER_UNIT),
                  .EMPTY_STEP(EMPTY_STEP), .EMPTY_GROW_RUN(EMPTY_GROW_RUN), .SINGLE_GROW_RUN(SINGLE_GROW_RUN), .MAX_FINE_STEP(MAX_FINE_STEP), .EXIT_RUN(EXIT_RUN),
-                 .WINDOW_FIRST(WINDOW_FIRST), .WINDOW_MAX(WINDOW_MAX), .WINDOW_SETTLED(WINDOW_SETTLED), .KEEP_SHIFT(KEEP_SHIFT), .WINDOW_EVENTS(WINDOW_EVENTS))
-        dut (.clk(clk_ctrl), .en, .up, .low, .high, .low_now, .high_now, .main_on, .coarse_on, .dither_on, .fine);
+                 .WINDOW_FIRST(WINDOW_FIRST), .WINDOW_MAX(WINDOW_MAX), .WINDOW_SETTLED(WINDOW_SETTLED), .KEEP_SHIFT(KEEP_SHIFT), .WINDOW_EVENTS(WINDOW_EVENTS),
+                 .REARM_CYCLES(REARM_CYCLES))
+        dut (.clk(clk_ctrl), .en, .up, .low, .high, .low_b, .high_b, .main_on, .coarse_on, .dither_on, .fine);
     pavdo_analog plant (.clk, .en, .main_on(plant_main), .dither_on(plant_dither), .coarse_on(holding ? 3'd0 : coarse_on),
-                        .clk_ctrl, .up, .low, .high, .low_now, .high_now);
+                        .clk_ctrl, .up, .low, .high, .low_b, .high_b);
 
     // Code held still from the window's start, for the untracked rail response
     // The rail stays quiet until the hold, and the held code carries neither the lead nor the
@@ -86,7 +88,15 @@ module loop_bench #(
     // Full-range steps: up at step_ns + phase_ns, down 3 us later, each with a 1 ns edge
     real   phase_ns = 0.0, up_ma = 2.0, down_ns;
     real   full_min = 10.0, full_max = -10.0, up_last_outside = 0.0, down_last_outside = 0.0;
+    real   full_rebound = -10.0, full_redip = 10.0;
     real   start_peak = 0.0;
+    // Train: the load toggles between step_from_ma and up_ma every train_ns, train_steps times
+    real   train_ns = 300.0, train_end_ns;
+    int    train_steps = 8;
+    bit    rail_on = 1'b0;
+    real   train_min = 10.0, train_max = -10.0, train_last_outside = -1.0;
+    int    train_index = -1;
+    int    unanswered_low = 0, unanswered_high = 0;
     int    low_fires_before = -1, high_fires_before = 0;
     real   stop_ns, window_start, window_stop, step_ns;
     int    wave_file = 0, wave_every = 20, wave_count = 0;
@@ -97,6 +107,7 @@ module loop_bench #(
     real   v_min = 10.0, v_max = -10.0;
     real   samples = 0.0, fine_samples = 0.0;
     real   pre_sum = 0.0, pre_samples = 0.0, after_min = 10.0, after_max = -10.0;
+    real   after_peak = -10.0, after_dip = 10.0;
     real   last_outside_ns = 0.0;
     real   band_center = 1.0;
     real   peak_v = 0.0;
@@ -129,6 +140,10 @@ module loop_bench #(
         void'($value$plusargs("high_trip=%f", high_trip));
         void'($value$plusargs("phase_ns=%f", phase_ns));
         void'($value$plusargs("up_ma=%f", up_ma));
+        void'($value$plusargs("train_ns=%f", train_ns));
+        void'($value$plusargs("train_steps=%d", train_steps));
+        if (train_steps < 1 || train_steps > 64) $fatal(1, "train_steps must lie in 1 to 64");
+        rail_on = $test$plusargs("rail");
         if ($value$plusargs("wave=%s", wave_name)) begin
             wave_file = $fopen(wave_name, "w");
             if (wave_file == 0) $fatal(1, "cannot write %s", wave_name);
@@ -154,6 +169,9 @@ module loop_bench #(
             "full_step": begin step_ns = step_ns + phase_ns; down_ns = step_ns + 3000.0;
                                window_start = step_ns - 1000.0; window_stop = down_ns + 3000.0;
                                load_ma = step_from_ma; end
+            "train":   begin step_ns = step_ns + phase_ns; train_end_ns = step_ns + train_steps * train_ns;
+                               window_start = step_ns - 1000.0; window_stop = train_end_ns + 3000.0;
+                               load_ma = step_from_ma; end
             "psrr":    begin window_start = 4000.0; window_stop = 4000.0 + 4.0 * 1e9 / fin *
                                                   $ceil(fin * 1e-6); end
             default:   $fatal(1, "unknown bench %s", bench);
@@ -173,7 +191,7 @@ module loop_bench #(
 
             // rail at the pins, behind the bench's source resistance
             rail = supply;
-            if (bench == "psrr" && !(hold && t < window_start))
+            if ((bench == "psrr" || rail_on) && !(hold && t < window_start))
                 rail = supply + ripple_v * $sin(2.0 * 3.141592653589793 * fin * t * 1e-9);
             plant.vin = rail - rail_ohm * plant.array_current;
             // A steady case can arrive from another load, to reach another state of the loop
@@ -193,14 +211,39 @@ module loop_bench #(
                 else plant.load_current = 1e-3 * step_from_ma;
                 if (t > ENABLE_NS && t < step_ns - 1000.0 && plant.vout > start_peak) start_peak = plant.vout;
                 if (t >= window_start && t < step_ns) begin pre_sum += plant.vout; pre_samples += 1.0; end
+                // each step's first excursion, and the excursion the other way after it
                 if (t >= step_ns && t < down_ns) begin
-                    if (plant.vout < full_min) full_min = plant.vout;
+                    if (plant.vout < full_min) begin
+                        full_min = plant.vout;
+                        full_rebound = plant.vout;
+                    end else if (plant.vout > full_rebound) full_rebound = plant.vout;
                     if (magnitude(plant.vout - 1.0) > 0.015) up_last_outside = t;
                 end
                 if (t >= down_ns) begin
-                    if (plant.vout > full_max) full_max = plant.vout;
+                    if (plant.vout > full_max) begin
+                        full_max = plant.vout;
+                        full_redip = plant.vout;
+                    end else if (plant.vout < full_redip) full_redip = plant.vout;
                     if (magnitude(plant.vout - 1.0) > 0.015) down_last_outside = t;
                 end
+            end
+
+            if (bench == "train") begin
+                train_index = (t < step_ns) ? -1 : int'($floor((t - step_ns) / train_ns));
+                if (train_index >= train_steps) train_index = train_steps;
+                if (train_index < 0 || train_index >= train_steps)
+                    plant.load_current = 1e-3 * ((train_index >= 0 && train_steps % 2 == 1) ? up_ma : step_from_ma);
+                else if (t - step_ns - train_index * train_ns < 1.0)
+                    plant.load_current = 1e-3 * ((train_index % 2 == 0)
+                        ? step_from_ma + (up_ma - step_from_ma) * (t - step_ns - train_index * train_ns)
+                        : up_ma + (step_from_ma - up_ma) * (t - step_ns - train_index * train_ns));
+                else
+                    plant.load_current = 1e-3 * ((train_index % 2 == 0) ? up_ma : step_from_ma);
+                if (train_index >= 0) begin
+                    if (plant.vout < train_min) train_min = plant.vout;
+                    if (plant.vout > train_max) train_max = plant.vout;
+                end
+                if (t >= train_end_ns && magnitude(plant.vout - 1.0) > 0.015) train_last_outside = t;
             end
 
             if (bench == "startup" || bench == "load_step") begin
@@ -208,11 +251,16 @@ module loop_bench #(
                     if (t >= window_start) begin pre_sum += plant.vout; pre_samples += 1.0; end
                 end else if (bench == "load_step") begin
                     band_center = pre_sum / pre_samples;
-                    // overshoot counts only after the lowest point
+                    // The excursion the other way counts only after the first one: a rise after
+                    // the lowest point, and a dip after the highest
                     if (plant.vout < after_min) begin
                         after_min = plant.vout;
                         after_max = plant.vout;
                     end else if (plant.vout > after_max) after_max = plant.vout;
+                    if (plant.vout > after_peak) begin
+                        after_peak = plant.vout;
+                        after_dip = plant.vout;
+                    end else if (plant.vout < after_dip) after_dip = plant.vout;
                     if (magnitude(plant.vout - band_center) > 0.015) last_outside_ns = t;
                 end else if (t > ENABLE_NS) begin
                     if (magnitude(plant.vout - 1.0) > 0.015) last_outside_ns = t;
@@ -261,12 +309,27 @@ module loop_bench #(
     string trace_name;
     initial if ($value$plusargs("trace=%s", trace_name)) trace_file = $fopen(trace_name, "w");
 
+    // Window decisions that found their window disarmed
+    // Between the capture and the update, the first of a run of window decisions that the array
+    // could follow must find a budget left; one that does not is unanswered.
+    always @(posedge clk_ctrl) begin
+        #1;
+        if (bench == "train" && train_index >= 0) begin
+            if (dut.low_decision && !dut.low_before && !dut.high_decision && dut.units_now != 6'd32
+                    && dut.low_budget == 2'd0)
+                unanswered_low++;
+            if (dut.high_decision && !dut.high_before && !dut.low_decision && dut.shed_size != 6'd0
+                    && dut.high_budget == 2'd0)
+                unanswered_high++;
+        end
+    end
+
     always @(negedge clk_ctrl) begin
         #0.01;
         if (trace_file != 0)
             $fdisplay(trace_file, "%.2f %.5f %0d %0d %0d %0d %0d %0d %0d %0d%0d%0d %0d", $realtime, plant.vout, dut.decision,
                       fine, int'(dut.code[13:8]), int'(dut.code[7:0]), int'(dut.step), int'(dut.run_length),
-                      int'(dut.low_budget), dut.low_decision, dut.high_budget[0], dut.high_decision, dut.started);
+                      int'(dut.low_budget), dut.low_decision, dut.high_budget[0], dut.high_decision, dut.low_armed);
         if ($realtime >= window_start && $realtime < window_stop) begin
             if (dut.decision == last_up) run++;
             else run = 1;
@@ -303,8 +366,14 @@ module loop_bench #(
                 $display("peak_mv = %.2f", (peak_v - 1.0) * 1e3);
             end
             "load_step": begin
-                $display("undershoot_mv = %.2f", (band_center - after_min) * 1e3);
-                $display("overshoot_mv = %.2f", (after_max - band_center) * 1e3);
+                // A release's first excursion is its peak, and its undershoot the dip after it
+                if (step_to_ma < step_from_ma) begin
+                    $display("undershoot_mv = %.2f", (band_center - after_dip) * 1e3);
+                    $display("overshoot_mv = %.2f", (after_peak - band_center) * 1e3);
+                end else begin
+                    $display("undershoot_mv = %.2f", (band_center - after_min) * 1e3);
+                    $display("overshoot_mv = %.2f", (after_max - band_center) * 1e3);
+                end
                 $display("recovery_us = %.3f", (last_outside_ns - step_ns) * 1e-3);
                 $display("cycles_to_main = %0d", cycles_to_main);
             end
@@ -312,8 +381,19 @@ module loop_bench #(
                 $display("start_peak_mv = %.2f", (start_peak - 1.0) * 1e3);
                 $display("full_undershoot_mv = %.2f", (1.0 - full_min) * 1e3);
                 $display("full_overshoot_mv = %.2f", (full_max - 1.0) * 1e3);
+                $display("full_rebound_mv = %.2f", (full_rebound - 1.0) * 1e3);
+                $display("full_redip_mv = %.2f", (1.0 - full_redip) * 1e3);
                 $display("up_recovery_us = %.3f", (up_last_outside - step_ns) * 1e-3);
                 $display("down_recovery_us = %.3f", (down_last_outside - down_ns) * 1e-3);
+            end
+            "train": begin
+                $display("train_undershoot_mv = %.2f", (1.0 - train_min) * 1e3);
+                $display("train_overshoot_mv = %.2f", (train_max - 1.0) * 1e3);
+                $display("train_recovery_us = %.3f", (train_last_outside < train_end_ns) ? 0.0
+                                                     : (train_last_outside - train_end_ns) * 1e-3);
+                $display("unanswered = %0d", unanswered_low + unanswered_high);
+                $display("unanswered_low = %0d", unanswered_low);
+                $display("unanswered_high = %0d", unanswered_high);
             end
             "psrr": begin
                 vin_tone = 2.0 * $sqrt(sum_vin_cos ** 2 + sum_vin_sin ** 2) / samples;

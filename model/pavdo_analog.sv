@@ -13,8 +13,8 @@ module pavdo_analog #(
     output logic        up,
     output logic        low,        // latched window decisions
     output logic        high,
-    output logic        low_now,    // window comparator outputs, from decision to reset
-    output logic        high_now
+    output logic        low_b,      // the latches' other outputs
+    output logic        high_b
 );
 
     // Bench values
@@ -228,9 +228,12 @@ module pavdo_analog #(
     always @(en) if (!en) up = 1'b0;
 
     // Window comparators and their latches
-    // Each compares its tap of VOUT with the reference on the main comparator's clock. Its output
-    // is high from its decision until the clock falls, and the latch holds the decision.
-    initial begin low = 1'b0; high = 1'b0; low_now = 1'b0; high_now = 1'b0; end
+    // Each compares its tap of VOUT with the reference on the main comparator's clock, and its
+    // latch holds the decision on both outputs until the next one.
+    initial begin low = 1'b0; high = 1'b0; end
+
+    assign low_b = ~low;
+    assign high_b = ~high;
 
     always @(posedge clk_cmp) begin : low_window
         real window_overdrive;
@@ -240,7 +243,6 @@ module pavdo_analog #(
         #(decision_delay(window_overdrive));
         if (clk_cmp && en) begin
             low = fired;
-            low_now = fired;
             if (fired) low_fires++;
         end
     end
@@ -253,12 +255,11 @@ module pavdo_analog #(
         #(decision_delay(window_overdrive));
         if (clk_cmp && en) begin
             high = fired;
-            high_now = fired;
             if (fired) high_fires++;
         end
     end
 
-    always @(negedge clk_cmp) begin low_now = 1'b0; high_now = 1'b0; end
-    always @(en) if (!en) begin low = 1'b0; high = 1'b0; end
+    // The window latches have no clear, as in the circuit, so they hold their last decision while
+    // EN is low. The controller's window state, cleared with EN, does not act on it.
 
 endmodule

@@ -16,16 +16,16 @@ module pavdo_model #(
     output logic fine
 );
 
-    logic        clk_ctrl, up, low, high, low_now, high_now;
+    logic        clk_ctrl, up, low, high, low_b, high_b;
     logic [31:0] main_on;
     logic [7:0]  dither_on;
     logic [2:0]  coarse_on;
     real         supply;
 
-    controller regulator_control (.clk(clk_ctrl), .en, .up, .low, .high, .low_now, .high_now, .main_on, .coarse_on,
+    controller regulator_control (.clk(clk_ctrl), .en, .up, .low, .high, .low_b, .high_b, .main_on, .coarse_on,
                                   .dither_on, .fine);
     pavdo_analog #(.TIME_STEP_NS(TIME_STEP_NS)) analog (.clk, .en, .main_on, .dither_on, .coarse_on, .clk_ctrl, .up, .low,
-                                                       .high, .low_now, .high_now);
+                                                       .high, .low_b, .high_b);
 
     initial begin
         analog.corner_defaults(CORNER, supply);

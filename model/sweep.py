@@ -34,6 +34,20 @@ LIMITS = {
 }
 # Phases of the full-range steps against the clock, ns
 FULL_PHASES = [0, 4, 8, 12, 16]
+# Trains of full-range steps, 0.1 to 2 mA and back every so many ns, twelve changes, with and
+# without the rail sine; a dip deeper than this beyond the corner's worst single full step is a
+# collapse
+TRAIN_INTERVALS_NS = [100, 200, 300, 500]
+TRAIN_STEPS = 12
+TRAIN_MARGIN_MV = 20.0
+# Bursts: full-range and partial steps, each pair both ways, at spacings of 50 ns to 2 us and at
+# every phase of the clock. Long spacings take fewer changes, since each step then settles.
+BURST_PAIRS = [(0.1, 2.0), (0.1, 1.0), (1.0, 2.0), (0.1, 0.5), (0.5, 2.0)]
+BURST_INTERVALS_NS = [50, 100, 200, 300, 500, 1000, 2000]
+# Steps during start-up, 0.4 to 1.9 us after EN, once VOUT has first passed 1.00 V and before the
+# loop has first settled
+START_STEP_US = [round(0.6 + 0.1 * index, 1) for index in range(16)]
+START_STEP_PAIRS = [(0.1, 2.0), (0.1, 1.0), (0.5, 2.0)]
 REJECTION_DB = 15.0
 
 
@@ -81,6 +95,9 @@ def cases():
         yield {"corner": corner, "bench": "load_step"}
         # A quarter-milliamp step from light load, below the rows' step
         yield {"corner": corner, "bench": "load_step", "step_from_ma": 0.1, "step_to_ma": 0.35}
+        # The same steps released, read as peak and the dip after it
+        yield {"corner": corner, "bench": "load_step", "step_from_ma": 0.75, "step_to_ma": 0.5}
+        yield {"corner": corner, "bench": "load_step", "step_from_ma": 0.35, "step_to_ma": 0.1}
         for load in LOADS:
             yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6}
             yield {"corner": corner, "bench": "psrr", "load_ma": load, "fin": 1e6, "hold": None}
@@ -92,6 +109,15 @@ def cases():
     for corner in CORNERS:
         for phase in FULL_PHASES:
             yield {"corner": corner, "bench": "full_step", "step_from_ma": 0.1, "phase_ns": phase}
+    # Trains of full-range steps: every window decision must find its window armed
+    for corner in CORNERS:
+        for interval in TRAIN_INTERVALS_NS:
+            for rail in (False, True):
+                case = {"corner": corner, "bench": "train", "train_ns": interval, "train_steps": TRAIN_STEPS,
+                        "step_from_ma": 0.1, "up_ma": 2.0}
+                if rail:
+                    case["rail"] = None
+                yield case
     # Review cases between the grid's loads: a fine step held between halving and growth
     # (R13), and the rail at light load (R14)
     for load in (0.77, 0.93, 0.96):
@@ -116,8 +142,36 @@ def dense_cases():
                            "arrive_from_ma": round(arrival, 2)}
 
 
-def misses(case, figures, untracked):
-    """Misses of one case; untracked maps a corner to its deviation with the code held still."""
+def phase_cases():
+    # Full-range steps at every nanosecond of the clock period, the reference of the trains' collapse
+    for corner in CORNERS:
+        for phase in range(20):
+            if phase not in FULL_PHASES:
+                yield {"corner": corner, "bench": "full_step", "step_from_ma": 0.1, "phase_ns": phase, "grid": None}
+
+
+def burst_cases():
+    for corner in CORNERS:
+        for low, high in BURST_PAIRS:
+            for start, other in ((low, high), (high, low)):
+                for interval in BURST_INTERVALS_NS:
+                    for phase in FULL_PHASES:
+                        yield {"corner": corner, "bench": "train", "train_ns": interval,
+                               "train_steps": TRAIN_STEPS if interval <= 500 else 6,
+                               "step_from_ma": start, "up_ma": other, "phase_ns": phase, "burst": None}
+
+
+def start_step_cases():
+    for corner in CORNERS:
+        for start, other in START_STEP_PAIRS:
+            for step_us in START_STEP_US:
+                yield {"corner": corner, "bench": "train", "step_us": step_us, "train_steps": 1, "train_ns": 3000,
+                       "step_from_ma": start, "up_ma": other, "start_step": None}
+
+
+def misses(case, figures, untracked, full_worst):
+    """Misses of one case; untracked maps a corner and load to the deviation with the code held
+    still, and full_worst a corner to its deepest single full-range step."""
     found = []
     bench = case["bench"]
     if bench == "steady":
@@ -134,6 +188,15 @@ def misses(case, figures, untracked):
         if figures["full_overshoot_mv"] > LIMITS["full_overshoot_mv"]:
             found.append("overshoot")
         if max(figures["up_recovery_us"], figures["down_recovery_us"]) > LIMITS["full_recovery_us"]:
+            found.append("recovery")
+    elif bench == "train":
+        # Before the loop has first settled only the low window is armed, by design
+        if figures["unanswered_low"] > 0 or ("start_step" not in case and figures["unanswered_high"] > 0):
+            found.append("disarmed")
+        if figures["train_undershoot_mv"] > full_worst[case["corner"]] + TRAIN_MARGIN_MV:
+            found.append("collapse")
+        # Under the rail sine VOUT swings beyond the 15 mV band for good (psrr_deviation)
+        if "rail" not in case and figures["train_recovery_us"] > LIMITS["full_recovery_us"]:
             found.append("recovery")
     elif bench == "load_step":
         if figures["undershoot_mv"] > LIMITS["undershoot_mv"]:
@@ -160,13 +223,21 @@ def misses(case, figures, untracked):
 
 def evaluate(parameters, folder, jobs):
     binary = build(parameters, folder)
-    case_list = list(cases()) + list(dense_cases())
+    case_list = (list(cases()) + list(dense_cases()) + list(phase_cases()) + list(burst_cases())
+                 + list(start_step_cases()))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda case: run_case(binary, {k: v for k, v in case.items() if k != "dense"}),
+        results = list(pool.map(lambda case: run_case(binary, {k: v for k, v in case.items()
+                                                                if k not in ("dense", "burst", "grid", "start_step")}),
                                 case_list))
     untracked = {(case["corner"], case["load_ma"]): figures["deviation_mv"]
                  for case, figures in zip(case_list, results) if "hold" in case}
-    return [(case, figures, misses(case, figures, untracked)) for case, figures in zip(case_list, results)]
+    full_worst = {}
+    for case, figures in zip(case_list, results):
+        if case["bench"] == "full_step":
+            full_worst[case["corner"]] = max(full_worst.get(case["corner"], 0.0), figures["full_undershoot_mv"])
+    # The phase grid is a reference only; its steps at the table's five phases are judged there
+    return [(case, figures, [] if "grid" in case else misses(case, figures, untracked, full_worst))
+            for case, figures in zip(case_list, results)]
 
 
 def dense_rows(results):
@@ -185,6 +256,54 @@ def dense_rows(results):
     return rows
 
 
+def burst_rows(results):
+    """One row for each corner and pair of the burst grid: the deepest dip and highest peak over
+    every spacing, phase and direction, and the cases that miss."""
+    rows = []
+    for corner in CORNERS:
+        steps = [(case, figures) for case, figures, _ in results
+                 if case["bench"] == "full_step" and case["corner"] == corner and "phase_ns" in case]
+        deepest = max(steps, key=lambda item: item[1]["full_undershoot_mv"])
+        rows.append((corner, "full_step (1 ns phases)", "0.1-2",
+                     f"full_undershoot_mv {deepest[1]['full_undershoot_mv']:g} at +{deepest[0]['phase_ns']:g} ns, "
+                     f"the trains' reference", ""))
+        for low, high in BURST_PAIRS:
+            found = [(case, figures, misses) for case, figures, misses in results
+                     if "burst" in case and case["corner"] == corner
+                     and {case["step_from_ma"], case["up_ma"]} == {low, high}]
+            deepest = max(found, key=lambda item: item[1]["train_undershoot_mv"])
+            highest = max(found, key=lambda item: item[1]["train_overshoot_mv"])
+
+            def where(case):
+                return f"{case['step_from_ma']:g}>{case['up_ma']:g} /{case['train_ns']:g} ns +{case['phase_ns']:g}"
+
+            text = (f"train_undershoot_mv {deepest[1]['train_undershoot_mv']:g} at {where(deepest[0])}, "
+                    f"train_overshoot_mv {highest[1]['train_overshoot_mv']:g} at {where(highest[0])}, "
+                    f"unanswered {sum(int(item[1]['unanswered']) for item in found)} of {len(found)} runs")
+            missed = " ".join(f"{name}@{where(case)}" for case, _, names in found for name in names)
+            rows.append((corner, "train (bursts)", f"{low:g}-{high:g}", text, missed))
+    return rows
+
+
+def start_step_rows(results):
+    """One row for each corner: the deepest dip of a step during start-up, and the cases that miss."""
+    rows = []
+    for corner in CORNERS:
+        found = [(case, figures, misses) for case, figures, misses in results
+                 if "start_step" in case and case["corner"] == corner]
+        deepest = max(found, key=lambda item: item[1]["train_undershoot_mv"])
+
+        def where(case):
+            return f"{case['step_from_ma']:g}>{case['up_ma']:g} at {case['step_us'] - 0.2:.1f} us"
+
+        text = (f"train_undershoot_mv {deepest[1]['train_undershoot_mv']:g} at {where(deepest[0])} after EN, "
+                f"unanswered low {sum(int(item[1]['unanswered_low']) for item in found)} "
+                f"and high {sum(int(item[1]['unanswered_high']) for item in found)} in {len(found)} runs")
+        missed = " ".join(f"{name}@{where(case)}" for case, _, names in found for name in names)
+        rows.append((corner, "step in start-up", "0.1-2.0", text, missed))
+    return rows
+
+
 def describe(case, figures):
     bench = case["bench"] + (" (held)" if "hold" in case else "")
     load = case.get("load_ma", "")
@@ -192,6 +311,8 @@ def describe(case, figures):
         load = f"{case['load_ma']:g}<{case['arrive_from_ma']:g}"
     if "step_from_ma" in case:
         load = f"{case['step_from_ma']:g}-{case.get('step_to_ma', 2.0):g}"
+    if case["bench"] == "train":
+        load = f"{case['step_from_ma']:g}-{case['up_ma']:g} /{case['train_ns']:g} ns" + (" rail" if "rail" in case else "")
     if "load_ohm" in case:
         load = f"{1.0 / case['load_ohm'] * 1e3:.1f} (R)"
     keys = {
@@ -199,7 +320,9 @@ def describe(case, figures):
         "load_step": ["undershoot_mv", "overshoot_mv", "recovery_us", "cycles_to_main"],
         "psrr": ["rejection_db", "vout_tone_mv", "deviation_mv", "fine_pct", "max_fine_step", "longest_run"],
         "startup": ["settle_us", "peak_mv", "vout_error_mv"],
-        "full_step": ["full_undershoot_mv", "full_overshoot_mv", "up_recovery_us", "down_recovery_us", "start_peak_mv"],
+        "full_step": ["full_undershoot_mv", "full_overshoot_mv", "full_rebound_mv", "full_redip_mv",
+                      "up_recovery_us", "down_recovery_us", "start_peak_mv"],
+        "train": ["train_undershoot_mv", "train_overshoot_mv", "train_recovery_us", "unanswered"],
     }[case["bench"]]
     if "phase_ns" in case:
         bench += f" +{case['phase_ns']:g} ns"
@@ -239,7 +362,8 @@ def main():
         tag = "_".join(f"{k}{v}" for k, v in sorted(parameters.items())) or "default"
         results = evaluate(parameters, ROOT / args.work / tag, args.jobs)
         rows = [(*describe(case, figures), " ".join(found)) for case, figures, found in results
-                if "dense" not in case] + dense_rows(results)
+                if not {"dense", "burst", "grid", "start_step"} & set(case)]
+        rows += dense_rows(results) + burst_rows(results) + start_step_rows(results)
         count = sum(len(found) for _, _, found in results)
         ranking.append((count, tag))
         if len(combos) == 1:

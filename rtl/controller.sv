@@ -11,7 +11,10 @@
 // Two window comparators tell the law when VOUT is far below or far above 1.00 V. A low window
 // decision turns coarse cells on at once and the next state update moves their units into the main
 // array; a high one turns off half of the main array's units at once and the update removes them.
-// A low event leaves the loop in main mode, a high one in fine mode.
+// A low event leaves the loop in main mode, a high one in fine mode. The windows start disarmed.
+// The low one arms once VOUT has first been above it and the high one once the loop has settled,
+// and both re-arm a set number of updates after the first event since they last armed, which
+// limits the rate of events rather than their number.
 module controller #(
     parameter int SETTLE_REVERSALS = 1,    // reversals in main mode before fine mode
     parameter int ENTRY_STEP       = 64,   // fine step on entry, two dither cells
@@ -31,15 +34,16 @@ module controller #(
     parameter int WINDOW_MAX       = 14,   // largest low window decision, the whole coarse array, even
     parameter int WINDOW_SETTLED   = 16,   // fine step at or below which the window sizes start again
     parameter int KEEP_SHIFT       = 1,    // a first high window decision keeps units_now >> KEEP_SHIFT of the units on
-    parameter int WINDOW_EVENTS    = 2     // window decisions that act, each way, between settled states
+    parameter int WINDOW_EVENTS    = 2,    // window decisions that act, each way, between re-arms
+    parameter int REARM_CYCLES     = 6     // updates after the first window event that re-arm both windows
 ) (
     input  logic        clk,
     input  logic        en,
     input  logic        up,
     input  logic        low,        // latched low window decision: VOUT below the window
     input  logic        high,       // latched high window decision: VOUT above the window
-    input  logic        low_now,    // low window comparator output, high from its decision to its reset
-    input  logic        high_now,   // high window comparator output, likewise
+    input  logic        low_b,      // the low window latch's other output, low while it holds a low decision
+    input  logic        high_b,     // the high window latch's other output, likewise
     output logic [31:0] main_on,
     output logic [2:0]  coarse_on,  // coarse cells of 2, 4 and 8 units
     output logic [7:0]  dither_on,
@@ -70,6 +74,9 @@ module controller #(
     // A high event must keep fewer units than it finds and may keep none, and the budget is 2 bits
     if (KEEP_SHIFT < 1 || KEEP_SHIFT > 6 || WINDOW_EVENTS < 1 || WINDOW_EVENTS > 3) begin : event_range
         $fatal(1, "KEEP_SHIFT must lie in 1 to 6 and WINDOW_EVENTS in 1 to 3");
+    end
+    if (REARM_CYCLES < 2 || REARM_CYCLES > 63) begin : rearm_range
+        $fatal(1, "REARM_CYCLES must lie in 2 to 63");
     end
     if (EXIT_RUN < 2 || EXIT_RUN > 31) begin : exit_range
         $fatal(1, "EXIT_RUN must lie in 2 to 31");
@@ -107,8 +114,8 @@ module controller #(
     // Each latched window decision is captured by one flop, like the main decision, and only that
     // flop feeds the state. A second flop on the falling edge keeps the decision before it, since
     // only the first of a run of equal window decisions acts: VOUT has not answered an event by the
-    // next decision. Until the state update half a cycle later, the direct path below holds the
-    // decision on the switch drivers.
+    // next decision. Until the state update, the direct path below holds the decision on the switch
+    // drivers.
     logic low_decision, high_decision;
     logic low_before, high_before;
 
@@ -132,10 +139,11 @@ module controller #(
     logic [4:0]  run_length;
     logic [4:0]  delta_sigma;
     logic [31:0] main_held;
-    logic        started;
     logic [1:0]  low_budget, high_budget;
     logic        after_low, after_high;
     logic [5:0]  last_amount;
+    logic [5:0]  event_cycles;
+    logic        low_opened;
 
     // Registers brought into range
     // Only an unreset power-up leaves a code above its maximum, a zero step or more than 32
@@ -236,12 +244,18 @@ module controller #(
 
     // Window events
     // The first of a run of low window decisions adds units, and the first of a run of high ones
-    // turns off all but units_now >> KEEP_SHIFT of the units on. Once the loop has settled, each
-    // window may act WINDOW_EVENTS times before it settles again: a low decision adds WINDOW_FIRST
-    // units the first time and WINDOW_MAX after that. The loop counts as settled once its fine
-    // step has come down to WINDOW_SETTLED. Neither window acts before the loop has first settled
-    // after EN. A decision that the array cannot follow, low with every unit on or high with none,
-    // is no event.
+    // turns off all but units_now >> KEEP_SHIFT of the units on. An armed window may act
+    // WINDOW_EVENTS times: a low decision adds WINDOW_FIRST units the first time and WINDOW_MAX
+    // after that. Both windows re-arm once the loop has settled, that is once its fine step has come
+    // down to WINDOW_SETTLED, or REARM_CYCLES updates after the first event since the last re-arm,
+    // since under a rail sine or a train of load steps the step may stay above WINDOW_SETTLED for
+    // good. The timer is not restarted by later events, so steps closer than REARM_CYCLES still
+    // find a window armed, and a window can act at most WINDOW_EVENTS times in REARM_CYCLES
+    // updates. Reset leaves both budgets empty. The low window arms at its first decision that VOUT
+    // is above it, so that a load step during start-up is answered, and the high window only once
+    // the loop has first settled, since at the start-up peak it would shed units that the loop
+    // still needs. A decision that the array cannot follow, low with every unit on or high with
+    // none, is no event.
     logic [3:0] add_size;
     logic [5:0] shed_size;
     logic       settled;
@@ -257,12 +271,22 @@ module controller #(
     assign shed_size   = after_low ? ((half_shed > units_now) ? units_now : half_shed)
                                    : units_now - (units_now >> KEEP_SHIFT);
     logic low_armed, high_armed;
+    logic power_up_state;
 
-    assign low_armed   = started & (units_now != 6'd32) & (low_budget != 2'd0) & (add_size != 4'd0);
-    assign high_armed  = started & (shed_size != 6'd0) & (high_budget != 2'd0);
+    // Every update leaves the main array at the thermometer of its unit count, so a mismatch is a
+    // power-up state. With EN already high at power-up no clear comes, and the windows, which may
+    // have powered up armed, are held disarmed and cleared at the first update instead.
+    assign power_up_state = main_held != units_thermometer;
+    assign low_armed   = ~power_up_state & (units_now != 6'd32) & (low_budget != 2'd0) & (add_size != 4'd0);
+    assign high_armed  = ~power_up_state & (shed_size != 6'd0) & (high_budget != 2'd0);
     assign window_low  = low_decision & ~low_before & ~high_decision & low_armed;
     assign window_high = high_decision & ~high_before & ~low_decision & high_armed;
     assign settled     = next_fine && int'(next_step) <= WINDOW_SETTLED;
+
+    // Re-arm
+    logic rearm;
+
+    assign rearm = settled | ((after_low | after_high) & (int'(event_cycles) >= REARM_CYCLES - 1));
 
     // Saturating step on the whole code
     // A window event moves the code and the thermometer at once by its units.
@@ -326,12 +350,13 @@ module controller #(
             step          <= 8'(ENTRY_STEP);
             run_length    <= '0;
             delta_sigma   <= '0;
-            started       <= 1'b0;
-            low_budget    <= 2'(WINDOW_EVENTS);
-            high_budget   <= 2'(WINDOW_EVENTS);
+            low_budget    <= '0;
+            high_budget   <= '0;
             after_low     <= 1'b0;
             after_high    <= 1'b0;
             last_amount   <= '0;
+            event_cycles  <= '0;
+            low_opened    <= 1'b0;
             main_held     <= '0;
             dither_on     <= '0;
         end else begin
@@ -342,21 +367,34 @@ module controller #(
             step        <= next_step;
             run_length  <= next_run;
             delta_sigma <= sigma_sum[4:0];
-            if (settled) started <= 1'b1;
-            if (settled) begin
-                low_budget  <= 2'(WINDOW_EVENTS);
-                high_budget <= 2'(WINDOW_EVENTS);
-                after_low   <= 1'b0;
-                after_high  <= 1'b0;
-            end else begin
+            // An event in the same update as a re-arm keeps its own bookkeeping, and the re-arm
+            // follows at the next update without one
+            if (power_up_state) begin
+                low_budget   <= '0;
+                high_budget  <= '0;
+                after_low    <= 1'b0;
+                after_high   <= 1'b0;
+                event_cycles <= '0;
+                low_opened   <= 1'b0;
+            end else if (window_low || window_high) begin
                 if (window_low) low_budget <= low_budget - 2'd1;
                 if (window_high) high_budget <= high_budget - 2'd1;
-                if (window_low || window_high) begin
-                    after_low   <= window_low;
-                    after_high  <= window_high;
-                    last_amount <= window_low ? 6'(add_size) : shed_size;
-                end
+                after_low    <= window_low;
+                after_high   <= window_high;
+                last_amount  <= window_low ? 6'(add_size) : shed_size;
+                event_cycles <= (after_low || after_high) ? event_cycles + 6'd1 : '0;
+            end else if (rearm) begin
+                low_budget   <= 2'(WINDOW_EVENTS);
+                high_budget  <= 2'(WINDOW_EVENTS);
+                after_low    <= 1'b0;
+                after_high   <= 1'b0;
+                event_cycles <= '0;
+            end else if (after_low || after_high) begin
+                event_cycles <= event_cycles + 6'd1;
+            end else if (!low_opened && !low_decision) begin
+                low_budget <= 2'(WINDOW_EVENTS);
             end
+            if (!power_up_state && !low_decision) low_opened <= 1'b1;
             // Thermometer of the main array, up to two places a cycle
             // It shifts the thermometer of the unit count rather than its own bits, so a
             // power-up state in which the two disagree lasts one update.
@@ -387,22 +425,23 @@ module controller #(
 
     // Direct path to the switch drivers
     // A low decision holds the coarse cells of add_size on, and a high one holds the top shed_size
-    // units of the main array off: first the comparator's own output while it evaluates, against
-    // the decision before it in the capture flop, then the capture flop against the falling-edge
-    // flop. The path ends at the falling edge that loads the state, which takes the coarse cells'
-    // units into the main array, or removes the shed units, at that edge. It gates drivers only
-    // and never reaches a register, and its sizes and conditions come from registers that change
-    // only at that edge.
+    // units of the main array off. The path takes the window latch's other output, which holds the
+    // decision from the comparator's decision to its next one, against the falling-edge flop, which
+    // still holds the decision before it. Neither input moves at the capture edge, so the path
+    // holds across it. It ends at the falling edge that loads the state, where the flop takes the
+    // new decision and the state takes the coarse cells' units into the main array, or removes
+    // the shed units. It gates drivers only and never reaches a register, and its sizes and
+    // conditions come from registers that change only at that edge.
     logic        low_fast, high_fast;
     logic [31:0] kept_units;
 
     // shed_size is at most units_now
     assign kept_units = thermometer(units_now - shed_size);
 
-    // started, which EN low clears at the next falling edge, stands for running here, since a
+    // The budgets, which EN low clears at the next falling edge, stand for running here, since a
     // rising-edge flop on this path would leave it half a period to the outputs
-    assign low_fast  = low_armed & ((low_now & ~low_decision) | (low_decision & ~low_before));
-    assign high_fast = high_armed & ((high_now & ~high_decision) | (high_decision & ~high_before));
+    assign low_fast  = low_armed & ~low_b & ~low_before;
+    assign high_fast = high_armed & ~high_b & ~high_before;
     assign coarse_on = (low_fast & ~high_fast) ? add_size[3:1] : 3'b000;
     assign main_on   = (high_fast & ~low_fast) ? (main_held & kept_units) : main_held;
     assign fine = fine_mode;

@@ -27,6 +27,8 @@ def test_shipped_set_elaborates():
     ("SETTLE_REVERSALS", 4, "SETTLE_REVERSALS"),
     ("HALVE_RUN", 7, "runs"),
     ("EMPTY_GROW_RUN", 29, "runs"),
+    ("REARM_CYCLES", 64, "REARM_CYCLES"),
+    ("REARM_CYCLES", 1, "REARM_CYCLES"),
 ])
 def test_wrapping_set_stops_elaboration(name, value, message):
     result = elaborate((name, value))
@@ -35,5 +37,5 @@ def test_wrapping_set_stops_elaboration(name, value, message):
 
 
 def test_edge_of_each_range_elaborates():
-    result = elaborate(("EXIT_RUN", 31), ("MAX_FINE_STEP", 255), ("SETTLE_REVERSALS", 3))
+    result = elaborate(("EXIT_RUN", 31), ("MAX_FINE_STEP", 255), ("SETTLE_REVERSALS", 3), ("REARM_CYCLES", 63))
     assert result.returncode == 0, result.stderr

@@ -36,7 +36,9 @@ def test_enable_reaches_two_flops_in_turn(capsys):
     figures = {name: int(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     assert figures == {"up_loads": 1, "up_logic_loads": 0, "low_loads": 1, "low_logic_loads": 0,
                        "high_loads": 1, "high_logic_loads": 0, "en_loads": 1, "en_logic_loads": 0,
-                       "en_sample_loads": 1, "en_sample_logic_loads": 0}
+                       "en_sample_loads": 1, "en_sample_logic_loads": 0,
+                       "low_b_registers": 0, "low_b_outputs": 35, "high_b_registers": 0, "high_b_outputs": 35,
+                       "rising_to_outputs": 0}
 
 
 def test_planted_unsynchronised_enable_is_caught(tmp_path, capsys):
@@ -56,3 +58,48 @@ def test_garbled_source_fails(tmp_path):
     source.write_text("module controller(input logic up; endmodule\n")
     with pytest.raises(decision_path.SynthesisError):
         decision_path.loads_of(source)
+
+
+def test_planted_capture_flop_on_the_direct_path_is_caught(tmp_path, capsys):
+    figures = figures_of(tmp_path, capsys, "window_direct_capture.patch")
+    # the three coarse cells and the 32 units, which the high window's path still gates
+    assert figures["rising_to_outputs"] == 35
+    assert figures["low_b_outputs"] == 0
+
+
+def test_planted_latch_to_state_is_caught(tmp_path, capsys):
+    figures = figures_of(tmp_path, capsys, "window_latch_to_state.patch")
+    assert figures["low_b_registers"] > 0
+    assert figures["high_b_registers"] == 0
+    assert figures["rising_to_outputs"] == 0
+
+
+def test_flop_polarity_of_each_yosys_type():
+    assert decision_path.clock_polarity("$_DFF_P_") == "P"
+    assert decision_path.clock_polarity("$_DFF_N_") == "N"
+    assert decision_path.clock_polarity("$_SDFFE_PN0P_") == "P"
+    assert decision_path.clock_polarity("$_DFFE_NP_") == "N"
+    with pytest.raises(decision_path.SynthesisError):
+        decision_path.clock_polarity("$_DFF_")
+
+
+def test_cone_stops_at_flops_and_follows_logic():
+    # a -> AND -> n -> flop_p (rising) -> q -> OR -> y (output); b -> flop_n (falling) -> y2
+    module = {
+        "ports": {"y": {"direction": "output", "bits": [10]}, "y2": {"direction": "output", "bits": [11]}},
+        "cells": {
+            "and": {"type": "$_AND_", "port_directions": {"A": "input", "B": "input", "Y": "output"},
+                    "connections": {"A": [2], "B": [3], "Y": [4]}},
+            "flop_p": {"type": "$_DFF_P_", "port_directions": {"C": "input", "D": "input", "Q": "output"},
+                       "connections": {"C": [1], "D": [4], "Q": [5]}},
+            "or": {"type": "$_OR_", "port_directions": {"A": "input", "B": "input", "Y": "output"},
+                   "connections": {"A": [5], "B": [3], "Y": [10]}},
+            "flop_n": {"type": "$_DFF_N_", "port_directions": {"C": "input", "D": "input", "Q": "output"},
+                       "connections": {"C": [1], "D": [3], "Q": [11]}},
+        },
+    }
+    flops, reached = decision_path.cone(module, {2})
+    assert flops == {"flop_p"} and 10 not in reached
+    flops, reached = decision_path.cone(module, {3})
+    assert flops == {"flop_p", "flop_n"} and 10 in reached
+    assert decision_path.rising_to_outputs(module) == {10}

@@ -35,20 +35,20 @@ Total                4.4171e-04 1.7760e-04 3.0445e-07 6.1962e-04 100.0%
 VIOLATOR = "_1919_/Y                                0.500   0.600  -0.100 (VIOLATED)\n"
 
 
-def corner_report(corner, violator_lines=""):
+def corner_report(corner, violator_lines="", setup="0.7823"):
     text = (" capacitance 1fF\ncheck_setup begin\ncheck_setup end\n"
-            "worst slack max 0.7823\nworst slack min 0.2871\n"
+            f"worst slack max {setup}\nworst slack min 0.2871\n"
             f"violators begin\n{violator_lines}violators end\n{UP_PATHS}")
     return text + (TYPICAL if corner == "typical" else "")
 
 
-def work_folder(root, slow_violators="", antenna_nets=0, antenna_report=""):
+def work_folder(root, slow_violators="", antenna_nets=0, antenna_report="", setups=None):
     logs = root / "logs" / "ihp-sg13g2" / "controller" / "base"
     reports = root / "reports" / "ihp-sg13g2" / "controller" / "base"
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
-    for corner in ("slow", "fast", "typical"):
-        text = corner_report(corner, slow_violators if corner == "slow" else "")
+    for corner in ("slow", "slow_clk45", "fast", "fast_clk45", "typical"):
+        text = corner_report(corner, slow_violators if corner == "slow" else "", (setups or {}).get(corner, "0.7823"))
         (root / f"corner_{corner}.rpt").write_text(text)
     # The router's JSON log holds the antenna count once for each check; the last one stands.
     (logs / "5_2_route.json").write_text(
@@ -109,3 +109,21 @@ def test_a_missing_section_fails(tmp_path, capsys, missing):
     code, _, err = judge(capsys, folder)
     assert code == 1
     assert ("fast violators" if missing == "violators" else "drt_antennas.log was not written") in err
+
+
+@pytest.mark.parametrize("setups, worst", [({"slow": "0.1400", "slow_clk45": "3.5000"}, "0.1400"),
+                                           ({"slow": "3.5000", "slow_clk45": "0.1400"}, "0.1400"),
+                                           ({"fast_clk45": "-0.0500"}, "-0.0500")])
+def test_worst_setup_over_both_duties(tmp_path, capsys, setups, worst):
+    code, figures, err = judge(capsys, work_folder(tmp_path, setups=setups))
+    assert figures["setup_slack_ns"] == worst
+    assert code == 0, err
+
+
+def test_a_missing_duty_session_fails(tmp_path, capsys):
+    folder = work_folder(tmp_path)
+    (folder / "corner_slow_clk45.rpt").unlink()
+    code, figures, err = judge(capsys, folder)
+    assert code == 1
+    assert "setup_slack_ns" not in figures
+    assert "corner_slow_clk45.rpt was not written" in err

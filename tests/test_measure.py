@@ -449,6 +449,61 @@ def test_quiescent_removes_the_output_charge(tmp_path, capsys, static):
     assert figures["analog_iq_ua"] == pytest.approx(1e6 * static, abs=0.1)
 
 
+# load_train
+
+def train_wave(path, answer_at=None, gap=None):
+    """A settled 0.1 mA level, a step up at 2 us whose dip passes 0.8 V at about 2.013 us, and a
+    coarse cell of 8 units that the update 20 ns later hands to the main array, optionally with a
+    gap in the drive at the capture edge between them."""
+    time, vout = steps((0, 0.0), (0.5e-6, 1.0), (2.0e-6, 1.0), (2.02e-6, 0.7), (2.2e-6, 1.0), (3.0e-6, 1.0))
+    high = 1.2
+    en = np.where(time >= 0.2e-6, high, 0.0)
+    coarse = np.zeros_like(time)
+    main = np.full_like(time, 2 * high)
+    if answer_at is not None:
+        update = answer_at + 20e-9
+        coarse[(time >= answer_at) & (time < update)] = 8 * high
+        main[time >= update] = 10 * high
+        if gap is not None:
+            coarse[(time >= answer_at + 7e-9) & (time < answer_at + 7e-9 + gap)] = 0.0
+    return write_wave(path, time, vout=vout, en=en, coarse=coarse, main=main)
+
+
+TRAIN = ["load_train", "--level", "1.5u:1.99u", "--changes", "2u,2.4u", "--final", "2.6u:2.9u"]
+
+
+def test_load_train_answer_and_handover(tmp_path, capsys):
+    path = train_wave(tmp_path / "wave.dat", answer_at=2.025e-6)
+    code, figures, _ = run(capsys, path, *TRAIN)
+    assert code == 0
+    assert figures["answered_steps"] == 1
+    assert figures["answer_ns"] == pytest.approx(11.3, abs=1.5)
+    assert figures["handover_drop_units"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["train_undershoot_mv"] == pytest.approx(300, abs=2)
+
+
+def test_load_train_gap_at_the_capture_edge(tmp_path, capsys):
+    path = train_wave(tmp_path / "wave.dat", answer_at=2.025e-6, gap=2e-9)
+    code, figures, _ = run(capsys, path, *TRAIN)
+    assert code == 0
+    assert figures["handover_drop_units"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_load_train_step_never_answered(tmp_path, capsys):
+    path = train_wave(tmp_path / "wave.dat")
+    code, figures, err = run(capsys, path, *TRAIN)
+    assert "answer_ns" not in figures
+    assert "no coarse cell turned on" in err
+
+
+def test_load_train_needs_its_windows_around_the_train(tmp_path, capsys):
+    path = train_wave(tmp_path / "wave.dat", answer_at=2.025e-6)
+    code, _, err = run(capsys, path, "load_train", "--level", "1.5u:2.1u", "--changes", "2u,2.4u",
+                       "--final", "2.6u:2.9u")
+    assert code == 1
+    assert "level window" in err
+
+
 # bad input through the command line
 
 GOOD = "time vout en\n0 0 0\n1e-6 1 1.2\n2e-6 1 1.2\n"

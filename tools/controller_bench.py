@@ -49,6 +49,32 @@ def window_figures(line):
         raise SimulationError(f"unreadable window line: {line}") from None
 
 
+def early_activity(stdout):
+    """Window events and coarse turn-ons too early: low ones before VOUT first passed the low window,
+    high ones before the loop first settled."""
+    lines = [line for line in stdout.splitlines() if line.startswith("start ") and line.endswith("too early")]
+    if len(lines) != 1:
+        raise SimulationError(f"the run printed no window activity line:\n{stdout}")
+    try:
+        words = lines[0].split(": ", 1)[1].split()
+        return int(words[0]) + int(words[4])
+    except (IndexError, ValueError):
+        raise SimulationError(f"unreadable window activity line: {lines[0]}") from None
+
+
+def start_dip(stdout):
+    """mV of the lowest VOUT below 1.00 V after it first rose to 1.00 V, or None if it never did."""
+    lines = [line for line in stdout.splitlines() if line.startswith("start ") and not line.endswith("too early")]
+    if len(lines) != 1:
+        raise SimulationError(f"the run printed no start-up line:\n{stdout}")
+    if lines[0].endswith("never rose to 1.00 V"):
+        return None
+    try:
+        return float(lines[0].split(": dip ", 1)[1].split()[0])
+    except (IndexError, ValueError):
+        raise SimulationError(f"unreadable start-up line: {lines[0]}") from None
+
+
 def case_names(source):
     names = [line.split()[1] for line in icarus.run("controller_bench", [source, *SOURCES], ["+list"]).splitlines()
              if line.startswith("case ")]
@@ -71,7 +97,8 @@ def simulate(source, jobs=4):
 
 
 def random_starts(source, jobs, seeds=SEEDS):
-    """One record (corner, load, seed, failed lines, mean, ripple) for each power-up from a random state."""
+    """One record (corner, load, seed, failed lines, mean, ripple, start-up dip, early window
+    activity) for each power-up from a random state."""
     with tempfile.TemporaryDirectory() as folder:
         binary = verilator.build("controller_bench", [source, *SOURCES], folder)
 
@@ -86,7 +113,8 @@ def random_starts(source, jobs, seeds=SEEDS):
             failed, windows, _ = read_run(result.stdout)
             if len(windows) != 1:
                 raise SimulationError(f"random start {corner} {load} mA seed {seed} printed no window:\n{result.stdout}")
-            return (corner, load, seed, failed, *window_figures(windows[0]))
+            return (corner, load, seed, failed, *window_figures(windows[0]), start_dip(result.stdout),
+                    early_activity(result.stdout))
 
         cases = [(corner, load, seed) for corner in CORNERS for load in LOADS_MA for seed in range(1, seeds + 1)]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -110,13 +138,27 @@ def main(argv=None):
 
     if options.random_start:
         missed = [start for start in starts if start[3]]
-        for corner, load, seed, lines, mean, ripple in missed:
+        for corner, load, seed, lines, *_ in missed:
             for line in lines:
                 print(f"MISSED random start {corner} {load:g} mA seed {seed}: {line}")
+        # A start that never rose to 1.00 V has no dip to read, and counts apart
+        unreached = [start for start in starts if start[6] is None]
+        for corner, load, seed, *_ in unreached:
+            print(f"UNREACHED random start {corner} {load:g} mA seed {seed}: VOUT never rose to 1.00 V")
+        dips = [start for start in starts if start[6] is not None]
+        armed = [start for start in starts if start[7]]
+        for corner, load, seed, *_, activity in armed:
+            print(f"ARMED random start {corner} {load:g} mA seed {seed}: {activity} window actions too early")
         print(f"runs = {len(starts)}")
         print(f"misses = {len(missed)}")
         print(f"worst_mean_mv = {max(abs(start[4]) for start in starts):.2f}")
         print(f"worst_ripple_mv = {max(start[5] for start in starts):.2f}")
+        print(f"unreached = {len(unreached)}")
+        print(f"armed_starts = {len(armed)}")
+        if dips:
+            worst = max(dips, key=lambda start: start[6])
+            print(f"worst_start_dip_mv = {worst[6]:.2f}")
+            print(f"worst start-up dip at {worst[0]} {worst[1]:g} mA, seed {worst[2]}")
         return 0
 
     for line in windows + failed:

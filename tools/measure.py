@@ -266,6 +266,63 @@ def quiescent(data, options, figures):
     add_margin(figures, "settled_margin_us", settled_margin(time, vout, start, stop, SETTLED_V))
 
 
+def load_train(data, options, figures):
+    """Dips of a train of load changes, when the low window answers each step up, and whether
+    the array's drive holds through each window event's hand-over from the direct path to the
+    state."""
+    time, vout = data["time"], data["vout"]
+    # drive in units: the controller's outputs over their high level
+    high = data["en"][-1]
+    drive = (data["main"] + data["coarse"]) / high
+    coarse = data["coarse"] / high
+    changes = options.changes
+    if len(changes) < 2 or sorted(changes) != changes:
+        raise WaveError("the train needs two or more --changes in time order")
+    level_start, level_stop = options.level
+    final_start, final_stop = options.final
+    if not (level_stop <= changes[0] and changes[-1] < final_start):
+        raise WaveError("the level window must end before the train and the final window open after it")
+
+    before = waveform.mean(time, vout, level_start, level_stop)
+    after = waveform.mean(time, vout, final_start, final_stop)
+    add_margin(figures, "settled_margin_us", settled_margin(time, vout, level_start, level_stop, SETTLED_V))
+    figures.add("train_undershoot_mv", 1e3 * (before - waveform.minimum(time, vout, changes[0], final_start)))
+    figures.add("first_undershoot_mv", 1e3 * (before - waveform.minimum(time, vout, changes[0], changes[1])))
+    figures.add("train_overshoot_mv", 1e3 * (waveform.maximum(time, vout, changes[0], final_start) - before))
+    settled = waveform.settle_time(time, vout, after, options.band, after=changes[-1])
+    figures.add("train_recovery_us", None if settled is None or settled > final_start else 1e6 * (settled - changes[-1]),
+                "vout is not back within the band of the final level when its window opens")
+
+    # Each step up whose VOUT passes the low window must turn a coarse cell on. The answer is
+    # timed from VOUT's crossing, and a crossing with no answer before the next change leaves the
+    # figure unmeasured.
+    ends = changes[1:] + [final_start]
+    delays, drops, answered = [], [], 0
+    for start, stop in zip(changes[::2], ends[::2]):
+        t, v = waveform.window(time, vout, start, stop)
+        below = np.flatnonzero(v < options.window_low)
+        if not len(below):
+            continue
+        crossing = t[below[0]]
+        on = np.flatnonzero((time >= start) & (time <= stop) & (coarse > 0.5))
+        if not len(on):
+            figures.add("answer_ns", None, f"the step at {start:.6g} s passed the low window and no coarse cell turned on")
+            return
+        answer = time[on[0]]
+        answered += 1
+        delays.append(answer - crossing)
+        # From the answer until just past the state update that takes the coarse units into the
+        # main array, the drive may only rise
+        t, d = waveform.window(time, drive, answer, answer + options.handover)
+        drops.append(np.max(np.maximum.accumulate(d) - d))
+    figures.add("answered_steps", answered)
+    if delays:
+        figures.add("answer_ns", 1e9 * max(delays))
+        figures.add("handover_drop_units", max(drops))
+    else:
+        figures.add("answer_ns", None, "no step up passed the low window")
+
+
 # bench: (function, columns, options as (flag, type, default, help))
 BENCHES = {
     "steady": (steady, ("vout", "en", "fine"), [
@@ -293,6 +350,14 @@ BENCHES = {
         ("--level", spice_number, "0.3", "vref level that marks the reference's arrival"),
         ("--target", spice_number, "1.0", "target output voltage"),
         ("--band", spice_number, "15m", "settling band around the target")]),
+    "load_train": (load_train, ("vout", "en", "coarse", "main"), [
+        ("--level", span, "1.79u:2.09u", "absolute window of the level before the train"),
+        ("--changes", lambda text: [spice_number(part) for part in text.split(",")], "2.098u,2.298u,2.498u",
+         "absolute times of the load changes, steps up first and then alternating"),
+        ("--final", span, "3.1u:3.4u", "absolute window of the level after the train"),
+        ("--window-low", spice_number, "0.8", "VOUT threshold of the low window"),
+        ("--handover", spice_number, "21n", "time from a window's answer past the state update that takes it over"),
+        ("--band", spice_number, "15m", "recovery band around the final level")]),
     "quiescent": (quiescent, ("vout", "en", "ivin", "ivdda", "iload"), [
         ("--window", span, "4u:6u", "window relative to t_en"),
         ("--cout", spice_number, "200p", "output capacitance")]),

@@ -9,7 +9,10 @@ drive a first-order sigma-delta on one more cell. The limit cycle is therefore a
 of a unit, and the loop keeps tracking the rail. Two more comparators of the same cell watch
 a window from 0.800 to 1.091 V on taps of the divider; a large error past it switches coarse
 cells of 2, 4 and 8 units at once, or turns off half the units, and the controller takes
-them over at the next edge.
+them over at the next edge. The windows have a reference node of their own, so that their
+kickback stays off the main comparator's, and they act only when armed: the low one once VOUT
+has first been above it, the high one once the loop has settled, and both again six updates
+after their first event.
 
 ```
   VIN ───────┬────────────────┬────────────────┬──────────────┐
@@ -21,12 +24,13 @@ them over at the next edge.
         divider (40 rppd segments, MIM compensated)
           │ tap_low (0.75)        │ FB (0.6)          │ tap_high (0.55)
           ▼                       ▼                   ▼
-  VREF ── ref_filter ──┬── low window ──── SR latch ── low ───┐
-           10 pF       ├── comparator ──── SR latch ── up ────┤   latch_clear holds up low
-                       └── high window ─── SR latch ── high ──┤   while EN is low
-                             ▲ clk_cmp (three StrongARMs)     │   with low_now, high_now
-                             │                                ▼
-  CLK, EN ───────────── clock_buffer ── clk_ctrl ──► controller (SystemVerilog)
+  VREF ── ref_filter ──┬────────────────── comparator ─── SR latch ── up ───────────────┐
+           10 pF       │               latch_clear holds up low while EN is low         │
+                       └─ window_reference ─┬─ low window ── SR latch ── low, low_b ────┤
+                          10 kΩ, 8 pF       └─ high window ─ SR latch ── high, high_b ──┤
+                             ▲ clk_cmp (three StrongARMs)                               │
+                             │                                                          │
+  CLK, EN ───────────── clock_buffer ── clk_ctrl ──► controller (SystemVerilog) ◄───────┘
                                           main_on[31:0], dither_on[7:0], coarse_on[2:0]
 ```
 
