@@ -27,5 +27,7 @@ Xdut vin vdda vddd 0 vout vref clk en fine pavdo
 * trtol stays at 1, where XSPICE puts it. At 7 about one run in seven, and at 3 one in 45,
 * stopped with "timestep too small" while a near-metastable comparator decision regenerated.
 * Trapezoidal integration takes about a quarter fewer time points than gear for the same figures
-* (steady at tt, 1.5 us: 14.1 k against 18.9 k points, 161 against 203 s of CPU).
+* (steady at tt, 1.5 us: 14.1 k against 18.9 k points, 161 against 203 s of CPU). At a
+* near-metastable decision it can take steps of about 1e-18 s, which the decks' records resolve
+* with numdgt at 15.
 .options method=trap reltol=1e-4

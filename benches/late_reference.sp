@@ -20,6 +20,7 @@ alter @vreference[pwl] = [ 0 0 1.2u 0 1.2002u 0.6 ]
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 let vout = v(vout)
 let en = v(en)
 let vref = v(vref)

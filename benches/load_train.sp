@@ -27,6 +27,7 @@ Bload vout 0 I={1m * v(level) * tanh(max(v(vout), 0) / 0.02)}
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 let vout = v(vout)
 let en = v(en)
 let coarse = 2 * v(xdut.coarse0) + 4 * v(xdut.coarse1) + 8 * v(xdut.coarse2)

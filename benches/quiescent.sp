@@ -15,6 +15,7 @@ Bload load 0 I={0.1m * tanh(max(v(vout), 0) / 0.02)}
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 let vout = v(vout)
 let en = v(en)
 let ivin = i(vprobe_vin)

@@ -13,6 +13,7 @@ Bload vout 0 I={0.1m * tanh(max(v(vout), 0) / 0.02)}
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 let vout = v(vout)
 let vin = v(vin_pin)
 let fine = v(fine)

@@ -15,6 +15,7 @@ Rload vout 0 500
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 let vout = v(vout)
 let en = v(en)
 wrdata wave.dat vout en

@@ -13,8 +13,13 @@ limit cycle is a fraction of a unit.
 Two more comparators of the same cell watch a window from 0.800 to 1.091 V on
 taps of the feedback divider. When VOUT leaves it, a coarse array of 2, 4 and 8
 units is switched on at once, or half the units on are switched off, and the
-next update of the controller takes those units over. The windows act only
-after the loop has settled once after EN.
+next update of the controller takes those units over. The windows take their
+reference through an RC of their own (10 kΩ, 8 pF), so that their kickback
+stays off the main comparator's reference. After EN the low window acts once
+VOUT has first been above it, and the high window once the loop has first
+settled. Each window may act twice, and both re-arm six updates after the first
+event, so a train of load steps finds them armed while a ring between them
+stays bounded.
 
 Large load steps
 ----------------

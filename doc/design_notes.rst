@@ -697,6 +697,29 @@ power-up that figure was 73 mV, since the high window sheds such units at once,
 but then the windows act on the start-up peak as in R33.
 
 
+The model bench's rail sine switched on by its source resistance
+----------------------------------------------------------------
+
+The loop bench's trains take an optional rail sine, first switched by a plusarg
+``+rail``. ``$test$plusargs`` matches a prefix, so the model bench's
+``+rail_ohm=1.0`` switched the 30 mV sine on in every model run of the bench.
+At tt the model's step from 0.5 mA then hunted by ±20 mV and never recovered,
+and the sign-off run failed the model rows (model bench, tt, first clean-clone
+run of this revision). The plusarg is now ``+rail_sine``, and the model's step
+gives 105.0 mV of undershoot and 0.39 µs of recovery, as before. The sweep never
+passes ``+rail_ohm``, so its table was not touched.
+
+Steps of 1e-18 s at a near-metastable decision
+----------------------------------------------
+
+With trapezoidal integration, one of the 58 regulator runs of the first
+clean-clone run of this revision (load_range, tt, mismatch sample 5) took a
+dozen steps below 1e-15 s at 2.89 µs, while a decision resolved. ngspice went on
+and the run completed, but its record printed times with 11 digits, so several
+rows repeated a time and measure.py refused the record. The regulator decks now
+write their records with ``numdgt`` at 15. No run stopped with "timestep too
+small", and every other run's smallest step was above 1e-14 s.
+
 Switches stuck on in the real-number plant
 ------------------------------------------
 

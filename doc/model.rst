@@ -137,5 +137,7 @@ cells extracted). The datasheet's load-step plot overlays the two. A planted
 fault (``tests/cases/divider_short_segment.patch``, the divider's lowest eight
 segments 12.75 µm long instead of 19.25 µm) moves the fitted threshold to 1.048 V, and the model's
 mean VOUT error of 48.2 mV fails the own row model_vout_error (model bench on a
-patched copy, ss_hot). The sign-off run's faults check plants it at every
-corner and finds the row failing.
+patched copy, ss_hot, an earlier revision). The sign-off run's faults check now
+plants it against the divider bench's ratio row, the shortest bench that sees
+it, since rerunning the model bench at four corners took 13 of the faults
+check's minutes.

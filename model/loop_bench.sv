@@ -143,7 +143,8 @@ module loop_bench #(
         void'($value$plusargs("train_ns=%f", train_ns));
         void'($value$plusargs("train_steps=%d", train_steps));
         if (train_steps < 1 || train_steps > 64) $fatal(1, "train_steps must lie in 1 to 64");
-        rail_on = $test$plusargs("rail");
+        // +rail_sine, since $test$plusargs matches a prefix and +rail_ohm would pass for +rail
+        rail_on = $test$plusargs("rail_sine");
         if ($value$plusargs("wave=%s", wave_name)) begin
             wave_file = $fopen(wave_name, "w");
             if (wave_file == 0) $fatal(1, "cannot write %s", wave_name);

@@ -121,6 +121,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 let vout = v(vout)
 wrdata {folder / 'transistor_step.dat'} vout
 .endc

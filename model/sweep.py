@@ -116,7 +116,7 @@ def cases():
                 case = {"corner": corner, "bench": "train", "train_ns": interval, "train_steps": TRAIN_STEPS,
                         "step_from_ma": 0.1, "up_ma": 2.0}
                 if rail:
-                    case["rail"] = None
+                    case["rail_sine"] = None
                 yield case
     # Review cases between the grid's loads: a fine step held between halving and growth
     # (R13), and the rail at light load (R14)
@@ -196,7 +196,7 @@ def misses(case, figures, untracked, full_worst):
         if figures["train_undershoot_mv"] > full_worst[case["corner"]] + TRAIN_MARGIN_MV:
             found.append("collapse")
         # Under the rail sine VOUT swings beyond the 15 mV band for good (psrr_deviation)
-        if "rail" not in case and figures["train_recovery_us"] > LIMITS["full_recovery_us"]:
+        if "rail_sine" not in case and figures["train_recovery_us"] > LIMITS["full_recovery_us"]:
             found.append("recovery")
     elif bench == "load_step":
         if figures["undershoot_mv"] > LIMITS["undershoot_mv"]:
@@ -312,7 +312,7 @@ def describe(case, figures):
     if "step_from_ma" in case:
         load = f"{case['step_from_ma']:g}-{case.get('step_to_ma', 2.0):g}"
     if case["bench"] == "train":
-        load = f"{case['step_from_ma']:g}-{case['up_ma']:g} /{case['train_ns']:g} ns" + (" rail" if "rail" in case else "")
+        load = f"{case['step_from_ma']:g}-{case['up_ma']:g} /{case['train_ns']:g} ns" + (" rail" if "rail_sine" in case else "")
     if "load_ohm" in case:
         load = f"{1.0 / case['load_ohm'] * 1e3:.1f} (R)"
     keys = {
