@@ -25,19 +25,23 @@ Large load steps
 ----------------
 
 A 0.1 to 2 mA step with a 1 ns edge, 2 ns after a clock edge, undershoots by
-320 to 413 mV (worst at ff_cold) and rebounds by 7 to 137 mV above the settled
-level (137 at ff_cold, 44 at tt), where the window's units carry more than the
-step. The release back to 0.1 mA overshoots by 92 to 249 mV (worst at ff_cold)
-and then dips 12 to 25 mV below the settled level. VOUT is back within 15 mV
-within 1.06 µs of either step. A 0.1 to 1 mA step over 100 ns dips 245 to
-286 mV and then rises 16 to 183 mV above the 1 mA level (183 at ff_cold). All
-from load_range at the four corners, signoff run of ``.ci/run`` of the revision
-with the shorter runs, extracted comparator, latch and dither cells; figure
-"Full-range load steps" below. The undershoots, the overshoot at ff_cold, the
-rebounds and the dip are above the project's own limits (200 mV for the steps,
-15 mV for the rebounds and the dip), since the windows sit where the
-specification's 0.25 mA step cannot reach them. Loads that step by more than about 0.5 mA in a few
-nanoseconds need their own decoupling, or should ramp over a microsecond.
+321 to 386 mV (worst at ff_cold) and rebounds by 5 to 142 mV above the settled
+level (142 at ff_cold, 46 at tt), where the window's units carry more than the
+step. The release back to 0.1 mA overshoots by 93 to 250 mV (worst at ff_cold)
+and then dips 13 to 21 mV below the settled level. VOUT is back within 15 mV
+within 1.04 µs of either step. A 0.1 to 1 mA step over 100 ns dips 216 to
+255 mV and then rises 17 to 183 mV above the 1 mA level (183 at ff_cold). All
+from load_range at the four corners, signoff run of ``.ci/run`` of the window
+front-end repair, extracted comparator, latch and dither cells; figure
+"Full-range load steps" below. A step to 2 mA that comes 200 ns after a release
+from 2 mA, itself 200 ns after a step, dips 426 mV at ff_cold, since the
+release's high event has emptied the array, and the low window answers it
+21 ns after VOUT passes 0.800 V (load_train, same run). The undershoots, the
+overshoot at ff_cold, the rebounds and the dip are above the project's own
+limits (200 mV for the steps, 15 mV for the rebounds and the dip), since the
+windows sit where the specification's 0.25 mA step cannot reach them. Loads
+that step by more than about 0.5 mA in a few nanoseconds need their own
+decoupling, or should ramp over a microsecond.
 
 Operating conditions
 --------------------
@@ -56,14 +60,16 @@ The four sign-off corners are tt (1.2 V, 27 °C), ss_hot (1.1 V, 105 °C),
 ss_cold (1.1 V, −40 °C) and ff_cold (1.3 V, −40 °C), with the resistors and MIM
 capacitors at the matching extreme.
 
-CLK's duty may be 45 to 55 %. The controller's flow times the shortest high
-phase of clk_ctrl that this allows, 44.5 % with the clock buffer's distortion of
-at most 0.15 % (clock_buffer bench), and holds 0.14 ns of setup slack at the
-slow corner and 0.12 ns of hold slack at the fast one (flow bench, 5 % derate).
-At ss_hot with CLK at 45 %, the edge that leaves the comparators the least time
-before the controller captures their decision, VOUT at 1 mA is 1.0012 V with
-2.02 mV of ripple (steady bench, ``signoff sim`` at ss_hot, extracted
-comparator, latch and dither cells; rows function_duty and ripple_duty).
+CLK's duty may be 45 to 55 %. The controller's flow times both ends of the
+range, clk_ctrl high for 44.5 % and for 55.5 % of the period with the clock
+buffer's distortion of at most 0.15 % (clock_buffer bench), and holds 0.36 ns of
+setup slack at the slow corner (2.19 ns at the other end) and 0.11 ns of hold
+slack at the fast one (flow bench, 5 % derate, signoff run of ``.ci/run`` of
+the window front-end repair). At ss_hot with CLK at 45 %, the edge that leaves
+the comparators the least time before the controller captures their decision,
+VOUT at 1 mA is 1.0002 V with 2.67 mV of ripple (steady bench, same run,
+extracted comparator, latch and dither cells; rows function_duty and
+ripple_duty).
 
 Pins
 ----
@@ -194,11 +200,11 @@ Area
 
 The macro is not yet drawn as a whole. Its area is set by the decoupling bank,
 25 MIM units of 72.97 µm square (133,100 µm² of capacitor). The routed
-controller, with the window logic, is 2226 cells and 24,253 µm² of cell area
-when timed with the clock's shortest high phase (44.5 %), and was 2140 cells
-and 23,043 µm² when timed at 50 % (flow bench, ``python3 flow/run.py`` and the
-signoff run of ``.ci/run`` of the revision with the shorter runs, typical
-library).
+controller, with the window logic, is 2432 cells and 25,621 µm² of cell area
+at 35 % utilisation, timed at both ends of the duty range (flow bench, signoff
+run of ``.ci/run`` of the window front-end repair, typical library). It was
+2226 cells and 24,253 µm² before the direct path lost its multicycle exception
+and the windows their re-arm timer.
 
 Using the model
 ---------------

@@ -625,7 +625,7 @@ tap, and the two kicks on 8 pF match one on 4 pF, so the kick stays common mode
 for the windows. What reaches VREF through 10 kΩ is about a tenth of it. The
 threshold bench, which now carries the window comparators as the top level
 does, gives 0.15 to 0.19 mV of kick and a threshold of −0.20 to +0.40 mV at the
-four corners. The node settles with 80 ns, so after a late reference it is
+four corners (0.16 to 0.20 mV in the CI run). The node settles with 80 ns, so after a late reference it is
 within 1 % of VREF before the loop can first settle and arm the high window. A
 slower node would arm it with its threshold still low: at 92 % of VREF it trips
 at 1.003 V.
@@ -656,8 +656,8 @@ and every path of the controller is timed at both ends of CLK's duty range. The
 structural check counts the outputs that a rising-edge flop reaches through
 logic (0, against 35 before) and the registers that qb reaches (0). With the
 multicycle path gone the flow's global router overflowed at 40 % utilisation
-after the timing repair, and at 35 % it routes clean with 0.24 ns of setup
-slack at slow.
+after the timing repair, and at 35 % it routes clean with 0.36 ns of setup
+slack at slow and 0.11 ns of hold slack at fast (flow bench, CI run).
 
 **Windows disarmed by a train of steps.** Each window could act twice and then
 waited for the loop to settle, that is for its fine step to come down to
@@ -719,6 +719,12 @@ and the run completed, but its record printed times with 11 digits, so several
 rows repeated a time and measure.py refused the record. The regulator decks now
 write their records with ``numdgt`` at 15. No run stopped with "timestep too
 small", and every other run's smallest step was above 1e-14 s.
+
+Read with the finer record, the same sample had settled only 0.089 µs before
+load_range's 1 mA window: its step to 1 mA dipped to 0.78 V, the low window
+answered it and VOUT settled 0.59 µs after the step's end, where the deck had
+allowed for 0.53 µs. The run and the window are 0.1 µs longer, and that sample's
+margin is 0.19 µs (CI run of this revision).
 
 Switches stuck on in the real-number plant
 ------------------------------------------
@@ -836,3 +842,31 @@ range and the flow's tighter clock, took 41 minutes (2444 s for ``make check``,
 the same machine running faster again (load_range at tt: 76 CPU-seconds per
 simulated microsecond), with the same figures to the last digit. The aim
 stays open.
+
+The window front-end repair aimed at 30 minutes and 200 CPU-minutes on a clean
+clone, against 41 and 266. Its first clean-clone run took 49 minutes and 298
+CPU-minutes and failed the model rows and one load_range sample (The model
+bench's rail sine switched on by its source resistance, and Steps of 1e-18 s
+at a near-metastable decision, above). The second took 37 minutes and 267
+CPU-minutes (15,936 s user and 95 s system, 2254 s for ``make check``,
+1975 s for the regulator's rows, 188 s for its eight faults). Two more
+attempts at the aim are recorded here, after the three above:
+
+4. Trapezoidal integration in the regulator decks and in the comparator
+   threshold and window benches (a quarter fewer time points at tt for the
+   same figures: steady at ff_cold gave 0.99934 V and 7.1925 mV with either
+   method), shorter load_step (3.7 µs, step at 2.2 µs), startup (2.5 µs) and
+   quiescent (2.9 µs) runs, each with its window's settled margin printed
+   and held: load_range cost 54 instead of 76 CPU-seconds per simulated
+   microsecond at tt. What this revision added took most of it back: both
+   window comparators in the threshold bench's 24 runs (24 minutes against
+   10), load_train (4), the longer load_range (0.1 µs for the slowest
+   sample) and the random power-ups' own fault.
+5. The divider fault aimed at the divider bench's ratio row instead of the
+   model bench at four corners, which had taken 13 of the faults check's
+   minutes: faults in 188 s against 359 s.
+
+The figures did not move with the integration method beyond the solver's own
+noise. One run in 58 took steps of 1e-18 s at a near-metastable decision, and
+none stopped. The rest of the gap to 200 CPU-minutes is in the runs that the
+locked rows need: the ten load_range samples alone are 61 CPU-minutes.

@@ -559,8 +559,8 @@ Findings
        The threshold bench carries both window comparators, clocked, as the
        top level does.
      - Row kickback on comparator_threshold with all three comparators:
-       0.15 to 0.19 mV at four corners (signoff sim, schematic with the drawn
-       cells extracted). The ripple at ff_cold did not come back to 4.8 mV
+       0.16 to 0.20 mV at four corners (CI run, schematic with the drawn cells
+       extracted). The ripple at ff_cold did not come back to 4.8 mV
        (design notes, The window front end repaired).
    * - R39
      - Each window could act twice and its budget refilled only once the fine
@@ -594,10 +594,10 @@ Findings
        the duty range (clk_ctrl high for 44.5 and 55.5 % of the period).
      - Rows direct_path_capture, low_window_direct_registers and
        high_window_direct_registers; fault window_direct_capture.patch.
-       Flow: setup slack 0.24 ns at slow (2.44 ns at the other duty end), hold
-       0.12 ns at fast. load_train at ff_cold: the drive falls by 0 units
+       Flow: setup slack 0.36 ns at slow (2.19 ns at the other duty end), hold
+       0.11 ns at fast (CI run). load_train at ff_cold: the drive falls by 0 units
        from a low window's answer to the update that takes it over
-       (handover_drop).
+       (handover_drop, CI run).
    * - R41
      - The window budgets and ``started`` had no reset. With EN already high
        at power-up they took their power-up values, so the windows could act
@@ -692,8 +692,8 @@ Findings
      - low
      - flow/run.py times each corner at both ends and the rows take the
        worst of the four sessions.
-     - Rows setup_slack and hold_slack; flow run: slow 0.24 and 2.44 ns,
-       fast 4.08 and 3.97 ns of setup slack.
+     - Rows setup_slack and hold_slack; CI run: slow 0.36 and 2.19 ns, fast
+       3.81 and 3.81 ns of setup slack, 0.11 ns of hold at fast.
 
 Where the fixes stand
 ---------------------

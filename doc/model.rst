@@ -132,8 +132,8 @@ At tt it also runs the regulator on transistors through the same step, 3.0 µs
 long instead of the load_step bench's 4 µs and beside the fits, and prints
 ``undershoot_error_pct``, the magnitude of the model's undershoot error against
 the transistors'. In the sign-off run of this revision the model undershoots by
-104.5 mV and the transistors by 96.4 mV, 8.5 % apart (model bench, tt, drawn
-cells extracted). The datasheet's load-step plot overlays the two. A planted
+104.5 mV and the transistors by 106.7 mV, 2.1 % apart (model bench, tt, drawn
+cells extracted, CI run of the window front-end repair). The datasheet's load-step plot overlays the two. A planted
 fault (``tests/cases/divider_short_segment.patch``, the divider's lowest eight
 segments 12.75 µm long instead of 19.25 µm) moves the fitted threshold to 1.048 V, and the model's
 mean VOUT error of 48.2 mV fails the own row model_vout_error (model bench on a

@@ -55,26 +55,26 @@ samples at tt.
 
 | row | figure (bench) | limit | worst | where | status |
 |---|---|---|---|---|---|
-| function_typical | steady.vout_v | 0.97 to 1.03 V | 1.0012 V | tt | met |
-| function | steady.vout_v | 0.97 to 1.03 V | 1.0016 V | ss_hot | met |
-| accuracy | load_range.vout_error_mv | ≤ 30 mV | 2.4 mV | ff_cold | met |
-| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 4.8 mV | tt, sample 5 | met |
-| ripple | steady.ripple_mv | ≤ 10 mV | 7.4 mV | ff_cold | met |
-| ripple_stretch | steady.ripple_mv | ≤ 5 mV | 7.4 mV | ff_cold | unmet (stretch) |
-| undershoot | load_step.undershoot_mv | ≤ 200 mV | 162 mV | ff_cold | met |
-| recovery | load_step.recovery_us | ≤ 2 µs | 0.59 µs | ff_cold | met |
-| rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 4.4 dB | ss_cold | unmet, out of reach by analysis |
-| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 2.9 dB | ss_hot | unmet (stretch) |
+| function_typical | steady.vout_v | 0.97 to 1.03 V | 0.9997 V | tt | met |
+| function | steady.vout_v | 0.97 to 1.03 V | 0.9993 V | ff_cold | met |
+| accuracy | load_range.vout_error_mv | ≤ 30 mV | 3.2 mV | ff_cold | met |
+| accuracy_mismatch | load_range.vout_error_mv, 10 samples | ≤ 30 mV | 6.3 mV | tt, sample 5 | met |
+| ripple | steady.ripple_mv | ≤ 10 mV | 7.2 mV | ff_cold | met |
+| ripple_stretch | steady.ripple_mv | ≤ 5 mV | 7.2 mV | ff_cold | unmet (stretch) |
+| undershoot | load_step.undershoot_mv | ≤ 200 mV | 157 mV | ff_cold | met |
+| recovery | load_step.recovery_us | ≤ 2 µs | 0.73 µs | ff_cold | met |
+| rejection_1mhz | psrr.rejection_db at 1 MHz | ≥ 15 dB | 3.4 dB | ss_cold | unmet, out of reach by analysis |
+| rejection_10mhz | psrr.rejection_db at 10 MHz | ≥ 10 dB | 3.3 dB | ss_hot | unmet (stretch) |
 | startup | startup.settle_us | ≤ 3 µs | 0.49 µs | ff_cold | met |
-| analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 20.8 µA | tt | met |
-| controller_bench | controller_bench.failures (Icarus, 127 checks) | 0 | 0 | | met |
+| analog_iq | quiescent.analog_iq_ua | ≤ 25 µA | 20.85 µA | tt | met |
+| controller_bench | controller_bench.failures (Icarus, 146 checks) | 0 | 0 | | met |
 | reset_test | reset_test.unknown_outputs (Icarus) | 0 | 0 | | met |
 | reset_state | reset_test.unknown_state (Icarus, every variable after reset) | 0 | 0 | | met |
 | route_violations | flow.route_violations (OpenROAD, 50 MHz) | 0 | 0 | | met |
-| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate, clk_ctrl high for 44.5 % | ≥ 0 ns | 0.14 ns | slow | met |
-| hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.12 ns | fast | met |
-| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 527 µA | typical | stretch, printed |
-| model_agreement | model.undershoot_error_pct | ≤ 20 % | 2.2 % | tt | met |
+| setup_slack | flow.setup_slack_ns, slow and fast Liberty, 5 % derate, clk_ctrl high for 44.5 and 55.5 % | ≥ 0 ns | 0.36 ns | slow, 44.5 % | met |
+| hold_slack | flow.hold_slack_ns, slow and fast Liberty, 5 % derate, both duty ends | ≥ 0 ns | 0.11 ns | fast | met |
+| controller_current | flow.controller_ua (typical Liberty, vectorless, 0.1 toggles a cycle) | reported | 530 µA | typical | stretch, printed |
+| model_agreement | model.undershoot_error_pct | ≤ 20 % | 2.1 % | tt | met |
 
 The project's own rows hold the budgets of the plan and the review cases:
 
@@ -85,44 +85,47 @@ The project's own rows hold the budgets of the plan and the review cases:
 | dither_ratio_mismatch | switch_iv.unit_to_cell_ratio, σ/mean of 20 samples | ≤ 2 % | 1.55 % | tt | met |
 | comparator_decision | comparator_decision.decision_ns | ≤ 5 ns | 3.9 ns | ss_hot | met |
 | comparator_current | comparator_decision.current_ua | ≤ 5 µA | 5.66 µA | ff_cold | open |
-| comparator_threshold | comparator_threshold.threshold_mv | ±4 mV | −0.6 mV | ff_cold | met |
-| comparator_offset | comparator_threshold.threshold_mv, σ of 20 samples | ≤ 4 mV | 3.83 mV | tt | met |
+| comparator_threshold | comparator_threshold.threshold_mv, beside both window comparators | ±4 mV | 0.40 mV | ss_hot | met |
+| comparator_offset | comparator_threshold.threshold_mv, σ of 20 samples | ≤ 4 mV | 3.80 mV | tt | met |
 | comparator_noise | comparator_noise.noise_uv_rms (estimate from .noise) | ≤ 1000 µV | 372 µV | ss_hot | met |
-| kickback | comparator_threshold.kick_mv | ≤ 1 mV | 0.20 mV | ff_cold | met |
+| kickback | comparator_threshold.kick_mv, with both window comparators clocked beside it | ≤ 1 mV | 0.20 mV | ff_cold | met |
 | divider_ratio | divider.ratio_error_pct | ±0.2 % | −0.0001 % | all | met |
 | divider_current | divider.current_ua | ≤ 6 µA | 5.6 µA | ff_cold | met |
 | clock_duty | clock_buffer.duty_cmp_pct | 45 to 55 % | 50.1 % | ss_cold | met |
 | clock_edge | clock_buffer.ctrl_edge_ns, into the routed 28 fF | ≤ 0.5 ns | 0.11 ns | ss_hot | met |
 | capture_delay | clock_buffer.capture_delay_ns | 6 to 14 ns | 10.1 ns | ss_cold | met |
-| settled_error | startup.settled_error_mv | ±8 mV | 1.8 mV | ss_hot | met |
+| settled_error | startup.settled_error_mv | ±8 mV | 0.81 mV | ss_hot | met |
 | psrr_fine | psrr.main_ns at 1 MHz | 0 ns | 0 ns | all | met |
-| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 35.3 mV | tt | open |
-| overshoot | load_step.overshoot_mv | ≤ 25 mV | 19.7 mV | ff_cold | met |
-| late_reference_off, late_reference_settle | late_reference: VOUT before a reference 1 µs late, settling after it | ≤ 50 mV, ≤ 3 µs | 0.013 mV, 1.38 µs | ff_cold, ff_cold | met |
+| psrr_deviation | psrr.deviation_mv at 1 MHz | ≤ 15 mV | 35.1 mV | ff_cold | open |
+| overshoot | load_step.overshoot_mv | ≤ 25 mV | 22.1 mV | ff_cold | met |
+| late_reference_off, late_reference_settle | late_reference: VOUT before a reference 1 µs late, settling after it | ≤ 50 mV, ≤ 3 µs | 0.013 mV, 1.58 µs | ff_cold, ff_cold | met |
 | latch_clear_delay, _held, _current | latch_clear: EN low to the latch at down, held, its current | ≤ 5 ns, held, ≤ 1 µA | 0.18 ns, held, 0.0002 µA | ss_cold, all, ff_cold | met |
 | enable_capture, enable_sample (and their logic loads) | decision_capture on EN's synchroniser | 1 flop, 0 gates | 1, 0 | | met |
-| random_start | controller bench (Verilator), 480 power-ups from random register states at 4 corners and 0.1, 1 and 2 mA | 0 misses | 4 | tt, 0.1 mA | open, listed |
+| random_start | controller bench (Verilator), 480 power-ups from random register states at 4 corners and 0.1, 1 and 2 mA | 0 misses | 3 | tt, 0.1 mA | open, listed |
 | model_vout_error | model.vout_error_mv, 200 µs at 1 mA | ±8 mV | −0.35 mV | tt | met |
 | model_ripple | model.ripple_mv, 200 µs at 1 mA | ≤ 10 mV | 7.3 mV | ff_cold | met |
 | model_rejection_100khz | model.rejection_100khz_db | ≥ 15 dB | 21.8 dB | ff_cold | met |
 | decision_capture, decision_logic_loads | decision_capture (synthesised RTL) | 1 flop, 0 gates | 1, 0 | | met |
 | window_capture, high_window_capture (and their logic loads) | decision_capture on the window latches | 1 flop, 0 gates | 1, 0 | | met |
-| window_low_threshold, window_high_threshold | window.low_error_mv, high_error_mv (VOUT trip from 0.800 and 1.091 V) | ±10 mV | −2.0 mV, −1.0 mV | ff_cold | met |
-| window_decision | window.delay_ns, 20 mV past the threshold | ≤ 5 ns | 3.3 ns | ss_hot | met |
-| window_low_offset, window_high_offset | window thresholds, σ of 20 samples | ≤ 5 mV, ≤ 6 mV | 1.82 mV, 3.91 mV | tt | met |
+| window_low_threshold, window_high_threshold | window.low_error_mv, high_error_mv (VOUT trip from 0.800 and 1.091 V, on the windows' own reference) | ±10 mV | 0.008 mV, 1.0 mV | ss_hot, ff_cold | met |
+| window_decision | window.delay_ns, 20 mV past the threshold | ≤ 5 ns | 3.1 ns | ss_hot | met |
+| window_low_offset, window_high_offset | window thresholds, σ of 20 samples | ≤ 5 mV, ≤ 6 mV | 2.25 mV, 4.45 mV | tt | met |
+| train_answer, handover_drop | load_train: the loop model's deepest burst (0.1 to 2 mA, back and again, 200 ns apart), VOUT below the low window to a coarse cell on, and the drive's fall through the hand-over to the state | ≤ 40 ns, ≤ 0.5 units | 21.2 ns, 0 units | ff_cold | met |
+| direct_path_capture, low_window_direct_registers, high_window_direct_registers | decision_capture: outputs that a rising-edge flop reaches through logic, registers that the latches' other outputs reach | 0, 0, 0 | 0, 0, 0 | | met |
+| random_start_disarmed, random_start_dip, random_start_rise | the 480 random power-ups: a window acting too early, the lowest VOUT after it first rises to 1.00 V, starts that never rise to it | 0, ≤ 150 mV, 0 | 0, 136 mV, 0 | tt | met |
 | coarse_ratio | coarse_cell.ratio_error_pct | ≤ 2 % | 0.00005 % | ss_cold | met |
-| function_duty, ripple_duty | steady at 1 mA with CLK high for 45 % of the period | 0.97 to 1.03 V, ≤ 10 mV | 1.0012 V, 2.0 mV | ss_hot | met |
+| function_duty, ripple_duty | steady at 1 mA with CLK high for 45 % of the period | 0.97 to 1.03 V, ≤ 10 mV | 1.0002 V, 2.7 mV | ss_hot | met |
 | flow_violators, flow_antenna | flow: slew, capacitance and fanout violator lines at slow and fast; antenna nets after routing | 0, 0 | 0, 0 | | met |
-| full_undershoot | load_range.full_undershoot_mv, 0.1 to 2 mA in 1 ns | ≤ 200 mV | 413 mV | ff_cold | open |
-| full_undershoot_mismatch | the same, 10 samples | ≤ 200 mV | 361 mV | tt, sample 6 | open |
-| full_overshoot | load_range.full_overshoot_mv, 2 to 0.1 mA in 1 ns | ≤ 200 mV | 249 mV | ff_cold | open |
+| full_undershoot | load_range.full_undershoot_mv, 0.1 to 2 mA in 1 ns | ≤ 200 mV | 386 mV | ff_cold | open |
+| full_undershoot_mismatch | the same, 10 samples | ≤ 200 mV | 362 mV | tt, sample 7 | open |
+| full_overshoot | load_range.full_overshoot_mv, 2 to 0.1 mA in 1 ns | ≤ 200 mV | 250 mV | ff_cold | open |
 | full_overshoot_mismatch | the same, 10 samples | ≤ 200 mV | 175 mV | tt, sample 5 | met |
-| full_recovery, full_recovery_mismatch | load_range.full_recovery_us, either step | ≤ 2 µs | 1.06 µs, 0.81 µs | ff_cold, tt sample 3 | met |
-| full_rebound | load_range.full_rebound_mv, above the 2 mA level after the undershoot | ≤ 15 mV | 137 mV | ff_cold | open |
-| full_redip | load_range.full_redip_mv, below the 0.1 mA level after the overshoot | ≤ 15 mV | 25.2 mV | ff_cold | open |
-| other_undershoot | load_range.other_undershoot_mv, 0.1 to 1 mA in 100 ns, below the 0.1 mA level | ≤ 200 mV | 286 mV | tt | open |
+| full_recovery, full_recovery_mismatch | load_range.full_recovery_us, either step | ≤ 2 µs | 1.04 µs, 0.80 µs | ff_cold, tt sample 8 | met |
+| full_rebound | load_range.full_rebound_mv, above the 2 mA level after the undershoot | ≤ 15 mV | 142 mV | ff_cold | open |
+| full_redip | load_range.full_redip_mv, below the 0.1 mA level after the overshoot | ≤ 15 mV | 20.9 mV | ff_cold | open |
+| other_undershoot | load_range.other_undershoot_mv, 0.1 to 1 mA in 100 ns, below the 0.1 mA level | ≤ 200 mV | 255 mV | ss_hot | open |
 | other_rebound | load_range.other_rebound_mv, above the 1 mA level after that undershoot | ≤ 15 mV | 183 mV | ff_cold | open |
-| settled_steady, _load_range (and its 10 samples), _load_step, _psrr | each window opens after VOUT last left 15 mV of its mean (psrr: after the last clock out of fine mode) | ≥ 0.1 µs | 0.79, 0.23 (0.21), 0.63, 1.24 µs | tt, ff_cold (tt sample 1), ff_cold, ss_hot at 10 MHz | met |
+| settled_steady, _load_range (and its 10 samples), _load_step, _quiescent, _psrr | each window opens after VOUT last left 15 mV of its mean (psrr: after the last clock out of fine mode) | ≥ 0.1 µs | 0.77, 0.28 (0.19), 0.34, 0.24, 1.24 µs | ff_cold, tt (tt sample 5), ff_cold, tt, ss_hot at 10 MHz | met |
 | start_peak_light | load_range.start_peak_mv, from EN into 0.1 mA | ≤ 50 mV | 284 mV | ff_cold | open |
 | start_peak_heavy | startup.peak_mv, from EN into 2 mA | ≤ 50 mV | 101 mV | ff_cold | open |
 
@@ -131,7 +134,7 @@ limits even an ideal tracker to 11 to 13 dB at 1 MHz (doc/design_notes.rst, Rail
 rejection). The present law keeps the loop in fine mode under the rail sine at
 every corner, and its repairs of the second review remove the whole-unit cycles
 of up to 150 mV that the previous law held at loads between the rows' loads (R7
-to R9 in doc/design_review.rst). They cost rail rejection: 4.4 to 7.6 dB here,
+to R9 in doc/design_review.rst). They cost rail rejection: 3.4 to 7.5 dB here,
 against 7.1 to 8.6 dB with the previous law. The window comparators do not act under the rail
 sine. Full-range load steps are answered by the windows and the coarse cells, but their
 undershoot, the rebound after it and the release's overshoot at ff_cold stay above the
@@ -179,24 +182,21 @@ at the four corners, into build/model), `make datasheet` (the datasheet's table,
 and plots from a sign-off run folder, `RUN=build/signoff/pavdo` by default) and `make lock`
 (copies the locked limits).
 
-Runtime: `.ci/run` on a clean clone of this revision with an empty HOME took 41 minutes of wall
-time on eight cores (`make check`: 2444 s) and 266 CPU-minutes (15,840 s user and 95 s system),
-over both the 39-minute aim and the 200 CPU-minutes that a two-core machine could take within
-CI's limit. The regulator's sign-off rows took 2040 s and its six faults 359 s after them, most
-of it the divider fault's model bench at four corners, two at a time, whose tt run waits for
-its 3 µs transistor step. A full-circuit run cost 76 CPU-seconds per simulated microsecond at tt
-in that run (load_range, 6.0 µs in 455 s as one of eight runs). The time, counted as each run's
-time from its deck to its log in the run before this one (the same benches but the duty run),
-goes into the 14 load_range runs (4 corners and 10 mismatch samples, 116 minutes), the 8 psrr
-runs (51), steady (26), load_step (24), startup (18), the window bench with its 20 mismatch
-samples (18), late_reference (16), the comparator threshold bench with its 20 samples (10), the
-flow (8), the model bench (8) and quiescent (6); the steady run at the duty range's edge adds 3.
-The runs were shortened without moving what the rows read (design notes, Run time of CI,
-revision by revision), and an own row holds each regulator window to open at least 0.1 µs after
-VOUT last left 15 mV of its mean. The solver's truncation tolerance, the largest lever left
-(39 % fewer iterations at 7), stays at 1 because runs stopped at near-metastable decisions with
-it looser (design notes, Timestep failures and the cost of a run). The history of earlier runs
-is in the design notes.
+Runtime: `.ci/run` on a clean clone of this revision with an empty HOME took 37 minutes of wall
+time on eight cores (`make check`: 2254 s) and 267 CPU-minutes (15,936 s user and 95 s system),
+over both the 30-minute aim and the 200 CPU-minutes that a two-core machine could take within
+CI's limit. The regulator's sign-off rows took 1975 s and its eight faults 188 s after them. A
+full-circuit run cost 54 CPU-seconds per simulated microsecond at tt (load_range, 6.1 µs in
+329 s as one of eight runs), against 76 in the revision before, mostly from trapezoidal
+integration. Counted as each run's time from its deck to its last file, the time goes into
+the 14 load_range runs (4 corners and 10 mismatch samples, 86 minutes), the 8 psrr runs
+(35), the comparator threshold bench with its 20 samples and both window comparators beside
+the main one (24), steady with its duty run (18), the window bench with its 20 samples (17),
+load_step (15), late_reference (13), the model bench (12), the flow (10), startup (9),
+load_train (4) and quiescent (3). The 10 mismatch samples of load_range are the locked
+accuracy_mismatch row's, and the regulator runs alone fill the eight cores for about
+25 minutes. The history of earlier runs and the attempts at the aim are in the design notes
+(Run time of CI, revision by revision).
 
 ## Layout of the repository
 
