@@ -685,7 +685,8 @@ high at power-up they kept their power-up values. Reset now empties them, and a
 power-up state is recognised at the first update, since no update leaves the
 main array other than the thermometer of its unit count. The mismatch holds the
 windows disarmed and clears their state. Of 480 random power-ups none has a
-window act too early, and 305 did before. The review then showed that a load
+window act too early, and 48 do with the power-up state ignored (the planted
+fault window_power_up_armed.patch). The review then showed that a load
 step during start-up, after VOUT had passed 1.00 V but before the loop first
 settled, found both windows disarmed and took VOUT to 0 V in 30 of 270 cases
 (R42). The low window now arms at its first decision that VOUT is above it, and
@@ -693,8 +694,9 @@ the high one only once the loop has settled, since R33's dips came from the high
 window at the start-up peak. A start from a power-up state can still dip, by
 136 mV at worst, when the power-up state had many units on and the law works
 them off from the rail (random_start_dip). With the windows left armed from
-power-up that figure was 73 mV, since the high window sheds such units at once,
-but then the windows act on the start-up peak as in R33.
+power-up, in an earlier state of this change, that figure was 73 mV, since the
+high window sheds such units at once, but then the windows can act on the
+start-up peak as in R33.
 
 
 The model bench's rail sine switched on by its source resistance
@@ -849,8 +851,10 @@ CPU-minutes and failed the model rows and one load_range sample (The model
 bench's rail sine switched on by its source resistance, and Steps of 1e-18 s
 at a near-metastable decision, above). The second took 37 minutes and 267
 CPU-minutes (15,936 s user and 95 s system, 2254 s for ``make check``,
-1975 s for the regulator's rows, 188 s for its eight faults). Two more
-attempts at the aim are recorded here, after the three above:
+1975 s for the regulator's rows, 188 s for its eight faults), and a third,
+with only the documents changed, 36 minutes and 259 CPU-minutes with the same
+figures. Two more attempts at the aim are recorded here, after the three
+above:
 
 4. Trapezoidal integration in the regulator decks and in the comparator
    threshold and window benches (a quarter fewer time points at tt for the

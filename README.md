@@ -182,10 +182,12 @@ at the four corners, into build/model), `make datasheet` (the datasheet's table,
 and plots from a sign-off run folder, `RUN=build/signoff/pavdo` by default) and `make lock`
 (copies the locked limits).
 
-Runtime: `.ci/run` on a clean clone of this revision with an empty HOME took 37 minutes of wall
-time on eight cores (`make check`: 2254 s) and 267 CPU-minutes (15,936 s user and 95 s system),
-over both the 30-minute aim and the 200 CPU-minutes that a two-core machine could take within
-CI's limit. The regulator's sign-off rows took 1975 s and its eight faults 188 s after them. A
+Runtime: `.ci/run` on a clean clone of this revision with an empty HOME took 36 minutes of wall
+time on eight cores (`make check`: 2175 s) and 259 CPU-minutes (15,423 s user and 92 s system),
+and 37 minutes and 267 CPU-minutes in a run of the same code before the documents were updated,
+with the same figures. Both are over the 30-minute aim and the 200 CPU-minutes that a two-core
+machine could take within CI's limit. The regulator's sign-off rows took 1914 s and its eight
+faults 190 s after them. A
 full-circuit run cost 54 CPU-seconds per simulated microsecond at tt (load_range, 6.1 µs in
 329 s as one of eight runs), against 76 in the revision before, mostly from trapezoidal
 integration. Counted as each run's time from its deck to its last file, the time goes into
