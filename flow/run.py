@@ -267,10 +267,10 @@ def judge(work, problems=()):
             figures[name] = value
 
     texts = {}
-    for corner in SESSIONS:
-        path = work / f"corner_{corner}.rpt"
+    for session in SESSIONS:
+        path = work / f"corner_{session}.rpt"
         if path.is_file():
-            texts[corner] = path.read_text()
+            texts[session] = path.read_text()
         else:
             problems.append(f"{path} was not written")
 

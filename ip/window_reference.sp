@@ -3,8 +3,9 @@
 
 * series resistor, two of the divider's 5 kohm segments
 * 10 kohm on 8 pF is 80 ns, so the node is within 1 % of VREF 0.4 us after a late reference
-* arrives, before the loop can first settle and arm the windows. The windows' kick reaches VREF
-* through it at about a tenth of its size.
+* arrives, before the loop can first settle and arm the high window. While it lags, the low
+* window's trip is only lower. The windows' kick reaches VREF through it at about a tenth of its
+* size.
 XR1 middle vref vss rppd w=1u l=19.25u b=0
 XR2 window_ref middle vss rppd w=1u l=19.25u b=0
 

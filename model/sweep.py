@@ -49,6 +49,8 @@ BURST_INTERVALS_NS = [50, 100, 200, 300, 500, 1000, 2000]
 START_STEP_US = [round(0.6 + 0.1 * index, 1) for index in range(16)]
 START_STEP_PAIRS = [(0.1, 2.0), (0.1, 1.0), (0.5, 2.0)]
 REJECTION_DB = 15.0
+# Keys that mark a case's place in the table, not plusargs of the bench
+TAGS = ("dense", "burst", "grid", "start_step")
 
 
 def controller_defaults():
@@ -226,8 +228,7 @@ def evaluate(parameters, folder, jobs):
     case_list = (list(cases()) + list(dense_cases()) + list(phase_cases()) + list(burst_cases())
                  + list(start_step_cases()))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda case: run_case(binary, {k: v for k, v in case.items()
-                                                                if k not in ("dense", "burst", "grid", "start_step")}),
+        results = list(pool.map(lambda case: run_case(binary, {k: v for k, v in case.items() if k not in TAGS}),
                                 case_list))
     untracked = {(case["corner"], case["load_ma"]): figures["deviation_mv"]
                  for case, figures in zip(case_list, results) if "hold" in case}
@@ -362,7 +363,7 @@ def main():
         tag = "_".join(f"{k}{v}" for k, v in sorted(parameters.items())) or "default"
         results = evaluate(parameters, ROOT / args.work / tag, args.jobs)
         rows = [(*describe(case, figures), " ".join(found)) for case, figures, found in results
-                if not {"dense", "burst", "grid", "start_step"} & set(case)]
+                if not set(TAGS) & set(case)]
         rows += dense_rows(results) + burst_rows(results) + start_step_rows(results)
         count = sum(len(found) for _, _, found in results)
         ranking.append((count, tag))
