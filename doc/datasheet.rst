@@ -39,9 +39,12 @@ release's high event has emptied the array, and the low window answers it
 21 ns after VOUT passes 0.800 V (load_train, same run). The undershoots, the
 overshoot at ff_cold, the rebounds and the dip are above the project's own
 limits (200 mV for the steps, 15 mV for the rebounds and the dip), since the
-windows sit where the specification's 0.25 mA step cannot reach them. Loads
-that step by more than about 0.5 mA in a few nanoseconds need their own
-decoupling, or should ramp over a microsecond.
+windows sit below the undershoot of the specification's 0.25 mA step. At the
+fast corners that step's release still reaches the high window, whose event
+dips VOUT below the settled level before it settles. Loads that change by more
+than about 0.5 mA need their own decoupling. Ramping such a change over a few
+microseconds does not keep VOUT within 30 mV while the load moves. The accuracy
+figures hold for a settled load.
 
 Operating conditions
 --------------------
